@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# Makefile    build and test the erdstimlayout primitives and blocks
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+BUILD   ?= build
+JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
+.PHONY: all layouts tools test clean
+
+all: tools layouts
+
+# ----------------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------------
+
+tools:
+	@for tool in magic netgen ngspice xschem; do \
+	    command -v $$tool >/dev/null 2>&1 || { echo "make: $$tool is missing; install it to build erdstimlayout" >&2; exit 1; }; \
+	done
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || { echo "make: the klayout Python module is missing for $(PYTHON)" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layouts, netlists and symbols
+# ----------------------------------------------------------------------------
+
+layouts: tools
+	$(PYTHON) -m stimlayout build signoff/primitives.toml --out $(BUILD) --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test:
+	@status=0; \
+	$(PYTHON) -m pytest -q -n $(JOBS) tests || { \
+	    code=$$?; status=1; \
+	    if [ $$code -eq 5 ]; then echo "make: pytest collected no test" >&2; fi; }; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

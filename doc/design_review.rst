@@ -1,0 +1,116 @@
+===================================
+erdstimlayout design review results
+===================================
+
+1. Basis
+========
+
+The driver, the trim read path and the primitive library are built to a plan that was checked against the requirements before any design work. Concrete cases were worked through it at the worst corner (headroom, range, stability, mode changes and budgets), and only faults that could be shown with a failing case were kept. The plan and the locked specification were corrected as each fix below says, and no requirement was eased.
+
+A finding is closed when the test or signoff run that covers it passes. Until then the signoff/pending rows given with it stand, and they are printed by every ``make test``.
+
+2. Findings on the plan
+=======================
+
+The ten findings of the design review of the plan are listed below, worst first. No test or signoff run covers any of them yet, so the last column names the run that will cover each and the pending rows that stand until it passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - M1 inverts from gate to VD (gain near -200 at 10 uA) while M2 follows (near +0.75). With fixed OTA inputs one of the two loops has positive feedback and VD runs to a rail.
+     - blocker
+     - Four input switches, driven from WR and EN, swap the OTA inputs between setup and active. Their charge is counted in the injection budget.
+     - transfer and stability benches in signoff driver. Pending ``driver:spec:pm_setup``, ``driver:spec:pm_active``, ``driver:spec:inl``.
+   * - R2
+     - The setup loop at 10 uA and ss_hot, with Cc to ground on VD, has an OTA gm of 4 uS on 1 pF, gm1 of 0.2 mS, a VD pole near 0.4 MHz and a crossover near 6 MHz. The phase margin is 6 to 15 degrees (33 to 46 degrees at 250 uA), and more capacitance on VD makes it worse.
+     - blocker
+     - Cc is a Miller capacitor from VD to the OTA output net, ahead of the phase switches. A series resistor between Cmem and M1's gate is the alternative. Both loops are shown stable at 10 and 250 uA on the schematic before layout.
+     - stability bench at the three corners. Pending ``driver:spec:pm_setup``, ``driver:spec:pm_active``, ``driver:spec:inl``.
+   * - R3
+     - The stability bench held the stored gate node in both runs. In setup that node is the OTA's own output, so the return ratio is zero and pm_setup has no unity crossing.
+     - major
+     - The gate is held only in the active-phase run. The setup run holds nothing and carries the IIN line capacitance.
+     - setup run of the stability bench. Pending ``driver:spec:pm_setup``.
+   * - R4
+     - A half-size dummy of a 0.42/0.5 um switch would be 0.21 um wide, under the kit minimum. The smallest legal pair puts about four minimum diffusions (0.64 pA at 85 C) and about 80 fF of M1's gate on Cmem. With Cmem at 1 pF the drift is near 1.3 % and fails, and a quarter Cmem gives only 0.88 % when one diffusion is counted, so the planted case would be missed.
+     - major
+     - Cmem is raised to about 2 pF, the switch is NMOS only (0.84/0.5 um with a 0.42/0.5 um dummy), and the leakage budget is taken from the extracted AD and PD. The drift is then near 0.55 % nominal and near 2 % with a quarter Cmem.
+     - hold bench at ss_hot, cmem_quarter fault (run once with ``signoff sim`` before it is entered). Pending ``driver:spec:drift``, ``faults:driver:cmem_quarter``.
+   * - R5
+     - Outside WR the IIN line has no current path. An ideal source charges it to junction breakdown (12.6 V), or into VDD through a PMOS, and the next write dumps that charge into VD. The pattern bench cannot hand off between channels.
+     - major
+     - Every bench gates the DAC source with WR and puts 0.5 pF on IIN, and the pattern bench leaves 100 ns between writes. A real DAC parks its current in a dump path between writes.
+     - transfer, pattern and quiescent benches. Pending ``driver:spec:pattern``, ``driver:spec:inl``.
+   * - R6
+     - The rout bench held M1's gate with a source and could not see coupling from OUT onto the floating gate. At 250 uA a coupling of 0.09 fF from OUT to the Cmem net gives about 5 MOhm, while the held .ac still reports gigaohms.
+     - major
+     - The gate is held through a very large inductor, which is open at 1 Hz. The Cmem net is shielded and Cx is kept under about 45 aF. The budget is stated in the output-resistance study.
+     - rout bench on the extracted netlist, output-resistance study. Pending ``driver:spec:rout``, ``sizing:study:rout_estimate``.
+   * - R7
+     - A spec row with samples is judged at tt only. The inl and read rows had samples and no twin, so INL and the trim read were never judged at ss_hot or ff_cold.
+     - major
+     - Every such row has a twin without samples (inl and inl_mismatch, read and read_mismatch, gain_error and gain_error_mismatch).
+     - spec items of signoff driver and trim at every corner. Pending ``driver:spec:inl``, ``driver:spec:inl_mismatch``, ``trim:spec:read``, ``trim:spec:read_mismatch``.
+   * - R8
+     - A spec fault reruns every point of its row. The swapped_reference case repeats 30 read samples, and with two driver rebuilds and the primitive DRC the planted faults take about 15 minutes, which leaves no slack in 60.
+     - major
+     - The read bench is one 30 us deck with four instances and takes at most 6 s a run at tt. The CI shares are measured on the first whole run and corrected.
+     - CI time of each landing. Pending ``trim:spec:read`` (the CI time is measured on the first whole run).
+   * - R9
+     - Shorting a cascode on the diode side of the OTA's mirror leaves the gain near 100 dB, so the shorted_cascode case would be missed. A patch that edits only the schematic is not seen either, because signoff simulates the extracted netlist.
+     - minor
+     - The patch shorts the output-side cascode in layout and schematic, and every fault entry has a build step that remakes what its patch touches.
+     - faults check of signoff driver. Pending ``faults:driver:shorted_cascode``.
+   * - R10
+     - The plan said that the OTA offset cancels apart from an output-voltage term. With the input swap it enters as -Vos while writing and +Vos while driving, a copy error of gds1 times 2 Vos that is largest at 250 uA (about 0.75 uA for 5 mV).
+     - minor
+     - The mismatch analysis in the architecture, section 5.3, is restated, and the mismatch samples keep 250 uA among their points.
+     - inl_mismatch and gain_error_mismatch rows. Pending ``driver:spec:inl_mismatch``.
+
+3. Second review of the plan
+============================
+
+The two cases below were found by reading the plan and the specification. Nothing was simulated, and neither part is built yet.
+
+3.1 DAC current stopping before the Cmem switch opens
+------------------------------------------------------
+
+This case concerns the write at the end of the setup phase (the architecture, sections 5.1 and 5.2). The NMOS Cmem switch conducts until WR falls to about 2.1 V, because M1's gate sits near 1.1 V. If the DAC parks its current a few ns before that point at 250 uA, M1 keeps sinking 250 uA from about 1 pF at VD, and VD falls at about 0.25 V/ns. Cc (about 0.5 pF) couples that fall onto Cmem through the switch that is still closed, with a ratio near 0.19. A fall of 0.1 V at VD then moves the stored gate by up to 19 mV, which is about 40 uA at a gm1 of 2.3 mS. A bench with ideal, aligned edges cannot show the error.
+
+The driver must open the Cmem switch first and the IIN switch after a delay, so the DAC current flows until the Cmem switch is open. The transfer bench must run at both limits of DAC skew and of the WR edge time. The row inl_dac_skew of the driver configuration sets them: the DAC current stops 10 ns before or 10 ns after WR starts to fall, and WR falls in 1 ns or in 20 ns.
+
+3.2 Guard ring not wired to its supply
+--------------------------------------
+
+This case concerns the ring check (the architecture, section 3.2). The ring cell carries its own VSS label on its own met1. A ring that is placed in the driver without its strap to the VSS pin therefore still reaches a label reading VSS. Magic's extraction joins every p-tap through the ideal substrate node, so LVS passes as well. A ring whose contacts between metal and tap are removed also passes, because the check looks only at the metal and the label.
+
+The ring check must trace from the tap diffusion through licon, li, mcon and metal to the pin label of the net in the top cell itself. Labels in subcells and conduction through the substrate or a well must not count. Test cases with an omitted supply strap and with omitted contacts must fail the check.
+
+3.3 Status
+----------
+
+The state of both cases is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 14 48
+
+   * - Case
+     - Part
+     - Status
+     - Pending rows
+   * - 1
+     - current driver and transfer bench
+     - not built yet
+     - ``driver:spec:inl_dac_skew``, a row of the project's own driver configuration with the limit of the inl row (2.5 uA), judged at both skew limits.
+   * - 2
+     - ring check
+     - not built yet
+     - ``library:check:rings``, whose reason states the rule. The planted case of a ring whose strap to the VSS pin of the top cell is removed is entered with the ring check.

@@ -1,0 +1,65 @@
+# erdstimlayout
+
+## 1. Design
+
+erdstimlayout ports the OTA-sharing current-copying stimulator driver of Shulyzki, Abdelhalim and Genov ("CMOS Current-Copying Neural Stimulator with OTA-Sharing") to SKY130. In the setup phase one OTA holds the drain of M1 at VIN while M1's gate voltage is stored on Cmem. In the active phase the same OTA regulates M2 as a cascode, so M1 sinks the stored current from OUT. Every device is a 5 V device of the kit (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and the kit's poly resistors), and the supply is 3.3 V.
+
+The layouts are drawn by `stimlayout`, a Python library of layout primitives. Each primitive has a Magic Tcl generator, a SPICE netlist and an xschem symbol, and every parameter set gives a cell of its own name.
+
+The project delivers the three blocks below, each signed off on its own.
+
+| Block             | Contents                                                                                    | Configuration           |
+|-------------------|---------------------------------------------------------------------------------------------|-------------------------|
+| Primitive library | matched pair, cascoded mirror, MIM unit array, poly resistor array, p-tap ring, n-well ring | signoff/primitives.toml |
+| Current driver    | OTA, M1, M2, switches, Cmem and Cc, laid out whole from the primitives                      | signoff/driver.toml     |
+| Trim read path    | four power-up sense latches that read a fuse-style trim word against a reference resistor   | signoff/trim.toml       |
+
+The driver and the trim read path are handed over with a LEF view, a Verilog-A model of the copier and a datasheet.
+
+## 2. Build and test
+
+Two commands are run from the repository root.
+
+| Command     | Result                                                                                          |
+|-------------|-------------------------------------------------------------------------------------------------|
+| `make`      | builds every layout, netlist and symbol in build/                                               |
+| `make test` | runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+
+`make test` fails when a test fails, when pytest collects no test, or when any signoff run ends in FAIL or ERROR. The process kit is found through `PDK_ROOT` and `PDK` (`/opt/pdk` and `sky130A` on the build machines). CI runs `.ci/run`, which installs the Debian packages it uses, installs the project into a virtual environment (.venv) and then runs the two commands with an empty HOME.
+
+## 3. Tools
+
+The project needs the tools below. The KLayout module is installed with the project (`pip install -e '.[test]'`), and the others are expected on PATH.
+
+| Tool                              | Use                                             |
+|-----------------------------------|-------------------------------------------------|
+| Magic                             | layout generators, extraction, LEF views        |
+| Netgen                            | LVS                                             |
+| ngspice                           | testbenches                                     |
+| xschem                            | schematics, symbols and testbench schematics    |
+| KLayout (`klayout` Python module) | reading GDS, guard-ring check                   |
+| `signoff`                         | the machine's sign-off command (`signoff help`) |
+
+## 4. Sign-off
+
+The specification of each block is signoff/NAME.limits.toml, copied unchanged from the project's lock and included by signoff/NAME.toml. Limits are never changed in the project. signoff/pending is the one list of items that are not met yet, with a row and a reason for each.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure of the run stands on a row of signoff/pending, so the block is not signed off while that list holds rows for it.
+
+## 5. Repository layout
+
+The repository is organised as follows.
+
+| Folder          | Contents                                                                                    |
+|-----------------|---------------------------------------------------------------------------------------------|
+| stimlayout/     | the Python library: primitives, Tcl generators (stimlayout/tcl/), netlists, symbols, sizing |
+| xschem/         | schematics and testbench schematics of the driver, the OTA and the trim read path           |
+| benches/        | ngspice decks and command benches for sign-off and the datasheets                           |
+| signoff/        | the three configurations, the locked limits and pending                                     |
+| va/             | the Verilog-A copier model                                                                  |
+| lef/            | LEF views of the driver and the trim read path                                              |
+| doc/            | datasheets, the sizing study and the design review table                                    |
+| tests/          | pytest                                                                                      |
+| tests/cases/    | test inputs that the project writes                                                         |
+| tests/fixtures/ | test files taken from elsewhere                                                             |
+| tests/faults/   | planted-bug patches, each applied to a copy                                                 |
