@@ -42,16 +42,28 @@ proc stimlayout::layer_bbox {layer x1 y1 x2 y2} {
 # Contacts and vias, centred on a rectangle in um
 # ----------------------------------------------------------------------------
 
-# Tap strip: diffusion, licon, li, mcon and met1 over x1..x2, y1..y2.
+# Tap strip: diffusion, licon, li, mcon and met1 over x1..x2, y1..y2, with
+# the contacts along its longer side.
 proc stimlayout::tap {tap_type contact_type x1 y1 x2 y2} {
     rect $tap_type $x1 $y1 $x2 $y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set yb [expr {$y1 + 0.12}]
-    set yt [expr {$y2 - 0.12}]
-    rect $contact_type [expr {$xc - 0.085}] $yb [expr {$xc + 0.085}] $yt
-    rect li [expr {$xc - 0.085}] [expr {$yb - 0.08}] [expr {$xc + 0.085}] [expr {$yt + 0.08}]
-    rect mcon [expr {$xc - 0.085}] $yb [expr {$xc + 0.085}] $yt
-    rect m1 [expr {$xc - 0.115}] [expr {$yb - 0.06}] [expr {$xc + 0.115}] [expr {$yt + 0.06}]
+    if {$y2 - $y1 >= $x2 - $x1} {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set cut [list [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]]
+        set li_grow {0 0.08}
+        set m1_grow {0.03 0.06}
+    } else {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        set cut [list [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]]
+        set li_grow {0.08 0}
+        set m1_grow {0.06 0.03}
+    }
+    lassign $cut cx1 cy1 cx2 cy2
+    rect $contact_type $cx1 $cy1 $cx2 $cy2
+    lassign $li_grow gx gy
+    rect li [expr {$cx1 - $gx}] [expr {$cy1 - $gy}] [expr {$cx2 + $gx}] [expr {$cy2 + $gy}]
+    rect mcon $cx1 $cy1 $cx2 $cy2
+    lassign $m1_grow gx gy
+    rect m1 [expr {$cx1 - $gx}] [expr {$cy1 - $gy}] [expr {$cx2 + $gx}] [expr {$cy2 + $gy}]
 }
 
 # Via1 stack column: via1 over y1..y2 at x, met1 and met2 around it.

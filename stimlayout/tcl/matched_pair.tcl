@@ -221,6 +221,12 @@ proc stimlayout::matched_pair_draw {parameters} {
     rect m1 $rail_x1 $source_y1 $rail_x2 $source_y2
     rect m1 $rail_x1 [expr {-$source_y2}] $rail_x2 [expr {-$source_y1}]
 
+    # Taps under the rail bars keep a long row within the latch-up distance
+    set strip_x1 [expr {$tap_left_x2 + $tap_space}]
+    set strip_x2 [expr {$tap_right_x1 - $tap_space}]
+    tap $tap_type $tap_contact $strip_x1 $source_y1 $strip_x2 $source_y2
+    tap $tap_type $tap_contact $strip_x1 [expr {-$source_y2}] $strip_x2 [expr {-$source_y1}]
+
     # Dummies tied to the rail: gate pads and outer diffusion
     set left_dummies {}
     set right_dummies {}
@@ -248,7 +254,7 @@ proc stimlayout::matched_pair_draw {parameters} {
 
     # Well of a PMOS pair, over the wells that the kit draws for each finger
     if {$pmos} {
-        set well_y [expr {$hw + $well_surround}]
+        set well_y [expr {$source_y2 + $well_surround}]
         foreach role {A B dummy} {
             foreach edge [list [expr {[lindex $well($role) 3] - $centre($role)}] [expr {$centre($role) - [lindex $well($role) 1]}]] {
                 if {$edge > $well_y} {set well_y $edge}
