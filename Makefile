@@ -7,7 +7,7 @@ BUILD   ?= build
 JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all layouts tools test clean
+.PHONY: all layouts tools check-rings test clean
 
 all: tools layouts
 
@@ -29,6 +29,13 @@ layouts: tools
 	$(PYTHON) -m stimlayout build signoff/primitives.toml --out $(BUILD) --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
+# Guard-ring check on every layout that holds a ring
+# ----------------------------------------------------------------------------
+
+check-rings:
+	$(PYTHON) -m stimlayout check-rings signoff/primitives.toml --out $(BUILD)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -37,6 +44,8 @@ test:
 	$(PYTHON) -m pytest -q -n $(JOBS) tests || { \
 	    code=$$?; status=1; \
 	    if [ $$code -eq 5 ]; then echo "make: pytest collected no test" >&2; fi; }; \
+	echo "== make check-rings"; \
+	$(MAKE) --no-print-directory check-rings || status=1; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \

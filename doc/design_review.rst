@@ -77,7 +77,7 @@ The ten findings of the design review of the plan are listed below, worst first.
 3. Second review of the plan
 ============================
 
-The two cases below were found by reading the plan and the specification. Nothing was simulated, and neither part is built yet.
+The two cases below were found by reading the plan and the specification. The first concerns the driver, which is not built yet. The second was shown on the built guard rings and is fixed in the ring check.
 
 3.1 DAC current stopping before the Cmem switch opens
 ------------------------------------------------------
@@ -93,6 +93,8 @@ This case concerns the ring check (the architecture, section 3.2). The ring cell
 
 The ring check must trace from the tap diffusion through licon, li, mcon and metal to the pin label of the net in the top cell itself. Labels in subcells and conduction through the substrate or a well must not count. Test cases with an omitted supply strap and with omitted contacts must fail the check.
 
+The case holds for the built cells. The planted patch ring_unstrapped removes both met1 straps between a guarded matched pair's rail and its ring. On that copy, ``signoff run signoff/primitives.toml --only lvs`` still matched both guarded cells, one in a p-tap ring on VSS and one in an n-well ring on VDD, because the taps meet through the substrate node or the shared well. The ring check (``stimlayout.ringcheck``) follows the rule above. It traces diffusion with the gate areas cut out, poly, licon, li, mcon, met1 to met5 and their vias, reads labels from the top cell only, and never counts the substrate or a well. Its tests draw a ring whose only label is in its own subcell, a ring without licon, a label of another net, a short between two pins and a path through a transistor channel, and each fails. In signoff/primitives.toml the planted faults ring_unstrapped and ring_segment are entered with the ring check as their command, and both are caught.
+
 3.3 Status
 ----------
 
@@ -105,12 +107,12 @@ The state of both cases is given below.
    * - Case
      - Part
      - Status
-     - Pending rows
+     - Pending rows or cover
    * - 1
      - current driver and transfer bench
      - not built yet
      - ``driver:spec:inl_dac_skew``, a row of the project's own driver configuration with the limit of the inl row (2.5 uA), judged at both skew limits.
    * - 2
      - ring check
-     - not built yet
-     - ``library:check:rings``, whose reason states the rule. The planted case of a ring whose strap to the VSS pin of the top cell is removed is entered with the ring check.
+     - fixed
+     - none. The planted fault ring_unstrapped of signoff/primitives.toml covers it.

@@ -2,13 +2,20 @@
 # library.py    instance names to primitives, and their views
 # ----------------------------------------------------------------------------
 
+import json
 import pathlib
 
 from . import magic, symbol
+from .guarded import Guarded
 from .matched_pair import MatchedPair
+from .nwell_ring import NwellRing
+from .ptap_ring import PtapRing
 
 PRIMITIVES = {
     "matched_pair": MatchedPair,
+    "ptap_ring": PtapRing,
+    "nwell_ring": NwellRing,
+    "guarded": Guarded,
 }
 
 
@@ -21,10 +28,9 @@ def primitive(name):
 
 
 def draw_script(instance, gds_path):
-    generator = magic.TCL / f"{_module(instance)}.tcl"
+    modules = getattr(instance, "tcl_modules", lambda: [_module(instance)])()
     return "\n".join([
-        f"source {{{magic.TCL / 'common.tcl'}}}",
-        f"source {{{generator}}}",
+        *(f"source {{{magic.TCL / name}.tcl}}" for name in ["common", *modules]),
         f"stimlayout::build {_module(instance)} {{{magic.tcl_dict(instance.tcl_parameters())}}} {{{gds_path}}}",
     ])
 
@@ -38,7 +44,7 @@ def build(instance, out):
     out = pathlib.Path(out)
     name = instance.name
     paths = {kind: out / kind / f"{name}.{suffix}" for kind, suffix in (("spice", "spice"), ("sym", "sym"), ("gds", "gds"))}
-    for path in paths.values():
+    for path in [*paths.values(), out / "gds" / f"{name}.rings.json"]:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.unlink(missing_ok=True)
     magic.run(draw_script(instance, paths["gds"].resolve()), out / "magic" / name)
@@ -46,4 +52,7 @@ def build(instance, out):
         raise magic.MagicError(f"magic wrote no {paths['gds']}")
     paths["spice"].write_text(instance.netlist())
     paths["sym"].write_text(symbol.symbol_text(name, instance.pins()))
+    if hasattr(instance, "rings"):
+        paths["rings"] = out / "gds" / f"{name}.rings.json"
+        paths["rings"].write_text(json.dumps({"cell": name, "rings": instance.rings()}, indent=2) + "\n")
     return paths

@@ -81,6 +81,61 @@ proc stimlayout::via2_column {x y1 y2} {
 }
 
 # ----------------------------------------------------------------------------
+# Guard-ring loop
+# ----------------------------------------------------------------------------
+
+# Parameters shared by both ring generators.
+proc stimlayout::ring_check {primitive parameters} {
+    foreach key {width height ring net cell} {
+        if {![dict exists $parameters $key]} {error "$primitive: $key is missing"}
+    }
+    foreach key {width height} {
+        set value [dict get $parameters $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$primitive: $key $value of the inner box is not a positive size"
+        }
+    }
+    set ring [dict get $parameters ring]
+    if {![string is double -strict $ring] || $ring < 0.29} {
+        error "$primitive: ring $ring is under the 0.29 um that a tap with one row of contacts needs"
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $parameters net]]} {
+        error "$primitive: net '[dict get $parameters net]' is not a net name"
+    }
+}
+
+# Closed tap loop of the given width around the hole x1..x2, y1..y2: diffusion,
+# li and met1 all round, with licon and mcon along each straight side.
+proc stimlayout::tap_loop {tap_type contact_type x1 y1 x2 y2 width} {
+    set ox1 [expr {$x1 - $width}]
+    set oy1 [expr {$y1 - $width}]
+    set ox2 [expr {$x2 + $width}]
+    set oy2 [expr {$y2 + $width}]
+    set sides [list \
+        [list $ox1 $oy1 $ox2 $y1] \
+        [list $ox1 $y2 $ox2 $oy2] \
+        [list $ox1 $oy1 $x1 $oy2] \
+        [list $x2 $oy1 $ox2 $oy2]]
+    foreach side $sides {
+        foreach layer [list $tap_type li m1] {rect $layer {*}$side}
+    }
+    set half [expr {$width / 2.0}]
+    set runs [list \
+        [list $x1 [expr {$y1 - $half - 0.085}] $x2 [expr {$y1 - $half + 0.085}]] \
+        [list $x1 [expr {$y2 + $half - 0.085}] $x2 [expr {$y2 + $half + 0.085}]] \
+        [list [expr {$x1 - $half - 0.085}] [expr {$y1 + 0.25}] [expr {$x1 - $half + 0.085}] [expr {$y2 - 0.25}]] \
+        [list [expr {$x2 + $half - 0.085}] [expr {$y1 + 0.25}] [expr {$x2 + $half + 0.085}] [expr {$y2 - 0.25}]]]
+
+    # The side runs stop short of the corners to keep the cuts apart
+    foreach run $runs {
+        lassign $run rx1 ry1 rx2 ry2
+        if {$rx2 - $rx1 < 0.1699 || $ry2 - $ry1 < 0.1699} continue
+        rect $contact_type {*}$run
+        rect mcon {*}$run
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
@@ -96,23 +151,47 @@ proc stimlayout::pin {name layer x1 y1 x2 y2 index} {
 # Build one instance and write its GDS
 # ----------------------------------------------------------------------------
 
-proc stimlayout::build {primitive parameters gds} {
-    set defaults [stimlayout::${primitive}_defaults]
-    set parameters [dict merge $defaults $parameters]
+# Draw one primitive into its own flat cell with its pin labels, and return
+# the pins as {name layer x1 y1 x2 y2 ...} in um.
+proc stimlayout::make_cell {primitive parameters} {
+    set parameters [dict merge [stimlayout::${primitive}_defaults] $parameters]
     stimlayout::${primitive}_check $parameters
     set cell [dict get $parameters cell]
     load ${cell}_draft -silent
     tech unlock *
     snap internal
     set pins [stimlayout::${primitive}_draw $parameters]
-    select top cell
-    flatten $cell
-    load $cell -silent
-    cellname delete ${cell}_draft
+    load ${cell}_draft -silent
+    if {[dict exists $parameters flatten] && ![dict get $parameters flatten]} {
+        cellname rename ${cell}_draft $cell
+    } else {
+        select top cell
+        flatten $cell
+        load $cell -silent
+        cellname delete ${cell}_draft
+    }
     set index 0
     foreach {name layer x1 y1 x2 y2} $pins {
         pin $name $layer $x1 $y1 $x2 $y2 [incr index]
     }
+    return $pins
+}
+
+# Bounding box in um of a cell's geometry.
+proc stimlayout::cell_bbox {cell} {
+    load $cell -silent
+    select top cell
+    set scale [cif scale out]
+    set result {}
+    foreach value [select bbox] {lappend result [expr {$value * $scale}]}
+    select clear
+    return $result
+}
+
+proc stimlayout::build {primitive parameters gds} {
+    set parameters [dict merge [stimlayout::${primitive}_defaults] $parameters]
+    make_cell $primitive $parameters
+    load [dict get $parameters cell] -silent
     gds write $gds
     puts stdout "STIMLAYOUT-GDS $gds"
 }

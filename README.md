@@ -20,12 +20,14 @@ The driver and the trim read path are handed over with a LEF view, a Verilog-A m
 
 Two commands are run from the repository root.
 
-| Command     | Result                                                                                          |
-|-------------|-------------------------------------------------------------------------------------------------|
-| `make`      | builds every layout, netlist and symbol in build/                                               |
-| `make test` | runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| Command     | Result                                                                                                             |
+|-------------|--------------------------------------------------------------------------------------------------------------------|
+| `make`      | builds every layout, netlist and symbol in build/                                                                  |
+| `make test` | runs pytest and the ring check, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`make test` fails when a test fails, when pytest collects no test, or when any signoff run ends in FAIL or ERROR. The process kit is found through `PDK_ROOT` and `PDK` (`/opt/pdk` and `sky130A` on the build machines). CI runs `.ci/run`, which installs the Debian packages it uses, installs the project into a virtual environment (.venv) and then runs the two commands with an empty HOME.
+`make check-rings` runs the guard-ring check alone on every built cell that holds a ring. It proves each ring closed, tied through drawn metal to a pin of its net in the top cell, and around the devices it guards, because extraction cannot see a ring.
+
+`make test` fails when a test fails, when the ring check fails, when pytest collects no test, or when any signoff run ends in FAIL or ERROR. The process kit is found through `PDK_ROOT` and `PDK` (`/opt/pdk` and `sky130A` on the build machines). CI runs `.ci/run`, which installs the Debian packages it uses, installs the project into a virtual environment (.venv) and then runs the two commands with an empty HOME.
 
 ## 3. Tools
 
