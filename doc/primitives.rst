@@ -1,0 +1,191 @@
+=================================
+erdstimlayout primitive library
+=================================
+
+1. Design
+=========
+
+The primitives are Python classes in the package ``stimlayout``. Each parameter set is an instance whose cell name encodes every parameter, so ``matched_pair_n_w2_l0p5_f4_abba_d1_ss`` is an NMOS pair of 2/0.5 um fingers, four fingers a side, ABBA, one dummy at each end and a shared source. Python rejects a parameter set that breaks a kit rule before Magic runs. The Magic generator of each primitive (``stimlayout/tcl/NAME.tcl``) has a ``_defaults``, a ``_check`` and a ``_draw`` proc, draws single devices with the kit's own generators and paints its own wiring. ``make`` writes the GDS, the SPICE subcircuit that LVS compares against and the xschem symbol of every instance listed in signoff/primitives.toml into build/.
+
+All devices are the kit's 5 V devices. Every cell carries its own body tie.
+
+2. Matched pair
+===============
+
+2.1 Layout
+----------
+
+Each letter of the pattern is a unit of two fingers that share a drain, with the sources outside. Every drain diffusion therefore lies between two gates of its own device, and A and B see the same junction area and perimeter. With a shared source the units abut on a common source diffusion. With separate sources a diffusion break is placed between units of different devices. Dummy fingers at both ends continue the poly pitch and are tied to the rail of their type (VSS for NMOS, VDD for PMOS), with their gates and outer diffusions on the rail.
+
+The wiring is mirrored about the row. A's gates are contacted above the row and B's below, on met1 bars. DA leaves upwards on met2 to a track above the row and DB downwards to an equal track below. The sources rise on met3 to tracks above and below. Tap columns at both ends and tap strips under the met1 rail bars tie the body and keep every diffusion within the latch-up distance. A PMOS pair has its own n-well over all of this.
+
+2.2 Parameters
+--------------
+
+The parameters and their limits are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+     - Rule
+   * - device
+     - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - other names are rejected
+   * - w, l
+     - um, on the 5 nm grid
+     - w at least 0.42 um, l at least 0.5 um
+   * - fingers
+     - fingers of each device
+     - even, and a multiple of 4 for ABBA
+   * - pattern
+     - ABBA, ABAB
+     -
+   * - dummies
+     - dummy fingers at each end
+     - 0 to 4
+   * - shared source
+     - ss (port S) or ds (ports SA and SB)
+     -
+
+The ports, in subcircuit order, are DA, DB, GA, GB, S (or SA, SB) and the rail.
+
+2.3 Instances and results
+-------------------------
+
+The instances below are signed off in DRC, LVS and extraction by ``signoff run signoff/primitives.toml`` (signoff 1.6c, on the build of commit 5a7c59c). The area is signoff's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Area (um2)
+     - Bench
+   * - matched_pair_n_w2_l0p5_f4_abba_d1_ss
+     - 60.3
+     - pair (n1)
+   * - matched_pair_p_w4_l2_f4_abba_d1_ss
+     - 216.6
+     - pair (p1)
+   * - matched_pair_n_w1_l1_f4_abab_d2_ds
+     - 98.0
+     - pair (n2)
+   * - matched_pair_p_w2_l0p5_f2_abab_d1_ss
+     - 47.9
+     - pair (p2)
+   * - matched_pair_n_w0p42_l0p5_f2_abab_d0_ss
+     - 23.6
+     -
+   * - matched_pair_p_w5p5_l0p5_f8_abba_d2_ds
+     - 211.7
+     -
+   * - matched_pair_n_w1_l8_f2_abab_d3_ss
+     - 421.4
+     -
+
+The bench benches/pair.sp holds two copies of each characterised pair. One drives DA and the other DB with 1 V AC at 1 MHz, while the other drain is held at the same DC level, and each capacitance is read from the source current. NMOS pairs have their sources at 0 V and gates at 1.5 V, PMOS pairs their sources at VDD and gates at VDD - 1.5 V, and every drain sits at VDD/2. The imbalance is the difference of the two drain capacitances in percent of their mean, against the specification's limit of 2 %. The figures below are on the extracted netlists from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - C(DA) at tt (fF)
+     - C(DB) at tt (fF)
+     - Imbalance tt (%)
+     - Imbalance ss_hot (%)
+     - Imbalance ff_cold (%)
+   * - n1
+     - 6.718
+     - 6.710
+     - 0.124
+     - 0.123
+     - 0.126
+   * - p1
+     - 12.216
+     - 12.217
+     - 0.008
+     - 0.008
+     - 0.008
+   * - n2
+     - 4.938
+     - 4.938
+     - < 1e-12
+     - < 1e-12
+     - < 1e-12
+   * - p2
+     - 3.160
+     - 3.160
+     - 0
+     - 0
+     - 0
+
+The ABAB pairs are point-symmetric (a half turn maps A onto B), so their extracted drain capacitances are equal. The ABBA pairs are mirror-symmetric about the row only, and the small imbalance of n1 comes from the wiring near the ends of the row. The schematic netlists carry no junction areas, so the same bench on the schematic gives 0 % for every pair.
+
+3. Guard rings
+==============
+
+3.1 Layout
+----------
+
+A ring is a closed loop of tap diffusion of the given width around an inner box, with li and met1 loops over it and rows of licon and mcon along its straight sides. The ``ptap_ring`` uses p-tap on its net (VSS by default). The ``nwell_ring`` uses n-tap and an n-well that covers the loop and the whole box inside it, so PMOS devices placed in the box share the well. A ring width under 0.29 um, which is the least tap width that holds a row of 0.17 um contacts, is rejected, as are an inner box that is zero, negative or not a number and an empty or malformed net name.
+
+A guarded cell (``guarded_<inner cell>_r<ring>_s<space>``) places a library cell and its ring as subcells. An NMOS cell gets a p-tap ring on VSS and a PMOS cell an n-well ring on VDD, with the given space between the cell's bounding box and the ring. Two met1 straps join the cell's rail bars to the ring. The top cell's pins stand on the inner cell's own pin metal, so the ring reaches its pin only through the straps.
+
+3.2 Ring check
+--------------
+
+Extraction cannot see a ring, and Magic joins every p-tap through the substrate node, so LVS passes a ring that is wired to nothing. ``make check-rings`` runs ``stimlayout.ringcheck`` on each built cell with a ring, against the description that the build writes beside its GDS (``build/gds/NAME.rings.json``). For each ring it proves the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Property
+     - Test
+   * - closed
+     - the ring's tap merges into one polygon with one hole; the hole size and the least side width are printed
+   * - tap type
+     - a p-tap lies under p+ implant and outside any n-well, an n-tap under n+ implant and inside an n-well
+   * - tied
+     - a trace from the tap through licon, li, mcon and met1 to met5 (diffusion with its gates cut out, poly, vias) reaches a pin label of the ring's net in the top cell itself. Labels in subcells, the substrate and the wells never count, and a reached label of another net is a short
+   * - around its devices
+     - the diffusion of every instance of every guarded cell lies inside the hole
+
+The check printed the lines below on the build of commit 5a7c59c.
+
+.. code-block:: text
+
+   PASS ring ptap_ring_w10_h5_r0p5_VSS/ring net VSS: closed, hole 10.000 x 5.000 um, width 0.500 um, tied to top-cell pin VSS, no guarded cell
+   PASS ring ptap_ring_w2_h1_r0p29_VSS/ring net VSS: closed, hole 2.000 x 1.000 um, width 0.290 um, tied to top-cell pin VSS, no guarded cell
+   PASS ring ptap_ring_w40_h20_r1p5_VSS/ring net VSS: closed, hole 40.000 x 20.000 um, width 1.500 um, tied to top-cell pin VSS, no guarded cell
+   PASS ring nwell_ring_w10_h5_r0p5_VDD/ring net VDD: closed, hole 10.000 x 5.000 um, width 0.500 um, tied to top-cell pin VDD, no guarded cell
+   PASS ring nwell_ring_w2_h1_r0p29_VDD/ring net VDD: closed, hole 2.000 x 1.000 um, width 0.290 um, tied to top-cell pin VDD, no guarded cell
+   PASS ring nwell_ring_w40_h20_r1p5_VDD/ring net VDD: closed, hole 40.000 x 20.000 um, width 1.500 um, tied to top-cell pin VDD, no guarded cell
+   PASS ring guarded_matched_pair_n_w2_l0p5_f4_abba_d1_ss_r0p5_s0p5/ring net VSS: closed, hole 10.770 x 6.580 um, width 0.500 um, tied to top-cell pin VSS, 1 guarded cell inside
+   PASS ring guarded_matched_pair_p_w4_l2_f4_abba_d1_ss_r0p5_s0p5/ring net VDD: closed, hole 26.570 x 9.470 um, width 0.500 um, tied to top-cell pin VDD, 1 guarded cell inside
+
+3.3 Instances
+-------------
+
+Three sizes of each bare ring and the two guarded pairs are listed in signoff/primitives.toml, and all pass DRC and extraction. The guarded pairs pass LVS. signoff's LVS refuses a cell whose schematic holds no device, and a bare ring holds none, so the LVS items of the bare rings stand in signoff/pending with a reason that starts with 'tool:'. The ring check stands in for them, and both ring types pass LVS inside the guarded cells.
+
+4. Planted faults
+=================
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project before it rebuilds the layouts. All three are caught in the run named above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - trimmed_spacing
+     - the diffusion to tap spacing of every matched pair trimmed from 0.38 um to 0.25 um
+     - drc
+   * - ring_segment
+     - the right-hand segment of every ring loop left out
+     - the ring check, "not closed"
+   * - ring_unstrapped
+     - the met1 straps between a guarded cell's rail and its ring left out
+     - the ring check, "not tied" (LVS still matches this copy)
