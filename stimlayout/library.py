@@ -27,12 +27,17 @@ def primitive(name):
     raise ValueError(f"{name!r} names no primitive of the library ({', '.join(PRIMITIVES)})")
 
 
+def generator_script(module, parameters, gds_path, modules=None):
+    """Magic script that checks and draws one parameter set (a Tcl dict) and writes its GDS."""
+    return "\n".join([
+        *(f"source {{{magic.TCL / name}.tcl}}" for name in ["common", *(modules or [module])]),
+        f"stimlayout::build {module} {{{parameters}}} {{{gds_path}}}",
+    ])
+
+
 def draw_script(instance, gds_path):
     modules = getattr(instance, "tcl_modules", lambda: [_module(instance)])()
-    return "\n".join([
-        *(f"source {{{magic.TCL / name}.tcl}}" for name in ["common", *modules]),
-        f"stimlayout::build {_module(instance)} {{{magic.tcl_dict(instance.tcl_parameters())}}} {{{gds_path}}}",
-    ])
+    return generator_script(_module(instance), magic.tcl_dict(instance.tcl_parameters()), gds_path, modules)
 
 
 def _module(instance):

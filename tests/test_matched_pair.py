@@ -134,11 +134,7 @@ def test_magic_error_fails(tmp_path):
 
 
 def test_tcl_check_rejects(tmp_path):
-    script = "\n".join([
-        f"source {{{magic.TCL / 'common.tcl'}}}",
-        f"source {{{magic.TCL / 'matched_pair.tcl'}}}",
-        "stimlayout::build matched_pair {fingers 3 cell odd} " + f"{{{tmp_path / 'odd.gds'}}}",
-    ])
+    script = library.generator_script("matched_pair", "fingers 3 cell odd", tmp_path / "odd.gds")
     with pytest.raises(magic.MagicError, match="fingers 3"):
         magic.run(script, tmp_path)
     assert not (tmp_path / "odd.gds").exists()

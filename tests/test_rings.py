@@ -74,11 +74,7 @@ def test_bad_ring_writes_nothing(tmp_path):
 
 
 def test_tcl_check_rejects_thin_ring(tmp_path):
-    script = "\n".join([
-        f"source {{{magic.TCL / 'common.tcl'}}}",
-        f"source {{{magic.TCL / 'ptap_ring.tcl'}}}",
-        "stimlayout::build ptap_ring {ring 0.2 cell thin} " + f"{{{tmp_path / 'thin.gds'}}}",
-    ])
+    script = library.generator_script("ptap_ring", "ring 0.2 cell thin", tmp_path / "thin.gds")
     with pytest.raises(magic.MagicError, match="ring 0.2"):
         magic.run(script, tmp_path)
     assert not (tmp_path / "thin.gds").exists()

@@ -104,6 +104,17 @@ proc stimlayout::ring_check {primitive parameters} {
     }
 }
 
+# Ring of either type around the inner box, centred on the origin, with its
+# net label on the middle of the top side.
+proc stimlayout::ring_draw {parameters tap_type contact_type} {
+    set x [expr {[dict get $parameters width] / 2.0}]
+    set y [expr {[dict get $parameters height] / 2.0}]
+    set ring [dict get $parameters ring]
+    tap_loop $tap_type $contact_type [expr {-$x}] [expr {-$y}] $x $y $ring
+    set top [expr {$y + $ring / 2.0}]
+    return [list [dict get $parameters net] m1 0 $top 0 $top]
+}
+
 # Closed tap loop of the given width around the hole x1..x2, y1..y2: diffusion,
 # li and met1 all round, with licon and mcon along each straight side.
 proc stimlayout::tap_loop {tap_type contact_type x1 y1 x2 y2 width} {

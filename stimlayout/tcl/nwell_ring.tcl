@@ -13,12 +13,10 @@ proc stimlayout::nwell_ring_check {parameters} {
 # The well covers the loop and the whole box inside it, so PMOS devices placed
 # in the box share it.
 proc stimlayout::nwell_ring_draw {parameters} {
+    set pins [ring_draw $parameters mvnsubdiff mvnsc]
     set x [expr {[dict get $parameters width] / 2.0}]
     set y [expr {[dict get $parameters height] / 2.0}]
-    set ring [dict get $parameters ring]
-    tap_loop mvnsubdiff mvnsc [expr {-$x}] [expr {-$y}] $x $y $ring
-    set grow [expr {$ring + [dict get $parameters well_surround]}]
+    set grow [expr {[dict get $parameters ring] + [dict get $parameters well_surround]}]
     rect nwell [expr {-$x - $grow}] [expr {-$y - $grow}] [expr {$x + $grow}] [expr {$y + $grow}]
-    set top [expr {$y + $ring / 2.0}]
-    return [list [dict get $parameters net] m1 0 $top 0 $top]
+    return $pins
 }

@@ -11,10 +11,5 @@ proc stimlayout::ptap_ring_check {parameters} {
 }
 
 proc stimlayout::ptap_ring_draw {parameters} {
-    set x [expr {[dict get $parameters width] / 2.0}]
-    set y [expr {[dict get $parameters height] / 2.0}]
-    set ring [dict get $parameters ring]
-    tap_loop mvpsubdiff mvpsc [expr {-$x}] [expr {-$y}] $x $y $ring
-    set top [expr {$y + $ring / 2.0}]
-    return [list [dict get $parameters net] m1 0 $top 0 $top]
+    return [ring_draw $parameters mvpsubdiff mvpsc]
 }
