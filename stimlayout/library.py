@@ -6,6 +6,7 @@ import json
 import pathlib
 
 from . import magic, symbol
+from .cascoded_mirror import CascodedMirror
 from .guarded import Guarded
 from .matched_pair import MatchedPair
 from .nwell_ring import NwellRing
@@ -16,6 +17,7 @@ PRIMITIVES = {
     "ptap_ring": PtapRing,
     "nwell_ring": NwellRing,
     "guarded": Guarded,
+    "cascoded_mirror": CascodedMirror,
 }
 
 
