@@ -169,7 +169,115 @@ The check printed the lines below on the build of commit 5a7c59c.
 
 Three sizes of each bare ring and the two guarded pairs are listed in signoff/primitives.toml, and all pass DRC and extraction. The guarded pairs pass LVS. signoff's LVS refuses a cell whose schematic holds no device, and a bare ring holds none, so the LVS items of the bare rings stand in signoff/pending with a reason that starts with 'tool:'. The ring check stands in for them, and both ring types pass LVS inside the guarded cells.
 
-4. Planted faults
+4. Cascoded mirror
+==================
+
+4.1 Layout
+----------
+
+The ``cascoded_mirror`` is a wide-swing cascoded current mirror of one device type with a ratio of 1:N. The reference device is diode connected through its cascode, so its gate is tied to IREF, the drain of the reference cascode. Both cascode gates are taken to VCASC, which the user biases. The mirror devices lie in one row and the cascodes in a second row above it. Each row is interdigitated in units of two fingers that share a drain, with the reference units placed symmetrically about the middle of the row (ORRO at 1:1 with four reference fingers, OOROO at 1:4 with two), and one dummy finger at each end. The dummies of the mirror row are tied to the rail, and the inner diffusion of each cascode dummy is the source of the end unit. Tap columns at both ends and tap strips under the rail bars tie the body, and a PMOS mirror has its own n-well over both rows.
+
+4.2 Parameters
+--------------
+
+The parameters and their limits are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+     - Rule
+   * - device
+     - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - other names are rejected
+   * - w, l
+     - um, on the 5 nm grid, mirror devices
+     - w at least 0.42 um, l at least 0.5 um
+   * - cascode_w, cascode_l
+     - um, on the 5 nm grid, cascodes
+     - as w and l
+   * - ratio
+     - N of 1:N
+     - a whole number of at least 1
+   * - fingers
+     - fingers of the reference device (the output has N times as many)
+     - even, and a multiple of 4 when N is odd
+
+The ports, in subcircuit order, are IREF, IOUT, VCASC and the rail. The cell name reads ``cascoded_mirror_<n|p>_w<w>_l<l>_cw<cascode_w>_cl<cascode_l>_r<N>_f<fingers>``.
+
+4.3 Instances and results
+-------------------------
+
+The five instances below are listed in signoff/primitives.toml and pass DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` (signoff 1.6c, on the build of commit a42a763).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tag
+     - Instance
+     - Ratio
+     - Rated Iin (nA)
+     - Area (um2)
+   * - n1
+     - cascoded_mirror_n_w4_l4_cw4_cl1_r1_f4
+     - 1:1
+     - 400
+     - 703.8
+   * - p1
+     - cascoded_mirror_p_w4_l4_cw4_cl1_r1_f4
+     - 1:1
+     - 200
+     - 735.3
+   * - n2
+     - cascoded_mirror_n_w2_l2_cw2_cl1_r2_f2
+     - 1:2
+     - 200
+     - 238.6
+   * - p2
+     - cascoded_mirror_p_w3_l3_cw3_cl1_r4_f2
+     - 1:4
+     - 100
+     - 595.8
+   * - n3
+     - cascoded_mirror_n_w0p42_l0p5_cw0p42_cl2_r2_f2
+     - 1:2
+     - 200
+     - 185.0
+
+The bench benches/mirror.sp places each mirror twice, one copy at its rated input current and one at a tenth of it. The output is held 1.0 V from the rail by a voltage source, and the copy error is the difference between the output current and N times the input current, in percent of the latter. VCASC comes from a diode-connected kit device of the mirror's own type (0.42/8 um) fed with a copy of the input current, which puts the mirror drains 0.08 to 0.45 V from the rail over the corners and both currents. The larger error of the two copies is the figure mirror.error_pct, which the specification limits to 1 %. The figures below are on the extracted netlists from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tag
+     - tt (%)
+     - ss_hot (%)
+     - ff_cold (%)
+   * - n1
+     - 0.032
+     - 0.082
+     - 0.025
+   * - p1
+     - 0.012
+     - 0.019
+     - 0.004
+   * - n2
+     - 0.094
+     - 0.121
+     - 0.085
+   * - p2
+     - 0.020
+     - 0.027
+     - 0.007
+   * - n3
+     - 0.190
+     - 0.226
+     - 0.156
+
+The short-channel mirror n3 (L of 0.5 um) has the largest error, because its output conductance is the highest. The output current of the bench agrees within 0.1 % with a plain .dc run of the same netlist at one point each for n1 and p2 (tests/test_mirror.py).
+
+5. Planted faults
 =================
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project before it rebuilds the layouts. All three are caught in the run named above.
