@@ -2,14 +2,14 @@
 # test_mirror.py    measurement checks of the mirror copy-error testbench
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from stimlayout import spice
 from stimlayout.cascoded_mirror import CascodedMirror
+from stimlayout.spice import SpiceError as BenchError, kit_models
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mirror.sp"
@@ -28,7 +28,6 @@ ERROR = "error_pct"
 TIMEOUT_S = 180
 
 INSTANCE = re.compile(r"(?m)^(x([np]\d)([ab])(?:[ \t]+\S+){4})[ \t]+(cascoded_mirror_\w+)[ \t]*$")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def error_pct(iout, ideal):
@@ -39,50 +38,8 @@ def error_pct(iout, ideal):
 # Runner
 # ----------------------------------------------------------------------------
 
-class BenchError(Exception):
-    """ngspice failed, reported an error, or left out a figure."""
-
-
-def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's models cannot be found"
-    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert path.is_file(), f"no kit models at {path}"
-    return path
-
-
 def run_deck(text, folder, required=(ERROR,)):
-    """Run a deck with ngspice in folder and return {name: [values]}."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "mirror.sp"
-    deck.write_text(text)
-    # Point ngspice at the run folder for its start-up file, so that a
-    # ~/.spiceinit cannot change the run.
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as timeout:
-        raise BenchError(f"ngspice ran over {TIMEOUT_S} s") from timeout
-    log = done.stdout + done.stderr
-    (folder / "mirror.log").write_text(log)
-
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}: {log[-400:]}")
-    errors = [line for line in log.splitlines() if "error" in line.lower() and not FIGURE.match(line)]
-    if errors:
-        raise BenchError(f"ngspice reported: {errors[:3]}")
-
-    figures = {}
-    for line in log.splitlines():
-        if match := FIGURE.match(line):
-            try:
-                figures.setdefault(match[1].lower(), []).append(float(match[2]))
-            except ValueError:
-                raise BenchError(f"{match[1]} is not a number: {line.strip()}") from None
-    if missing := [name for name in required if name not in figures]:
-        raise BenchError(f"no figure {', '.join(missing)} in {deck}")
-    return figures
+    return spice.run(text, folder, required, name="mirror.sp", timeout=TIMEOUT_S)
 
 
 def with_models(text, *includes):

@@ -2,12 +2,13 @@
 # test_pair_bench.py    measurement checks of the pair symmetry testbench
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from stimlayout import spice
+from stimlayout.spice import SpiceError as BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "pair.sp"
@@ -24,7 +25,6 @@ IMBALANCE = "cap_imbalance_pct"
 TIMEOUT_S = 60
 
 INSTANCE = re.compile(r"(?im)^(x\S+(?:[ \t]+\S+)+?)[ \t]+(matched_pair_\w+)[ \t]*$")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def imbalance_pct(c_da, c_db):
@@ -35,41 +35,8 @@ def imbalance_pct(c_da, c_db):
 # Runner
 # ----------------------------------------------------------------------------
 
-class BenchError(Exception):
-    """ngspice failed, reported an error, or left out a figure."""
-
-
 def run_deck(text, folder, required=(IMBALANCE,)):
-    """Run a deck with ngspice in folder and return {name: [values]}."""
-    deck = folder / "pair.sp"
-    deck.write_text(text)
-    # Point ngspice at the run folder for its start-up file, so that a
-    # ~/.spiceinit cannot change the run.
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as timeout:
-        raise BenchError(f"ngspice ran over {TIMEOUT_S} s") from timeout
-    log = done.stdout + done.stderr
-    (folder / "pair.log").write_text(log)
-
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}: {log[-400:]}")
-    errors = [line for line in log.splitlines() if "error" in line.lower()]
-    if errors:
-        raise BenchError(f"ngspice reported: {errors[:3]}")
-
-    figures = {}
-    for line in log.splitlines():
-        if match := FIGURE.match(line):
-            try:
-                figures.setdefault(match[1].lower(), []).append(float(match[2]))
-            except ValueError:
-                raise BenchError(f"{match[1]} is not a number: {line.strip()}") from None
-    if missing := [name for name in required if name not in figures]:
-        raise BenchError(f"no figure {', '.join(missing)} in {deck}")
-    return figures
+    return spice.run(text, folder, required, name="pair.sp", timeout=TIMEOUT_S)
 
 
 # ----------------------------------------------------------------------------
