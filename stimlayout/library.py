@@ -9,8 +9,10 @@ from . import magic, symbol
 from .cascoded_mirror import CascodedMirror
 from .guarded import Guarded
 from .matched_pair import MatchedPair
+from .mim_array import MimArray
 from .nwell_ring import NwellRing
 from .ptap_ring import PtapRing
+from .resistor_array import ResistorArray
 
 PRIMITIVES = {
     "matched_pair": MatchedPair,
@@ -18,6 +20,8 @@ PRIMITIVES = {
     "nwell_ring": NwellRing,
     "guarded": Guarded,
     "cascoded_mirror": CascodedMirror,
+    "mim_array": MimArray,
+    "resistor_array": ResistorArray,
 }
 
 

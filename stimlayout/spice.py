@@ -76,3 +76,10 @@ def run(text, folder, required=(), name="bench.sp", timeout=TIMEOUT_S):
     if missing := [figure for figure in required if figure not in found]:
         raise SpiceError(f"no figure {', '.join(missing)} in the log of {deck}")
     return found
+
+
+def with_models(text, *includes, section="tt", temp=27):
+    """A deck with the kit's models of one section, its includes and a temperature after its title."""
+    title, body = text.split("\n", 1)
+    header = [title, f'.lib "{kit_models()}" {section}', *(f'.include "{path}"' for path in includes), f".temp {temp}"]
+    return "\n".join([*header, body])

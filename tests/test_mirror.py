@@ -9,7 +9,7 @@ import pytest
 
 from stimlayout import spice
 from stimlayout.cascoded_mirror import CascodedMirror
-from stimlayout.spice import SpiceError as BenchError, kit_models
+from stimlayout.spice import SpiceError as BenchError, kit_models, with_models
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mirror.sp"
@@ -41,12 +41,6 @@ def error_pct(iout, ideal):
 def run_deck(text, folder, required=(ERROR,)):
     return spice.run(text, folder, required, name="mirror.sp", timeout=TIMEOUT_S)
 
-
-def with_models(text, *includes):
-    """A deck with the kit's typical models, its includes and 27 C, as signoff runs it."""
-    title, body = text.split("\n", 1)
-    header = [title, f'.lib "{kit_models()}" tt', *(f'.include "{path}"' for path in includes), ".temp 27"]
-    return "\n".join([*header, body])
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,357 @@
+# ----------------------------------------------------------------------------
+# test_mim_array.py    MIM array parameters, views and ratio testbench
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from stimlayout import ParameterError, library, magic, spice
+from stimlayout.__main__ import main
+from stimlayout.mim_array import MimArray, palindrome
+from stimlayout.spice import SpiceError as BenchError, kit_models, with_models
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "mim.sp"
+CASES = Path(__file__).resolve().parent / "cases"
+GROUPS = CASES / "mim_groups.sp"
+
+# tag: (cell, first group, second group)
+COMPARISONS = {
+    "m1": ("mim_array_w11_l11_g8x2_r2_c5", "A", "B"),
+    "m2": ("mim_array_w8_l8_g16x2_r2_c9", "A", "B"),
+    "m3b": ("mim_array_w5_l5_g4x4x4_r2_c6", "A", "B"),
+    "m3c": ("mim_array_w5_l5_g4x4x4_r2_c6", "A", "C"),
+    "m4": ("mim_array_w11_l11_g16x48_r8_c8", "A", "B"),
+}
+COPIES = ("ta", "tb", "ba", "bb")
+ERROR = "ratio_error_pct"
+TIMEOUT_S = 120
+
+INSTANCE = re.compile(r"(?m)^x(m\d[bc]?)(t[ab]|b[ab])((?:[ \t]+\S+)+?)[ \t]+(mim_array_\w+)[ \t]*$")
+
+
+def ratio_error_pct(first, second, drawn):
+    return 100 * abs(first / second / drawn - 1)
+
+
+def drawn_ratio(tag):
+    cell, first, second = COMPARISONS[tag]
+    array = MimArray.from_name(cell)
+    return array.groups[array.letters.index(first)] / array.groups[array.letters.index(second)]
+
+
+# ----------------------------------------------------------------------------
+# Rejected parameter sets
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change, parameter, rule", [
+    ({"w": 1.995}, "w", "under the kit's least MIM side"),
+    ({"l": 1.5}, "l", "under the kit's least MIM side"),
+    ({"w": 30.01}, "w", "over the kit's largest MIM side"),
+    ({"w": 0}, "w", "must be positive"),
+    ({"l": -11}, "l", "must be positive"),
+    ({"w": "11u"}, "w", "not a number"),
+    ({"l": None}, "l", "not a number"),
+    ({"w": float("inf")}, "w", "not a finite number"),
+    ({"w": 11.005}, "w", "off the 10 nm grid"),
+    ({"rows": 0}, "rows", "must be positive"),
+    ({"cols": -5}, "cols", "must be positive"),
+    ({"rows": 2.5}, "rows", "not a whole number"),
+    ({"cols": "5"}, "cols", "not a whole number"),
+    ({"groups": (8, 0)}, "groups", "must be positive"),
+    ({"groups": (8, -2)}, "groups", "must be positive"),
+    ({"groups": (8, "2")}, "groups", "not a whole number"),
+    ({"groups": "8x2"}, "groups", "not a list of unit counts"),
+    ({"groups": (10,)}, "groups", "2 to 6"),
+    ({"groups": (6, 2)}, "groups", "do not fill"),
+    ({"groups": (7, 3)}, "groups", "cannot be placed in common centroid in 2 rows"),
+    ({"groups": (6, 6), "cols": 6}, "groups", "cannot be placed in common centroid in 2 rows by 6 columns"),
+    ({"groups": (3, 3), "rows": 1, "cols": 6}, "groups", "cannot be placed in common centroid"),
+])
+def test_rejected(change, parameter, rule):
+    with pytest.raises(ParameterError) as caught:
+        MimArray(**change)
+    assert caught.value.parameter == parameter
+    assert rule in caught.value.rule
+    assert parameter in str(caught.value)
+
+
+@pytest.mark.parametrize("change", [
+    {"w": 2, "l": 2}, {"w": 30, "l": 30}, {"groups": (4, 2, 4), "rows": 2, "cols": 5},
+    {"groups": (3, 2), "rows": 1, "cols": 5}, {"groups": (2, 8)},
+])
+def test_accepted_at_the_limit(change):
+    MimArray(**change)
+
+
+def test_bad_cell_writes_nothing(tmp_path):
+    config = tmp_path / "bad.toml"
+    config.write_text('[library]\ncells = ["mim_array_w11_l11_g8x2_r2_c5", "mim_array_w1p5_l11_g8x2_r2_c5"]\n')
+    out = tmp_path / "build"
+    assert main(["build", str(config), "--out", str(out)]) == 1
+    assert not out.exists() or not any(out.rglob("*.*"))
+
+
+def test_tcl_check_rejects(tmp_path):
+    script = library.generator_script("mim_array", "groups {6 4} rows 2 cols 5 pattern AABAA cell lopsided",
+                                      tmp_path / "lopsided.gds")
+    with pytest.raises(magic.MagicError, match="common centroid"):
+        magic.run(script, tmp_path)
+    assert not (tmp_path / "lopsided.gds").exists()
+
+
+# ----------------------------------------------------------------------------
+# Names and placement
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", sorted({cell for cell, _, _ in COMPARISONS.values()} | {"mim_array_w2_l2_g4x4x4_r2_c6"}))
+def test_name_round_trip(cell):
+    array = MimArray.from_name(cell)
+    assert array.name == cell
+    assert library.primitive(cell) == array
+
+
+@pytest.mark.parametrize("name", [
+    "mim_array_w11_l11_g8_r2_c5",
+    "mim_array_w11p0_l11_g8x2_r2_c5",
+    "mim_array_w11_l11_g8x2_r2",
+    "mim_array_w1p5_l11_g8x2_r2_c5",
+])
+def test_bad_names(name):
+    with pytest.raises(ValueError):
+        library.primitive(name)
+
+
+@pytest.mark.parametrize("counts", [(4, 1), (1, 4), (2, 2, 2), (3, 2), (6, 2, 1), (1, 8)])
+def test_every_group_shares_the_centre(counts):
+    pattern = palindrome(list(counts))
+    assert pattern == pattern[::-1]
+    centre = (len(pattern) - 1) / 2
+    for letter, count in zip("ABCDEF", counts):
+        places = [index for index, found in enumerate(pattern) if found == letter]
+        assert len(places) == count
+        assert sum(places) / count == pytest.approx(centre)
+
+
+def test_netlist_counts_units_and_dummy_ring():
+    array = MimArray(11, 11, (8, 2), 2, 5)
+    text = array.netlist()
+    assert f".subckt {array.name} TA BA TB BB DUMMY" in text
+    rows = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert sum(row[1:3] == ["TA", "BA"] for row in rows) == 8
+    assert sum(row[1:3] == ["TB", "BB"] for row in rows) == 2
+    # a ring one unit wide around 2 x 5 units
+    assert sum(row[1:3] == ["DUMMY", "DUMMY"] for row in rows) == 4 * 7 - 2 * 5
+    assert all(row[3:] == ["sky130_fd_pr__cap_mim_m3_1", "w=11", "l=11"] for row in rows)
+    assert "m=" not in text
+
+
+# ----------------------------------------------------------------------------
+# Runner
+# ----------------------------------------------------------------------------
+
+def run_deck(text, folder, required=(ERROR,)):
+    return spice.run(text, folder, required, name="mim.sp", timeout=TIMEOUT_S)
+
+
+
+# ----------------------------------------------------------------------------
+# Deck with group capacitors in place of the arrays
+# ----------------------------------------------------------------------------
+
+def stand_in_deck(values, include=GROUPS):
+    """The testbench with every array replaced by group capacitors.
+
+    values[tag] = (C first, C second, top parasitic, bottom parasitic) in fF.
+    The parasitics are put on the second group, so its top and bottom
+    readings differ from each other.
+    """
+    def replace(match):
+        tag, _, nodes, cell = match.groups()
+        array = MimArray.from_name(cell)
+        first, second, top, bottom = values[tag]
+        _, one, two = COMPARISONS[tag]
+        sizes = {letter.lower(): 1000.0 for letter in array.letters}
+        sizes[one.lower()] = first
+        sizes[two.lower()] = second
+        parameters = [f"c{letter}={size}f" for letter, size in sizes.items()]
+        parameters += [f"pt{letter}=1e-6f pb{letter}=1e-6f" for letter in sizes]
+        parameters += [f"pt{two.lower()}={top}f pb{two.lower()}={bottom}f"]
+        return f"{match[0].split()[0]}{nodes}  mim_groups_{len(array.letters)}  {' '.join(parameters)}"
+
+    body, count = INSTANCE.subn(replace, DECK.read_text())
+    assert count == len(COPIES) * len(COMPARISONS), f"{DECK.name} places {count} arrays"
+    return with_models(body, include)
+
+
+def off_by(fraction, top=1e-6, bottom=1e-6):
+    """First group off its drawn share by fraction, against a 100 fF second group."""
+    return {tag: (100 * drawn_ratio(tag) * (1 + fraction), 100, top, bottom) for tag in COMPARISONS}
+
+
+# ----------------------------------------------------------------------------
+# Deck structure
+# ----------------------------------------------------------------------------
+
+def test_deck_drives_each_plate_of_both_groups():
+    placed = INSTANCE.findall(DECK.read_text())
+    for tag, (cell, first, second) in COMPARISONS.items():
+        ports = MimArray.from_name(cell).ports
+        copies = {copy: nodes.split() for found, copy, nodes, name in placed if found == tag and name == cell}
+        assert sorted(copies) == sorted(COPIES), f"{tag} places {sorted(copies)}"
+        for copy, nodes in copies.items():
+            assert len(nodes) == len(ports), f"{tag}{copy} takes {len(ports)} ports"
+            plate = "T" if copy[0] == "t" else "B"
+            letter = first if copy[1] == "a" else second
+            driven = [port for port, node in zip(ports, nodes) if node != "mid"]
+            assert driven == [f"{plate}{letter}"], f"{tag}{copy} drives {driven}"
+            assert nodes[ports.index(f"{plate}{letter}")] == f"{tag}_{copy}"
+
+
+def test_deck_counts_match_the_cells():
+    text = DECK.read_text()
+    for tag, (cell, first, second) in COMPARISONS.items():
+        array = MimArray.from_name(cell)
+        na = int(re.search(rf"(?m)^let na_{tag} = (\d+)$", text)[1])
+        nb = int(re.search(rf"(?m)^let nb_{tag} = (\d+)$", text)[1])
+        assert (na, nb) == (array.groups[array.letters.index(first)], array.groups[array.letters.index(second)])
+
+
+def test_deck_leaves_models_and_temperature_to_signoff():
+    text = DECK.read_text().lower()
+    assert not re.search(r"(?m)^\s*\.(lib|temp|include|inc)\b", text)
+    assert not re.search(r"(?m)^\s*\.subckt\b", text)
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def test_drawn_ratio_reads_zero(tmp_path):
+    figures = run_deck(stand_in_deck(off_by(0)), tmp_path)
+    assert len(figures[ERROR]) == len(COMPARISONS)
+    assert all(value < 1e-3 for value in figures[ERROR])
+
+
+@pytest.mark.parametrize("fraction, over", [(0.0051, True), (0.0049, False), (-0.0051, True), (-0.0049, False)])
+def test_limit(tmp_path, fraction, over):
+    figures = run_deck(stand_in_deck(off_by(fraction)), tmp_path)
+    assert len(figures[ERROR]) == len(COMPARISONS)
+    assert all((value > 0.5) == over for value in figures[ERROR])
+
+
+def test_ratio_above_and_below_read_alike(tmp_path):
+    above = run_deck(stand_in_deck(off_by(0.003)), tmp_path / "above")
+    below = run_deck(stand_in_deck(off_by(-0.003)), tmp_path / "below")
+    assert above[ERROR] == [pytest.approx(0.3, rel=1e-3)] * len(COMPARISONS)
+    assert below[ERROR] == [pytest.approx(0.3, rel=1e-3)] * len(COMPARISONS)
+
+
+def test_groups_compared_in_both_orders(tmp_path):
+    # m1 holds its larger group first and m4 second; the same excess on the
+    # first group, or the same shortfall on the second, reads the same
+    excess = {tag: (100 * drawn_ratio(tag) * 1.004, 100, 1e-6, 1e-6) for tag in COMPARISONS}
+    shortfall = {tag: (100 * drawn_ratio(tag), 100 / 1.004, 1e-6, 1e-6) for tag in COMPARISONS}
+    for values, folder in ((excess, "excess"), (shortfall, "shortfall")):
+        figures = run_deck(stand_in_deck(values), tmp_path / folder)
+        assert figures[ERROR] == [pytest.approx(0.4, rel=1e-3)] * len(COMPARISONS)
+    assert drawn_ratio("m1") > 1 > drawn_ratio("m4")
+
+
+@pytest.mark.parametrize("top, bottom", [(0.3, 0.1), (0.1, 0.3)], ids=["top_worse", "bottom_worse"])
+def test_larger_plate_error_is_picked(tmp_path, top, bottom):
+    figures = run_deck(stand_in_deck(off_by(0, top=top, bottom=bottom)), tmp_path)
+    worse = ratio_error_pct(100, 100 + max(top, bottom), 1)
+    assert figures[ERROR] == [pytest.approx(worse, rel=1e-3)] * len(COMPARISONS)
+
+
+def test_each_comparison_reports_its_own_values(tmp_path):
+    values = {"m1": (800, 200, 1e-6, 1e-6), "m2": (1608, 100, 1e-6, 1e-6), "m3b": (50, 50.1, 1e-6, 1e-6),
+              "m3c": (50, 50, 0.2, 1e-6), "m4": (100, 301, 1e-6, 0.5)}
+    names = [f"c_{plate}_{group}_ff_{tag}" for tag in COMPARISONS for plate in ("top", "bottom") for group in "ab"]
+    figures = run_deck(stand_in_deck(values), tmp_path, (ERROR, *names))
+    expected = []
+    for tag, (first, second, top, bottom) in values.items():
+        assert figures[f"c_top_a_ff_{tag}"] == [pytest.approx(first, rel=1e-3)]
+        assert figures[f"c_top_b_ff_{tag}"] == [pytest.approx(second + top, rel=1e-3)]
+        assert figures[f"c_bottom_b_ff_{tag}"] == [pytest.approx(second + bottom, rel=1e-3)]
+        errors = [ratio_error_pct(first, second + parasitic, drawn_ratio(tag)) for parasitic in (top, bottom)]
+        expected.append(pytest.approx(max(errors), rel=1e-3, abs=1e-6))
+    assert figures[ERROR] == expected
+
+
+# ----------------------------------------------------------------------------
+# Broken netlists
+# ----------------------------------------------------------------------------
+
+def test_missing_netlist_fails(tmp_path):
+    deck = stand_in_deck(off_by(0), include=tmp_path / "absent" / "mim_groups.sp")
+    with pytest.raises(BenchError, match="ngspice"):
+        run_deck(deck, tmp_path)
+
+
+def test_garbled_netlist_fails(tmp_path):
+    deck = stand_in_deck(off_by(0), include=CASES / "mim_garbled.sp")
+    with pytest.raises(BenchError, match="ngspice"):
+        run_deck(deck, tmp_path)
+
+
+def test_runner_rejects_errors_after_clean_exit(tmp_path):
+    deck = stand_in_deck(off_by(0)).replace("i(v{$tag}_tb)", "i(v{$tag}_absent)")
+    with pytest.raises(BenchError, match="reported"):
+        run_deck(deck, tmp_path)
+
+
+def test_runner_rejects_missing_figure(tmp_path):
+    deck = stand_in_deck(off_by(0)).replace(f'"{ERROR} =', '"error =')
+    with pytest.raises(BenchError, match="no figure"):
+        run_deck(deck, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Hand calculation on the schematic
+# ----------------------------------------------------------------------------
+
+def kit_parameter(path, name):
+    match = re.search(rf"(?m)^\+?\s*{name}\s*=\s*([-+0-9.eE]+)", path.read_text())
+    assert match, f"no {name} in {path}"
+    return float(match[1])
+
+
+def test_group_capacitance_matches_area_and_fringe(tmp_path):
+    """Group A of m1 on its schematic, against the kit's area and fringe capacitance at tt."""
+    netlist = tmp_path / "arrays.spice"
+    cells = sorted({cell for cell, _, _ in COMPARISONS.values()})
+    netlist.write_text("\n".join(MimArray.from_name(cell).netlist() for cell in cells))
+    figures = run_deck(with_models(DECK.read_text(), netlist), tmp_path / "bench", (ERROR, "c_top_a_ff_m1"))
+
+    lin = kit_models().parent / "rescap" / "res_typical__cap_typical__lin.spice"
+    area_f_um2 = kit_parameter(lin, "camimc")
+    fringe_f_um = kit_parameter(lin, "cpmimc")
+    array = MimArray.from_name(COMPARISONS["m1"][0])
+    unit = area_f_um2 * array.w * array.l + fringe_f_um * 2 * (array.w + array.l)
+    expected_ff = array.groups[0] * unit * 1e15
+
+    assert 1900 < expected_ff < 2100
+    assert figures["c_top_a_ff_m1"] == [pytest.approx(expected_ff, rel=0.05)]
+    # and the schematic holds the drawn ratio
+    assert all(value < 0.01 for value in figures[ERROR])
+
+
+# ----------------------------------------------------------------------------
+# Deck of the 2 um array
+# ----------------------------------------------------------------------------
+
+def analysis(deck):
+    """The control block of a deck, with its comparison tags and unit counts left out."""
+    block = deck.read_text().split(".control", 1)[1]
+    block = re.sub(r"(?m)^let n[ab]_\w+ = \d+\n", "", block)
+    return re.sub(r"(?m)^foreach tag .*$", "foreach tag", block)
+
+
+def test_small_deck_measures_as_the_main_deck():
+    small = DECK.with_name("mim_small.sp")
+    assert analysis(small) == analysis(DECK)
+    assert set(re.findall(r"mim_array_\w+", small.read_text())) == {"mim_array_w2_l2_g4x4x4_r2_c6"}
