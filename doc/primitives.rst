@@ -277,7 +277,252 @@ The bench benches/mirror.sp places each mirror twice, one copy at its rated inpu
 
 The short-channel mirror n3 (L of 0.5 um) has the largest error, because its output conductance is the highest. The output current of the bench agrees within 0.1 % with a plain .dc run of the same netlist at one point each for n1 and p2 (tests/test_mirror.py).
 
-5. Planted faults
+5. MIM unit array
+=================
+
+5.1 Layout
+----------
+
+The array holds equal cap_mim_m3_1 units drawn by the kit's own generator, in the given rows and columns. Every group takes whole columns, and the column pattern is a palindrome (``AABAA`` for groups of 8 and 2 units in 2 rows by 5 columns), so each group has its centroid on the centre of the array in both directions. A ring of dummy units one unit wide surrounds the active units. Each dummy has its top plate tied to its bottom plate, and the whole ring is on the port DUMMY.
+
+Within a column the bottom plates are joined in met3 and the top plates in met4. Each active column leaves the array by one lead per plate in the channel on its left: the top plate upwards in met4 and the bottom plate downwards in met3. Every lead runs to the same height, so every column carries the same lead. Above and below the array each group has one bus track, between shield tracks on DUMMY. The length of each bus is in proportion to the unit count of its group, so every group carries the same bus per unit. The bus factor is set by the group whose columns are spread widest, and the shields are widened to cover the longest bus. A met3 shield on DUMMY runs in every channel, so each column sees the same metal on both sides whatever group its neighbours belong to.
+
+5.2 Parameters
+--------------
+
+The parameters and their limits are given below. A parameter set that breaks a rule is rejected in Python with the parameter and the rule named, before Magic runs and before any file is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+     - Rule
+   * - w, l
+     - unit side in um
+     - 2 to 30 um, on a 10 nm grid because the unit is centred on its plate
+   * - groups
+     - unit count of each group
+     - 2 to 6 groups, together filling rows by columns, at most 256 units
+   * - rows, cols
+     - active units, without the dummy ring
+     - each group a whole number of columns, and at most one group with an odd number of columns, which needs an odd column count
+
+The ports, in subcircuit order, are TA, BA, TB, BB (and TC, BC, ...) and DUMMY, with the top plate first. A group's capacitance is its unit count times the unit value of the kit (about 249 fF for an 11 um unit at tt) plus its wiring.
+
+5.3 Instances and results
+-------------------------
+
+The instances below pass DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` (signoff 1.6c, on the build of commit e6787b0). The area and wiring capacitance are signoff's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Pattern
+     - Area (um2)
+     - Wiring (fF)
+     - Bench
+   * - mim_array_w11_l11_g8x2_r2_c5
+     - AABAA
+     - 7297
+     - 312
+     - mim (m1)
+   * - mim_array_w8_l8_g16x2_r2_c9
+     - AAAABAAAA
+     - 7681
+     - 357
+     - mim (m2)
+   * - mim_array_w5_l5_g4x4x4_r2_c6
+     - ABCCBA
+     - 3682
+     - 185
+     - mim (m3b, m3c)
+   * - mim_array_w11_l11_g16x48_r8_c8
+     - BABBBBAB
+     - 36538
+     - 1443
+     - mim (m4)
+   * - mim_array_w2_l2_g4x4x4_r2_c6
+     - ABCCBA
+     - 1887
+     - 103
+     -
+
+The first instance has the shape of Cmem and Cc in the driver (about 2.0 pF against 0.5 pF), and the second a Cc near 0.27 pF. The largest array (100 units with the ring) takes 1.4 to 1.7 s to extract with ``signoff extract``, and 2.2 to 2.6 s with wire resistance.
+
+The bench benches/mim.sp places four copies of each array for each pair of groups compared. Each copy drives one plate of one group with 1 V AC at 1 MHz while every other port, DUMMY included, is held at VDD/2. The capacitance is read from the source current. The ratio error is the measured ratio against the drawn ratio, in percent, taken once from the top plates and once from the bottom plates, and the larger of the two is judged against the limit of 0.5 %. The figures below are on the extracted netlists from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Drawn ratio
+     - C first at tt (fF)
+     - C second at tt (fF)
+     - Error tt (%)
+     - Error ss_hot (%)
+     - Error ff_cold (%)
+   * - m1 (A, B)
+     - 8 : 2
+     - 2114.8
+     - 528.8
+     - 0.034
+     - 0.030
+     - 0.039
+   * - m2 (A, B)
+     - 16 : 2
+     - 2282.7
+     - 285.4
+     - 0.084
+     - 0.074
+     - 0.095
+   * - m3b (A, B)
+     - 4 : 4
+     - 239.3
+     - 239.2
+     - 0.017
+     - 0.015
+     - 0.019
+   * - m3c (A, C)
+     - 4 : 4
+     - 239.3
+     - 239.2
+     - 0.065
+     - 0.058
+     - 0.075
+   * - m4 (A, B)
+     - 16 : 48
+     - 4209.8
+     - 12627.7
+     - 0.019
+     - 0.017
+     - 0.022
+
+Any coupling between two groups adds the same capacitance to both, so it does not scale with the unit count. With 2 um units the wiring is more than a quarter of each group, and the ratio misses the limit. Units of 5 um or more are rated for the ratio, and the 2 um instance is signed off in DRC, LVS and extraction only. Its ratio is measured on every run by the bench benches/mim_small.sp, the same measurement as above, under the project's row mim_ratio_2um, which is printed and gates nothing. The same run gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Drawn ratio
+     - Error tt (%)
+     - Error ss_hot (%)
+     - Error ff_cold (%)
+   * - s3b (A, B), 2 um units
+     - 4 : 4
+     - 0.201
+     - 0.174
+     - 0.233
+   * - s3c (A, C), 2 um units
+     - 4 : 4
+     - 1.135
+     - 0.981
+     - 1.314
+
+6. Poly resistor array
+======================
+
+6.1 Layout
+----------
+
+The array is one row of equal units of one of the kit's poly resistors (res_high_po, res_xhigh_po or res_generic_po), drawn by the kit's generator. The active units follow a palindrome of group letters (``ABAABA`` for groups of 4 and 2), so every group has its centroid on the centre of the row. The given number of dummy units is placed at each end, with both ends on VSS. A p-tap ring on VSS surrounds the row and is the body of every unit.
+
+The units of a group are joined in series from left to right by met2 jumpers, turning at alternate ends. Every unit end rises in met1 to the same height and reaches met2 through one via1, including the ends that carry the group's terminals, whose pins are met2 pads beyond the last jumper track. Each unit has one end above and one below the row, so every group carries the same end, stub and via resistance per unit, and only the met2 jumper lengths differ between groups.
+
+6.2 Parameters
+--------------
+
+The parameters and their limits are given below. A parameter set that breaks a rule is rejected in Python with the parameter and the rule named, before Magic runs and before any file is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+     - Rule
+   * - unit
+     - res_high_po, res_xhigh_po, res_generic_po
+     - other names are rejected
+   * - w
+     - unit width in um
+     - 0.35, 0.69, 1.41, 2.85 or 5.73 um for res_high_po and res_xhigh_po, at least 0.33 um for res_generic_po
+   * - l
+     - unit length in um, on a 10 nm grid
+     - at least 0.5 um (res_high_po, res_xhigh_po) or 1.65 um (res_generic_po)
+   * - groups
+     - unit count of each group
+     - 2 to 6 groups, at most one of odd size, at most 64 units
+   * - dummies
+     - dummy units at each end
+     - 1 to 4
+
+The ports, in subcircuit order, are A1, A2, B1, B2 (and C1, C2, ...) and VSS.
+
+6.3 Instances and results
+-------------------------
+
+The instances below pass DRC, LVS and extraction in the run named in 5.3. They are extracted with wire resistance (``parasitics = "rc"``), which Magic completed on all three even though the cells hold no MOS device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Pattern
+     - Area (um2)
+     - Bench
+   * - resistor_array_high_po_w1p41_l2p05_g4x2_d2
+     - ABAABA
+     - 448
+     - resarray (r1)
+   * - resistor_array_xhigh_po_w0p69_l4_g2x4_d1
+     - BABBAB
+     - 299
+     - resarray (r2)
+   * - resistor_array_generic_po_w1_l8_g3x2_d2
+     - ABABA
+     - 468
+     - resarray (r3)
+
+Group A of the first instance is the reference resistor of the trim read path, near 3 kOhm against a group of half its size.
+
+The bench benches/resarray.sp forces the same DC current from VDD into terminal 1 of both groups of each array, with terminal 2 and VSS at 0 V. Every unit then sees the same voltage whatever its group, which keeps the voltage coefficient of the units out of the ratio. The current is 100 uA for r1, 10 uA for r2 and 200 uA for r3, near 0.1 V a unit. Each group's resistance is the terminal voltage over the current, contacts and wiring included. The ratio error is the measured ratio against the drawn ratio in percent, against the limit of 0.5 %. The figures below are on the extracted netlists from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Drawn ratio
+     - R first at tt (Ohm)
+     - R second at tt (Ohm)
+     - Error tt (%)
+     - Error ss_hot (%)
+     - Error ff_cold (%)
+   * - r1
+     - 4 : 2
+     - 3107.5
+     - 1555.2
+     - 0.090
+     - 0.079
+     - 0.106
+   * - r2
+     - 2 : 4
+     - 25317
+     - 50627
+     - 0.012
+     - 0.012
+     - 0.012
+   * - r3
+     - 3 : 2
+     - 2375.4
+     - 1584.2
+     - 0.037
+     - 0.033
+     - 0.041
+
+The error of r1 comes from the met2 jumpers. Group A spans 5 unit pitches of jumper for its 4 units and group B 3 pitches for its 2 units. On the schematic at tt the same bench gives 3000.1 Ohm for group A of r1. The kit's res_high_po parameters give 3003 Ohm for it by hand, as sheet resistance (325 Ohm) times the effective squares plus the head resistance of each unit. For group A of m1 the schematic gives 1989 fF, and the kit's area capacitance (2 fF/um2) and fringe capacitance (0.19 fF/um) give 2003 fF.
+
+7. Planted faults
 =================
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project before it rebuilds the layouts. All three are caught in the run named above.
