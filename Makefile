@@ -7,7 +7,7 @@ BUILD   ?= build
 JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all layouts tools check-rings test clean
+.PHONY: all layouts tools check-rings sizes sizing-figures sizing-crossings test clean
 
 all: tools layouts
 
@@ -27,6 +27,20 @@ tools:
 
 layouts: tools
 	$(PYTHON) -m stimlayout build signoff/primitives.toml --out $(BUILD) --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Sizing (run outside CI, which reads the committed tables and sizes)
+# ----------------------------------------------------------------------------
+
+sizes:
+	$(PYTHON) -m stimlayout.devices --runs $(BUILD)/sizing/devices
+	$(PYTHON) -m stimlayout.sizing sizes --runs $(BUILD)/sizing
+
+sizing-figures:
+	$(PYTHON) -m stimlayout.sizing figures --runs $(BUILD)/sizing
+
+sizing-crossings:
+	$(PYTHON) -m stimlayout.sizing crossings --runs $(BUILD)/sizing
 
 # ----------------------------------------------------------------------------
 # Guard-ring check on every layout that holds a ring

@@ -195,9 +195,9 @@ def test_runner_rejects_missing_figure(tmp_path):
 # Cross-check against a plain DC sweep
 # ----------------------------------------------------------------------------
 
-# The testbench's bias for one mirror, restated by hand. NMOS outputs are held
-# at 1.0 V and PMOS outputs at vdd - 1.0 V, and a sweep of that hold over one
-# point gives the output current.
+# The testbench's bias for one mirror, written out again apart from the deck.
+# NMOS outputs are held at 1.0 V and PMOS outputs at vdd - 1.0 V, and a sweep
+# of that hold over one point gives the output current.
 PLAIN = {
     "n": """plain dc run of one NMOS mirror
 .lib "{models}" tt
