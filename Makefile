@@ -6,10 +6,12 @@ PYTHON  ?= python3
 BUILD   ?= build
 JOBS    ?= $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
 
-.PHONY: all layouts tools check-rings sizes sizing-figures sizing-crossings test clean
+.PHONY: all layouts netlists tools check-rings sizes sizing-figures sizing-crossings test clean
 
-all: tools layouts
+all: tools layouts netlists
 
 # ----------------------------------------------------------------------------
 # Tools
@@ -29,12 +31,33 @@ layouts: tools
 	$(PYTHON) -m stimlayout build signoff/primitives.toml --out $(BUILD) --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
+# Driver netlist from its schematic, for signoff
+# ----------------------------------------------------------------------------
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLISTS := $(abspath $(BUILD))/spice
+SCRATCH  := $(abspath $(BUILD))/xschem
+
+netlists: tools $(BUILD)/spice/driver.spice
+
+# xschem keeps only the last --tcl option, so every setting goes in one. A
+# scratch HOME and XSCHEM_TMP_DIR keep parallel runs and ~/.xschem apart.
+$(BUILD)/spice/driver.spice: xschem/driver.sch xschem/driver.sym xschem/ota.sch xschem/ota.sym
+	@mkdir -p $(NETLISTS) $(SCRATCH)/home/.xschem
+	cd $(SCRATCH) && HOME=$(SCRATCH)/home xschem --rcfile $(XSCHEMRC) -n -s -q -x -r \
+	    --tcl "set undo_type memory; set bespice_listen_port {}; set XSCHEM_TMP_DIR {$(SCRATCH)}; append XSCHEM_LIBRARY_PATH {:$(CURDIR)/xschem}; set top_is_subckt 1" \
+	    -o $(NETLISTS) -N driver.spice $(CURDIR)/xschem/driver.sch </dev/null >$(SCRATCH)/driver.log 2>&1
+	@if grep -q "IS MISSING" $@ || ! grep -q "^\.subckt driver " $@; then \
+	    echo "make: xschem wrote no whole netlist of xschem/driver.sch, see $(SCRATCH)/driver.log" >&2; rm -f $@; exit 1; fi
+
+# ----------------------------------------------------------------------------
 # Sizing (run outside CI, which reads the committed tables and sizes)
 # ----------------------------------------------------------------------------
 
 sizes:
 	$(PYTHON) -m stimlayout.devices --runs $(BUILD)/sizing/devices
 	$(PYTHON) -m stimlayout.sizing sizes --runs $(BUILD)/sizing
+	$(PYTHON) -m stimlayout.driver_schematic
 
 sizing-figures:
 	$(PYTHON) -m stimlayout.sizing figures --runs $(BUILD)/sizing

@@ -12,7 +12,7 @@ A finding is closed when the test or signoff run that covers it passes. Until th
 2. Findings on the plan
 =======================
 
-The ten findings of the design review of the plan are listed below, worst first. No test or signoff run covers any of them yet, so the last column names the run that will cover each and the pending rows that stand until it passes.
+The ten findings of the design review of the plan are listed below, worst first. The last column names the run that covers each, or will cover it, and the pending rows that stand until it passes on the extracted driver.
 
 .. list-table::
    :header-rows: 1
@@ -27,17 +27,17 @@ The ten findings of the design review of the plan are listed below, worst first.
      - M1 inverts from gate to VD (gain near -200 at 10 uA) while M2 follows (near +0.75). With fixed OTA inputs one of the two loops has positive feedback and VD runs to a rail.
      - blocker
      - Four input switches, driven from WR and EN, swap the OTA inputs between setup and active. Their charge is counted in the injection budget.
-     - transfer and stability benches in signoff driver. Pending ``driver:spec:pm_setup``, ``driver:spec:pm_active``, ``driver:spec:inl``.
+     - Schematic: the stability bench reads a positive DC loop gain in both phases at 10 and 250 uA (106.8 to 113.9 dB in setup, 90.1 to 94.7 dB active) and the transfer bench copies within 0.73 uA INL at tt, ss_hot and ff_cold (doc/driver_schematic.rst, section 6). ``test_input_swap`` of tests/test_driver_schematic.py holds the four switches and their controls. Pending ``driver:spec:inl``, ``driver:spec:pm_setup``, ``driver:spec:pm_active`` until the extracted driver is run.
    * - R2
      - The setup loop at 10 uA and ss_hot, with Cc to ground on VD, has an OTA gm of 4 uS on 1 pF, gm1 of 0.2 mS, a VD pole near 0.4 MHz and a crossover near 6 MHz. The phase margin is 6 to 15 degrees (33 to 46 degrees at 250 uA), and more capacitance on VD makes it worse.
      - blocker
      - Cc is a Miller capacitor from VD to the OTA output net, ahead of the phase switches. A series resistor between Cmem and M1's gate is the alternative. Both loops are shown stable at 10 and 250 uA on the schematic before layout.
-     - stability bench at the three corners. Pending ``driver:spec:pm_setup``, ``driver:spec:pm_active``, ``driver:spec:inl``.
+     - Schematic: the stability bench with Cc of 1 pF as a Miller capacitor from VD to the OTA output gives at least 74.8 degrees in setup and 60.9 degrees active, at 10 and 250 uA and at the three corners. Cc of 0.3 pF on the same OTA gives 37.0 degrees active at ff_cold. The lead resistor was not needed (doc/driver_schematic.rst, section 6.2). Pending ``driver:spec:pm_setup``, ``driver:spec:pm_active`` until the extracted driver is run.
    * - R3
      - The stability bench held the stored gate node in both runs. In setup that node is the OTA's own output, so the return ratio is zero and pm_setup has no unity crossing.
      - major
      - The gate is held only in the active-phase run. The setup run holds nothing and carries the IIN line capacitance.
-     - setup run of the stability bench. Pending ``driver:spec:pm_setup``.
+     - Schematic: the setup run of the stability bench holds nothing and carries 0.5 pF on IIN, and finds its unity crossing at 0.30 to 0.68 MHz. Only the active run holds the gate, through a 1e15 H inductor. The bench's tests (tests/test_stability_bench.py) check the probe against a two-pole loop in closed form and on a stand-in driver. Pending ``driver:spec:pm_setup`` until the extracted driver is run.
    * - R4
      - A half-size dummy of a 0.42/0.5 um switch would be 0.21 um wide, under the kit minimum. The smallest legal pair puts about four minimum diffusions (0.64 pA at 85 C) and about 80 fF of M1's gate on Cmem. With Cmem at 1 pF the drift is near 1.3 % and fails, and a quarter Cmem gives only 0.88 % when one diffusion is counted, so the planted case would be missed.
      - major
@@ -47,7 +47,7 @@ The ten findings of the design review of the plan are listed below, worst first.
      - Outside WR the IIN line has no current path. An ideal source charges it to junction breakdown (12.6 V), or into VDD through a PMOS, and the next write dumps that charge into VD. The pattern bench cannot hand off between channels.
      - major
      - Every bench gates the DAC source with WR and puts 0.5 pF on IIN, and the pattern bench leaves 100 ns between writes. A real DAC parks its current in a dump path between writes.
-     - transfer, pattern and quiescent benches. Pending ``driver:spec:pattern``, ``driver:spec:inl``.
+     - The transfer, stability and quiescent benches gate the DAC source with WR and put 0.5 pF on IIN, which their tests check. The driver opens the Cmem switch before the DAC switch (5 to 11 ns apart, tests/test_driver_schematic.py). The pattern bench is not built yet. Pending ``driver:spec:pattern``, ``driver:spec:inl_dac_skew`` (missed at -10 ns of skew on the schematic).
    * - R6
      - The rout bench held M1's gate with a source and could not see coupling from OUT onto the floating gate. At 250 uA a coupling of 0.09 fF from OUT to the Cmem net gives about 5 MOhm, while the held .ac still reports gigaohms.
      - major
@@ -77,7 +77,7 @@ The ten findings of the design review of the plan are listed below, worst first.
 3. Second review of the plan
 ============================
 
-The two cases below were found by reading the plan and the specification. The first concerns the driver, which is not built yet. The second was shown on the built guard rings and is fixed in the ring check.
+The two cases below were found by reading the plan and the specification. The first concerns the driver and is shown on its schematic. The second was shown on the built guard rings and is fixed in the ring check.
 
 3.1 DAC current stopping before the Cmem switch opens
 ------------------------------------------------------
@@ -110,8 +110,8 @@ The state of both cases is given below.
      - Pending rows or cover
    * - 1
      - current driver and transfer bench
-     - not built yet
-     - ``driver:spec:inl_dac_skew``, a row of the project's own driver configuration with the limit of the inl row (2.5 uA), judged at both skew limits.
+     - missed on the schematic
+     - The driver opens the Cmem switch before the DAC switch, and the transfer bench takes dac_skew_ns and wr_fall_ns. At +10 ns the INL is under 0.04 uA. At -10 ns it is 5.5 to 7.5 uA, because the DAC stops while the Cmem switch is still closed and Cc couples the fall of VD onto Cmem (doc/driver_schematic.rst, section 6.4). ``driver:spec:inl_dac_skew`` and ``driver:spec:inl_dac_skew/schematic`` stay pending.
    * - 2
      - ring check
      - fixed

@@ -1,0 +1,190 @@
+# ----------------------------------------------------------------------------
+# driver_schematic.py    writes xschem/driver.sch from the sizes file
+# ----------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from .sizing import ROOT, SIZES
+
+SCHEMATIC = ROOT / "xschem" / "driver.sch"
+OTA_SYMBOL = ROOT / "xschem" / "ota.sym"
+GENERATOR = "python -m stimlayout.driver_schematic"
+
+NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
+PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
+MIM = "sky130_fd_pr/cap_mim_m3_1.sym"
+
+# pin places of the kit symbols, relative to the instance
+KIT_PINS = {
+    NFET: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    PFET: {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+    MIM:  {"c0": (0, -30), "c1": (0, 30)},
+}
+
+PORTS = (("VDD", "iopin"), ("VSS", "iopin"), ("IIN", "ipin"), ("VIN", "ipin"),
+         ("IBIAS", "ipin"), ("WR", "ipin"), ("EN", "ipin"), ("OUT", "opin"))
+OTA_NETS = {"VDD": "VDD", "VSS": "VSS", "INP": "inp", "INN": "inn", "IBIAS": "IBIAS", "OUT": "amp"}
+
+# MIM unit of Cmem and Cc, about 0.1 pF at the kit's 2 fF/um2
+UNIT_UM = 7.07
+UNIT_PF = 2e-3 * UNIT_UM * UNIT_UM
+
+
+class DriverSchematicError(ValueError):
+    """A sizes file or OTA symbol that cannot give the driver schematic."""
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.labels = 0
+
+    def label(self, x, y, net, right):
+        self.labels += 1
+        self.lines.append(f"C {{devices/lab_pin.sym}} {x:g} {y:g} 0 {1 if right else 0} "
+                          f"{{name=l{self.labels} sig_type=std_logic lab={net}}}")
+
+    def place(self, symbol, x, y, properties, nets, pins=None):
+        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{properties}}}")
+        for pin, net in nets.items():
+            dx, dy = (pins or KIT_PINS[symbol])[pin]
+            self.label(x + dx, y + dy, net, dx > 0)
+
+    def mos(self, name, x, y, drain, gate, source, w, l, fingers=1, pmos=False):
+        model = "pfet_g5v0d10v5" if pmos else "nfet_g5v0d10v5"
+        properties = (f"name={name} W={w:g} L={l:g} nf={fingers} mult=1 "
+                      'ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
+                      'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
+                      'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0 '
+                      f"model={model} spiceprefix=X")
+        body = "VDD" if pmos else "VSS"
+        self.place(PFET if pmos else NFET, x, y, properties, {"D": drain, "G": gate, "S": source, "B": body})
+
+    def inverter(self, name, x, y, a, out, wn=0.42, ln=0.5, wp=0.84, lp=0.5):
+        self.mos(f"M{name}P", x, y, out, a, "VDD", wp, lp, pmos=True)
+        self.mos(f"M{name}N", x, y + 100, out, a, "VSS", wn, ln)
+
+    def mim(self, name, x, y, top, bottom):
+        self.place(MIM, x, y, f"name={name} model=cap_mim_m3_1 W={UNIT_UM} L={UNIT_UM} MF=1 spiceprefix=X",
+                   {"c0": top, "c1": bottom})
+
+    def text(self, words, x, y, size=0.4):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+
+def symbol_pins(path):
+    """Pin centres of an xschem symbol as {name: (x, y)}."""
+    pins = {}
+    for match in re.finditer(r"(?m)^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", path.read_text()):
+        x0, y0, x1, y1 = map(float, match.group(1, 2, 3, 4))
+        pins[match[5]] = (round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3))
+    return pins
+
+
+def read_sizes(path):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        m1, m2 = data["device"]["M1"], data["device"]["M2"]
+        pair = {name: (float(entry["w"]), float(entry["l"]), int(entry["fingers"]))
+                for name, entry in (("M1", m1), ("M2", m2))}
+        cmem_pf = float(data["operating"]["cmem_pf"])
+        cc_pf = float(data["operating"]["cc_pf"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise DriverSchematicError(f"{path} cannot give the driver's sizes: {error}") from None
+    if min(cmem_pf, cc_pf) < UNIT_PF:
+        raise DriverSchematicError(f"Cmem {cmem_pf:g} pF and Cc {cc_pf:g} pF must each hold one {UNIT_PF:.3f} pF unit")
+    return pair, round(cmem_pf / UNIT_PF), round(cc_pf / UNIT_PF)
+
+
+def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL):
+    pair, cmem_units, cc_units = read_sizes(sizes)
+    ota_pins = symbol_pins(Path(ota_symbol))
+    if set(ota_pins) != set(OTA_NETS):
+        raise DriverSchematicError(f"{ota_symbol} has pins {sorted(ota_pins)}, expected {sorted(OTA_NETS)}")
+    sheet = Sheet()
+
+    # ports
+    for index, (pin, kind) in enumerate(PORTS):
+        sheet.lines.append(f"C {{devices/{kind}.sym}} -600 {-400 + 30 * index} 0 {1 if kind == 'iopin' else 0} "
+                           f"{{name=p{index + 1} lab={pin}}}")
+
+    # OTA
+    sheet.place("ota.sym", 0, 0, "name=x1", OTA_NETS, ota_pins)
+
+    # storage and output pair
+    sheet.mos("M1", 400, 300, "vd", "gate", "VSS", *pair["M1"])
+    sheet.mos("M2", 400, 100, "OUT", "casc", "vd", *pair["M2"])
+
+    # Cmem and Cc of equal units, one instance each
+    for index in range(cmem_units):
+        sheet.mim(f"CMEM{index + 1}", 1600 + 100 * (index % 10), 100 + 150 * (index // 10), "gate", "VSS")
+    for index in range(cc_units):
+        sheet.mim(f"CC{index + 1}", 1600 + 100 * (index % 10), 500 + 150 * (index // 10), "amp", "vd")
+
+    # Cmem switch and its half-size dummy
+    sheet.mos("MSMEM", 800, 100, "amp", "wr_mem", "gate", 0.84, 0.5)
+    sheet.mos("MSDUM", 800, 300, "gate", "wr_dum", "gate", 0.42, 0.5)
+
+    # DAC switch
+    sheet.mos("MSIIN", 1000, 100, "IIN", "wr_iin", "vd", 4, 0.5)
+
+    # input swap, VD to INP in setup and to INN while active
+    sheet.mos("MSSP", 0, 300, "vd", "en_b", "inp", 0.84, 0.5)
+    sheet.mos("MSSN", 0, 450, "VIN", "en_b", "inn", 0.84, 0.5)
+    sheet.mos("MSAP", 200, 300, "VIN", "en_a", "inp", 0.84, 0.5)
+    sheet.mos("MSAN", 200, 450, "vd", "en_a", "inn", 0.84, 0.5)
+
+    # phase switches on M2's gate
+    sheet.mos("MSACN", 1000, 300, "amp", "en_a", "casc", 0.84, 0.5)
+    sheet.mos("MSACP", 1200, 300, "amp", "en_b", "casc", 1.68, 0.5, pmos=True)
+    sheet.mos("MSOFF", 1200, 100, "casc", "en_b", "VSS", 0.42, 0.5)
+
+    # WR controls. The first inverter has a high threshold, so the Cmem
+    # switch opens early on a falling WR, and the DAC switch follows it
+    # through a slow pair loaded by gate capacitors.
+    sheet.inverter("W1", 0, 700, "WR", "wr_b", wn=0.42, ln=2, wp=8, lp=0.5)
+    sheet.inverter("W2", 200, 700, "wr_b", "wr_mem", wn=4, ln=0.5, wp=0.84, lp=0.5)
+    sheet.inverter("W3", 400, 700, "wr_mem", "wr_dum")
+    sheet.inverter("D1", 600, 700, "wr_b", "wr_d1", wn=0.42, ln=4, wp=0.42, lp=4)
+    sheet.inverter("D2", 800, 700, "wr_d1", "wr_d2", wn=0.42, ln=4, wp=0.42, lp=4)
+    sheet.inverter("D3", 1000, 700, "wr_d2", "wr_iin", wn=1, ln=0.5, wp=2, lp=0.5)
+    sheet.mos("MDC1", 600, 950, "VSS", "wr_d1", "VSS", 2, 2)
+    sheet.mos("MDC2", 800, 950, "VSS", "wr_d2", "VSS", 2, 2)
+
+    # EN controls
+    sheet.inverter("E1", 1200, 700, "EN", "en_b", wn=0.84, wp=1.68)
+    sheet.inverter("E2", 1400, 700, "en_b", "en_a", wn=0.84, wp=1.68)
+
+    # titles
+    for words, x, y in (("OTA", -60, -80), ("M1, M2", 380, 20), ("Cmem switch and dummy", 760, 20),
+                        ("DAC switch", 960, 20), ("input swap", -40, 230), ("M2 gate switches", 960, 230),
+                        ("WR controls: Cmem switch first, DAC switch after the delay", -40, 620),
+                        ("EN controls", 1160, 620), ("Cmem", 1580, 20), ("Cc (Miller, VD to OTA output)", 1580, 420)):
+        sheet.text(words, x, y)
+    sheet.text(f"Generated by {GENERATOR} from sizing/sizes.toml. Edit the generator, not this file.", -600, -480, 0.3)
+    return "\n".join(sheet.lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("--out", default=str(SCHEMATIC))
+    arguments = parser.parse_args(argv)
+    try:
+        Path(arguments.out).write_text(schematic_text())
+    except DriverSchematicError as error:
+        print(f"driver_schematic: {error}", file=sys.stderr)
+        return 1
+    print(f"driver_schematic: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,250 @@
+# ----------------------------------------------------------------------------
+# test_driver_schematic.py    driver schematic against the sizes file
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from stimlayout import driver_schematic, spice
+
+ROOT      = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "xschem" / "driver.sch"
+SYMBOL    = ROOT / "xschem" / "driver.sym"
+SIZES     = ROOT / "sizing" / "sizes.toml"
+
+PORTS = ["VDD", "VSS", "IIN", "VIN", "IBIAS", "WR", "EN", "OUT"]
+KIT = "sky130_fd_pr__"
+MIM_FF_PER_UM2 = 2.0
+MIM_TOLERANCE = 0.02
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def rcfile():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit xschemrc cannot be found"
+    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "xschem" / "xschemrc"
+    assert path.is_file(), f"no kit xschemrc at {path}"
+    return path
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    """The driver netlisted by xschem as a subcircuit, with the OTA below it."""
+    xschem = shutil.which("xschem")
+    assert xschem, "xschem is not on PATH"
+    run = tmp_path_factory.mktemp("driver_netlist")
+    home, scratch, out = run / "home", run / "scratch", run / "netlist"
+    for folder in (home / ".xschem", scratch, out):
+        folder.mkdir(parents=True)
+
+    # One --tcl option holds every setting, because xschem keeps only the last.
+    settings = "; ".join([
+        "set undo_type memory",
+        "set bespice_listen_port {}",
+        f"set XSCHEM_TMP_DIR {{{scratch}}}",
+        f"append XSCHEM_LIBRARY_PATH {{:{SCHEMATIC.parent}}}",
+        "set top_is_subckt 1",
+    ])
+    command = [xschem, "--rcfile", str(rcfile()), "-n", "-s", "-q", "-x", "-r", "--tcl", settings,
+               "-o", str(out), "-N", "driver.spice", str(SCHEMATIC)]
+    done = subprocess.run(command, cwd=run, env=dict(os.environ, HOME=str(home)), capture_output=True,
+                          text=True, timeout=120, stdin=subprocess.DEVNULL)
+    path = out / "driver.spice"
+    if done.returncode != 0 or not path.is_file():
+        pytest.fail(f"xschem wrote no netlist of {SCHEMATIC.name}:\n{done.stdout}{done.stderr}")
+    text = path.read_text()
+    assert "IS MISSING" not in text, "a symbol of the driver schematic was not found"
+    return path
+
+
+def cell_lines(text, cell):
+    """Logical lines of one subcircuit, its .subckt line first."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    start = next(index for index, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{cell}\s", line + " "))
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    return lines[start:end]
+
+
+def elements(netlist):
+    """{name: (model, [nodes], {parameter: value})} of every element line of the driver."""
+    found = {}
+    for line in cell_lines(netlist.read_text(), "driver")[1:]:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        end = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        parameters = dict(re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", " ".join(words[end:])))
+        found[words[0].upper()] = (words[end - 1], words[1:end - 1], {key.lower(): value for key, value in parameters.items()})
+    return found
+
+
+def sizes():
+    with open(SIZES, "rb") as handle:
+        return tomllib.load(handle)
+
+
+# ----------------------------------------------------------------------------
+# Ports and parts
+# ----------------------------------------------------------------------------
+
+def test_ports_follow_the_symbol(netlist):
+    header = cell_lines(netlist.read_text(), "driver")[0].split()
+    assert header[2:] == PORTS
+    pins = re.findall(r"(?m)^B 5 .*\{name=(\w+) dir=\w+ sim_pinnumber=(\d+)\}$", SYMBOL.read_text())
+    assert [name for name, _ in sorted(pins, key=lambda pin: int(pin[1]))] == PORTS
+    assert 'format="@name @pinlist driver"' in SYMBOL.read_text()
+
+
+def test_only_kit_devices_and_the_ota(netlist):
+    for name, (model, nodes, parameters) in elements(netlist).items():
+        assert name.startswith("X"), f"{name} is not a subcircuit call, so it is an ideal element"
+        assert model.startswith(KIT) or model == "ota", f"{name} calls {model}"
+        assert parameters.get("m", "1") == "1" and parameters.get("mult", "1") == "1", f"{name} carries a multiplier"
+    calls = [name for name, (model, _, _) in elements(netlist).items() if model == "ota"]
+    assert calls == ["X1"]
+
+
+@pytest.mark.parametrize("name, device, pins", [
+    ("M1", "nfet_g5v0d10v5", ["vd", "gate", "VSS", "VSS"]),
+    ("M2", "nfet_g5v0d10v5", ["OUT", "casc", "vd", "VSS"]),
+])
+def test_pair_follows_the_sizes_file(netlist, name, device, pins):
+    wanted = sizes()["device"][name]
+    model, nodes, parameters = elements(netlist)[f"X{name}"]
+    assert model == KIT + wanted["device"] == KIT + device
+    assert nodes == pins
+    assert float(parameters["w"]) == pytest.approx(float(wanted["w"]))
+    assert float(parameters["l"]) == pytest.approx(float(wanted["l"]))
+    assert int(parameters["nf"]) == int(wanted["fingers"])
+
+
+@pytest.mark.parametrize("nets, entry", [(["gate", "VSS"], "cmem_pf"), (["amp", "vd"], "cc_pf")],
+                         ids=["cmem", "cc"])
+def test_capacitors_follow_the_sizes_file(netlist, nets, entry):
+    units = [(nodes, parameters) for model, nodes, parameters in elements(netlist).values()
+             if model == KIT + "cap_mim_m3_1" and nodes == nets]
+    assert units, f"no MIM unit between {nets}"
+    total_pf = sum(float(parameters["w"]) * float(parameters["l"]) for _, parameters in units) * MIM_FF_PER_UM2 / 1000
+    assert total_pf == pytest.approx(float(sizes()["operating"][entry]), rel=MIM_TOLERANCE)
+    # equal units, so that Cmem and Cc can share one common-centroid array
+    assert len({(parameters["w"], parameters["l"]) for _, parameters in units}) == 1
+
+
+def test_every_mim_unit_is_cmem_or_cc(netlist):
+    placed = [nodes for model, nodes, _ in elements(netlist).values() if model == KIT + "cap_mim_m3_1"]
+    assert all(nodes in (["gate", "VSS"], ["amp", "vd"]) for nodes in placed)
+
+
+def test_cmem_switch_and_dummy(netlist):
+    # Apart from M1's gate, only the switch and its dummy touch the Cmem net,
+    # and both are NMOS.
+    on_cmem = {name: value for name, value in elements(netlist).items()
+               if "fet" in value[0] and "gate" in (value[1][0], value[1][2])}
+    assert sorted(on_cmem) == ["XMSDUM", "XMSMEM"]
+    assert all(model == KIT + "nfet_g5v0d10v5" for model, _, _ in on_cmem.values())
+
+    model, nodes, parameters = on_cmem["XMSMEM"]
+    assert sorted([nodes[0], nodes[2]]) == ["amp", "gate"]
+    assert (float(parameters["w"]), float(parameters["l"])) == (0.84, 0.5)
+    model, nodes, parameters = on_cmem["XMSDUM"]
+    assert nodes[0] == nodes[2] == "gate"
+    assert (float(parameters["w"]), float(parameters["l"])) == (0.42, 0.5)
+
+
+def test_input_swap(netlist):
+    # switch nodes as an unordered pair, with the control net
+    pairs = {(frozenset([nodes[0], nodes[2]]), nodes[1]) for model, nodes, _ in elements(netlist).values()
+             if model == KIT + "nfet_g5v0d10v5"}
+    setup, active = "en_b", "en_a"
+    assert (frozenset(["vd", "inp"]), setup) in pairs
+    assert (frozenset(["VIN", "inn"]), setup) in pairs
+    assert (frozenset(["VIN", "inp"]), active) in pairs
+    assert (frozenset(["vd", "inn"]), active) in pairs
+    assert elements(netlist)["X1"][1] == ["VDD", "VSS", "inp", "inn", "amp", "IBIAS"]
+
+
+# ----------------------------------------------------------------------------
+# Switch order at the end of a write
+# ----------------------------------------------------------------------------
+
+ORDER = """driver switch order
+.lib "{models}" {process}
+.include "{netlist}"
+.temp {temp}
+vsupply  vdd  0    {vdd}
+vref     vin  0    0.3
+ven      en   0    0
+{instances}
+.tran 0.1n 300n 0 0.02n
+.control
+set num_threads = 1
+run
+{measures}
+.endc
+.end
+"""
+
+# Each edge time gets a driver of its own, with its own DAC, line and load.
+INSTANCE = """ibias_{tag}  vdd  ibias_{tag}  100n
+idac_{tag}   0    iin_{tag}    pwl(0 0 10n 100u 200n 100u {stop} 0)
+cline_{tag}  iin_{tag}  0      0.5p
+rload_{tag}  vdd  out_{tag}    10k
+vwr_{tag}    wr_{tag}   0      pwl(0 0 10n {vdd} 200n {vdd} {stop} 0)
+x{tag}  vdd 0 iin_{tag} vin ibias_{tag} wr_{tag} en out_{tag}  driver
+"""
+
+MEASURES = """meas tran mem_off_{tag} when v(x{tag}.wr_mem) = {half} fall=1
+meas tran dummy_on_{tag} when v(x{tag}.wr_dum) = {half} rise=1
+meas tran iin_off_{tag} when v(x{tag}.wr_iin) = {half} fall=1
+echo "mem_off_{tag}_s = $&mem_off_{tag}"
+echo "dummy_on_{tag}_s = $&dummy_on_{tag}"
+echo "iin_off_{tag}_s = $&iin_off_{tag}"
+"""
+
+FALLS_NS = (1, 20)
+
+
+@pytest.mark.parametrize("process, vdd, temp", [("tt", 3.3, 27), ("ss", 3.135, 85), ("ff", 3.465, -40)],
+                         ids=["tt", "ss_hot", "ff_cold"])
+def test_cmem_switch_opens_before_the_dac_switch(netlist, tmp_path, process, vdd, temp):
+    tags = [f"fall{fall}" for fall in FALLS_NS]
+    instances = "".join(INSTANCE.format(tag=tag, vdd=vdd, stop=200e-9 + fall * 1e-9) for tag, fall in zip(tags, FALLS_NS))
+    measures = "".join(MEASURES.format(tag=tag, half=vdd / 2) for tag in tags)
+    deck = ORDER.format(models=spice.kit_models(), process=process, netlist=netlist, temp=temp, vdd=vdd,
+                        instances=instances, measures=measures)
+    names = [f"{event}_{tag}_s" for tag in tags for event in ("mem_off", "dummy_on", "iin_off")]
+    found = spice.run(deck, tmp_path, names, "order.sp")
+
+    for tag in tags:
+        mem_off, dummy_on, iin_off = (found[f"{event}_{tag}_s"][0] for event in ("mem_off", "dummy_on", "iin_off"))
+        print(f"{process} {tag}: Cmem switch off {mem_off * 1e9 - 200:.2f} ns, dummy on {dummy_on * 1e9 - 200:.2f} ns, "
+              f"DAC switch off {iin_off * 1e9 - 200:.2f} ns after WR starts to fall")
+        assert mem_off < dummy_on < iin_off, tag
+        assert iin_off - mem_off > 2e-9, tag
+
+
+def test_schematic_is_drawn_from_the_sizes_file():
+    assert driver_schematic.SCHEMATIC.read_text() == driver_schematic.schematic_text()
+
+
+def test_garbled_sizes_file_fails(tmp_path):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text("[operating]\ncmem_pf = 2\n")
+    with pytest.raises(driver_schematic.DriverSchematicError, match="cannot give"):
+        driver_schematic.schematic_text(sizes)
+
+
+def test_missing_ota_pin_fails(tmp_path):
+    symbol = tmp_path / "ota.sym"
+    symbol.write_text(driver_schematic.OTA_SYMBOL.read_text().replace("name=IBIAS", "name=IREF"))
+    with pytest.raises(driver_schematic.DriverSchematicError, match="expected"):
+        driver_schematic.schematic_text(ota_symbol=symbol)

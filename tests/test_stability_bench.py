@@ -1,0 +1,273 @@
+# ----------------------------------------------------------------------------
+# test_stability_bench.py    loop break, loop gain and margins of the stability bench
+# ----------------------------------------------------------------------------
+
+import cmath
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from stimlayout import spice
+from stimlayout.analysis import AnalysisError
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+_spec = importlib.util.spec_from_file_location("stability", ROOT / "benches" / "stability.py")
+stability = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(stability)
+
+
+def subckt_line(text, cell="driver"):
+    return next(line for line in text.splitlines() if line.lower().startswith(f".subckt {cell}"))
+
+
+def instance(text, name):
+    lines = stability.logical_lines(text)
+    return next(line for line in lines if line.split() and line.split()[0] == name)
+
+
+# ----------------------------------------------------------------------------
+# Loop break
+# ----------------------------------------------------------------------------
+
+def test_hierarchical_netlist_is_broken_at_the_ota_output():
+    probed = stability.probe_netlist((CASES / "driver_probe_hier.spice").read_text())
+    assert subckt_line(probed).split()[-4:] == ["probe_o", "amp", "gate", "vd"]
+    assert instance(probed, "x1").split() == ["x1", "VDD", "VSS", "inp", "inn", "probe_o", "IBIAS", "ota"]
+    assert instance(probed, "XMSMEM").split()[1] == "amp"
+    assert instance(probed, "XCC1").split()[1] == "amp"
+    # the OTA's own subcircuit is left alone
+    assert instance(probed, "XMOUT").split()[1] == "OUT"
+
+
+def test_flat_netlist_is_broken_at_the_ota_devices():
+    probed = stability.probe_netlist((CASES / "driver_probe_flat.spice").read_text())
+    assert instance(probed, "X0").split()[1] == "probe_o"
+    assert instance(probed, "X1").split()[3] == "probe_o"
+    assert instance(probed, "X2").split()[1] == "amp"
+    assert instance(probed, "X4").split()[1] == "amp"
+    assert instance(probed, "C0").split()[1] == "amp"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(".subckt driver", ".subckt other"), "no subcircuit driver"),
+    (lambda text: text.replace("inn amp IBIAS ota", "inn out2 IBIAS ota"), "no terminal of the OTA"),
+    (lambda text: text.replace("XM1 vd gate", "XM1 vd gate2").replace("XMSMEM amp wr_mem gate", "XMSMEM amp wr_mem g"),
+     "no net gate"),
+    (lambda text: text.replace("OUT\n*.PININFO", "OUT amp\n*.PININFO"), "already a port"),
+    (lambda text: text.replace(".ends", "* end"), "no .ends"),
+])
+def test_netlist_that_cannot_be_broken(edit, message):
+    text = edit((CASES / "driver_probe_hier.spice").read_text())
+    with pytest.raises(stability.ProbeError, match=message):
+        stability.probe_netlist(text)
+
+
+def test_flat_device_of_unknown_kind_is_refused():
+    text = (CASES / "driver_probe_flat.spice").read_text().replace("sky130_fd_pr__pfet_g5v0d10v5", "mystery_cell")
+    with pytest.raises(stability.ProbeError, match="not known"):
+        stability.probe_netlist(text)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain from the two injections
+# ----------------------------------------------------------------------------
+
+def test_formula_on_a_loaded_amplifier():
+    # Amplifier of gain A with output resistance Ro driving RL, fed back with
+    # factor beta. In closed form, the voltage injection gives Tv = A beta + r
+    # and the current injection Ti = (A beta + 1) / r, with r = Ro / RL, and
+    # the loop gain is A beta RL / (RL + Ro).
+    gain, beta, ro, rl = 400.0, 0.25, 2e3, 6e3
+    r = ro / rl
+    tv, ti = gain * beta + r, (gain * beta + 1) / r
+    # readings that give those ratios: v(probe_o) - v(probe_r) = 1, and 1 A in
+    voltage = {"v(probe_o)": [tv / (tv + 1)], "v(probe_r)": [-1 / (tv + 1)]}
+    current = {"i(vprobe)": [1 / (1 + ti)]}
+    assert stability.loop_gain(voltage, current)[0] == pytest.approx(gain * beta * rl / (rl + ro))
+
+
+def test_open_probe_is_an_error():
+    with pytest.raises(stability.ProbeError, match="open"):
+        stability.loop_gain({"v(probe_o)": [1.0], "v(probe_r)": [0.0]}, {"i(vprobe)": [0.5]})
+
+
+TWO_POLE = """two-pole loop with the probe of the stability bench
+vref     vin      0        dc 0 ac 0
+e1       n1       0        vin  vd  {gain1}
+r1       n1       pole1    1k
+c1       pole1    0        {c1}
+e2       n2       0        pole1 0  {gain2}
+ro       n2       probe_o  {ro}
+rl       probe_r  vd       1m
+rload    vd       0        {rl}
+c2       vd       0        {c2}
+"""
+
+
+def test_two_pole_loop_against_closed_form(tmp_path):
+    gain1, gain2, ro, rl, c1, c2 = 100.0, 20.0, 1e3, 3e3, 1.59155e-9, 1.0e-12
+    deck = "\n".join([TWO_POLE.format(gain1=gain1, gain2=gain2, ro=ro, rl=rl, c1=c1, c2=c2),
+                      stability.PROBE, stability.AC])
+    spice.run(deck, tmp_path, ("done",), "loop.sp")
+    result = stability.figures(tmp_path)
+
+    # DC gain A1 A2 RL / (RL + Ro), poles at the RC of stage one and of
+    # Ro || RL with c2
+    dc = gain1 * gain2 * rl / (rl + ro)
+    pole1 = 1 / (2 * math.pi * 1e3 * c1)
+    pole2 = 1 / (2 * math.pi * (ro * rl / (ro + rl)) * c2)
+    a = 1 / pole1 ** 2 + 1 / pole2 ** 2
+    b = 1 / (pole1 * pole2) ** 2
+    unity = math.sqrt((-a + math.sqrt(a * a + 4 * b * (dc ** 2 - 1))) / (2 * b))
+    margin = 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
+
+    assert result["probe_db"] == pytest.approx(20 * math.log10(dc), abs=0.01)
+    assert result["closed_db"] == pytest.approx(result["probe_db"], abs=0.01)
+    assert result["pm_deg"] == pytest.approx(margin, abs=1.0)
+    assert result["unity_mhz"] * 1e6 == pytest.approx(unity, rel=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Result files
+# ----------------------------------------------------------------------------
+
+def write_runs(folder, gains, frequencies=(1.0, 10.0, 100.0), ratio=0.5):
+    """Result files whose readings give the loop gains asked for.
+
+    The loop is the loaded amplifier of test_formula_on_a_loaded_amplifier,
+    with ratio = Ro / RL and A beta set so that the loop gain comes out.
+    """
+    rows_v = ["frequency v(probe_o) v(probe_o) v(probe_r) v(probe_r)"]
+    rows_i = ["frequency i(vprobe) i(vprobe)"]
+    rows_c = ["frequency v(vin) v(vin) v(vd) v(vd)"]
+    for frequency, gain in zip(frequencies, gains):
+        forward = gain * (1 + ratio)
+        tv, ti = forward + ratio, (forward + 1) / ratio
+        v_ota, v_load, i_load = tv / (tv + 1), -1 / (tv + 1), 1 / (1 + ti)
+        closed = gain / (1 + gain)
+        rows_v.append(f"{frequency} {v_ota.real} {v_ota.imag} {v_load.real} {v_load.imag}")
+        rows_i.append(f"{frequency} {i_load.real} {i_load.imag}")
+        rows_c.append(f"{frequency} 1 0 {closed.real} {closed.imag}")
+    for name, rows in (("voltage", rows_v), ("current", rows_i), ("closed", rows_c)):
+        (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_files_give_the_interpolated_crossing(tmp_path):
+    # |T| from 4 to 0.25 over two decades at -120 degrees, so unity at 10 Hz
+    turn = cmath.exp(-2j * math.pi / 3)
+    write_runs(tmp_path, [4 * turn, 1 * turn * 1.0000001, 0.25 * turn])
+    result = stability.figures(tmp_path)
+    assert result["pm_deg"] == pytest.approx(60.0, abs=1e-3)
+    assert result["probe_db"] == pytest.approx(20 * math.log10(4))
+    assert result["closed_db"] == pytest.approx(result["probe_db"])
+
+
+def test_loop_that_never_falls_to_unity_is_an_error(tmp_path):
+    write_runs(tmp_path, [1e4, 5e3, 2e3])
+    with pytest.raises(AnalysisError, match="stays above unity"):
+        stability.figures(tmp_path)
+
+
+def test_missing_run_file_fails(tmp_path):
+    write_runs(tmp_path, [4.0, 1.5, 0.25])
+    (tmp_path / "current.txt").unlink()
+    with pytest.raises(stability.ProbeError, match="cannot read"):
+        stability.figures(tmp_path)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("1.0 ", "one ", 1),
+    lambda text: "\n".join(line.rsplit(" ", 1)[0] for line in text.splitlines()),
+    lambda text: text.splitlines()[0] + "\n",
+    lambda text: text.replace("frequency", "time"),
+])
+def test_garbled_run_file_fails(tmp_path, garble):
+    write_runs(tmp_path, [4.0, 1.5, 0.25])
+    path = tmp_path / "voltage.txt"
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(stability.ProbeError):
+        stability.figures(tmp_path)
+
+
+def test_runs_of_unequal_frequencies_fail(tmp_path):
+    write_runs(tmp_path, [4.0, 1.5, 0.25])
+    path = tmp_path / "closed.txt"
+    path.write_text(path.read_text().replace("100.0", "200.0"))
+    with pytest.raises(stability.ProbeError, match="differ in frequency"):
+        stability.figures(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def results(setup, active):
+    return {
+        ("setup", "10ua"): {"pm_deg": setup[0], "probe_db": 100.0, "closed_db": 100.5},
+        ("active", "10ua"): {"pm_deg": active[0], "probe_db": 85.0, "closed_db": 85.25},
+        ("setup", "250ua"): {"pm_deg": setup[1], "probe_db": 98.0, "closed_db": 96.0},
+        ("active", "250ua"): {"pm_deg": active[1], "probe_db": 87.0, "closed_db": 87.1},
+    }
+
+
+def printed(lines):
+    return dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in lines)
+
+
+@pytest.mark.parametrize("setup, active", [((52.0, 71.0), (66.0, 47.5)), ((71.0, 52.0), (47.5, 66.0))],
+                         ids=["low_current_worse", "high_current_worse"])
+def test_worse_current_is_printed_in_both_orders(setup, active):
+    figures = printed(stability.report(results(setup, active)))
+    assert float(figures["pm_setup_deg"]) == 52.0
+    assert float(figures["pm_active_deg"]) == 47.5
+    assert float(figures["pm_setup_10ua_deg"]) == setup[0]
+    assert float(figures["pm_active_250ua_deg"]) == active[1]
+
+
+def test_probe_check_is_the_larger_gap_of_each_loop():
+    figures = printed(stability.report(results((60.0, 60.0), (60.0, 60.0))))
+    assert float(figures["probe_check_setup_db"]) == pytest.approx(2.0)
+    assert float(figures["probe_check_active_db"]) == pytest.approx(0.25)
+
+
+# ----------------------------------------------------------------------------
+# Whole command on the stand-in driver
+# ----------------------------------------------------------------------------
+
+def test_stand_in_driver_probe_agrees_with_closed_loop(tmp_path, monkeypatch):
+    # The stand-in OTA has equal gain from both inputs, so the closed loop
+    # from VIN to VD must give the probe's DC loop gain in both phases.
+    header = tmp_path / "header.spice"
+    header.write_text(f'.lib "{spice.kit_models()}" tt\n.temp 27\n')
+    monkeypatch.setattr(stability, "CURRENTS", {"10ua": 10e-6})
+
+    found = stability.run_corner(CASES / "driver_standin.spice", header, tmp_path, 3.3)
+    figures = printed(stability.report(found))
+    for phase in ("setup", "active"):
+        assert float(figures[f"probe_check_{phase}_db"]) < 1.0
+        assert float(figures[f"probe_{phase}_10ua_db"]) > 60
+        assert 45 < float(figures[f"pm_{phase}_deg"]) < 90
+    assert float(figures["iout_active_10ua_ua"]) == pytest.approx(10, rel=0.02)
+
+
+def test_command_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert stability.main() != 0
+    assert "not set" in capsys.readouterr().err
+
+
+def test_command_with_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert stability.main() == 1
+    captured = capsys.readouterr()
+    assert "absent.spice" in captured.err
+    assert "pm_setup_deg" not in captured.out
