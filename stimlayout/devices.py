@@ -7,14 +7,13 @@ import csv
 import dataclasses
 import io
 import math
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from .kit import MOSFETS
+from . import spice
 from .spice import SpiceError, kit_models
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,27 +101,11 @@ def header(title, at):
 
 def run_deck(text, folder, name="run", required=()):
     """Run a deck in its own folder and return {figure: [[numbers], ...]} in printed order."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-
-    # The run folder stands in for HOME's .spiceinit, so no user setting can
-    # change a run.
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran over {TIMEOUT_S} s on {deck}") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} on {deck}: {log[-400:]}")
-    return parse_figures(log, required, source=str(deck))
+        log = spice.run_log(text, folder, f"{name}.sp", TIMEOUT_S)
+    except SpiceError as error:
+        raise SimulationError(str(error)) from None
+    return parse_figures(log, required, source=str(Path(folder) / f"{name}.sp"))
 
 
 def parse_figures(log, required=(), source="the log"):

@@ -61,7 +61,7 @@ class MimArray:
 
     def check(self):
         for key in ("w", "l"):
-            value = length(PRIMITIVE, key, getattr(self, key), SIDE_MIN_UM, f"the kit's least MIM side")
+            value = length(PRIMITIVE, key, getattr(self, key), SIDE_MIN_UM, "the kit's least MIM side")
             if value > SIDE_MAX_UM + 1e-9:
                 raise ParameterError(PRIMITIVE, key, f"{value:g} um is over the kit's largest MIM side of {SIDE_MAX_UM:g} um")
             steps = value / SIDE_GRID_UM

@@ -42,12 +42,8 @@ def figures(log):
     return found
 
 
-def run(text, folder, required=(), name="bench.sp", timeout=TIMEOUT_S):
-    """Run a deck with ngspice -b in folder and return its figures.
-
-    A non-zero exit, a line that mentions an error and a required figure
-    that is not printed all raise SpiceError.
-    """
+def run_log(text, folder, name="bench.sp", timeout=TIMEOUT_S):
+    """Run a deck with ngspice -b in folder and return its log, which is also written beside it."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / name
@@ -68,6 +64,17 @@ def run(text, folder, required=(), name="bench.sp", timeout=TIMEOUT_S):
 
     if done.returncode != 0:
         raise SpiceError(f"ngspice exited with {done.returncode} on {deck}: {log[-400:]}")
+    return log
+
+
+def run(text, folder, required=(), name="bench.sp", timeout=TIMEOUT_S):
+    """Run a deck with ngspice -b in folder and return its figures.
+
+    A non-zero exit, a line that mentions an error and a required figure
+    that is not printed all raise SpiceError.
+    """
+    log = run_log(text, folder, name, timeout)
+    deck = pathlib.Path(folder) / name
     errors = [line for line in log.splitlines() if "error" in line.lower() and not FIGURE.match(line)]
     if errors:
         raise SpiceError(f"ngspice reported on {deck}: {errors[:3]}")
