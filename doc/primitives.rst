@@ -520,7 +520,7 @@ The bench benches/resarray.sp forces the same DC current from VDD into terminal 
      - 0.033
      - 0.041
 
-The error of r1 comes from the met2 jumpers. Group A spans 5 unit pitches of jumper for its 4 units and group B 3 pitches for its 2 units. On the schematic at tt the same bench gives 3000.1 Ohm for group A of r1. The kit's res_high_po parameters give 3003 Ohm for it by hand, as sheet resistance (325 Ohm) times the effective squares plus the head resistance of each unit. For group A of m1 the schematic gives 1989 fF, and the kit's area capacitance (2 fF/um2) and fringe capacitance (0.19 fF/um) give 2003 fF.
+The error of r1 comes from the met2 jumpers. Group A spans 5 unit pitches of jumper for its 4 units and group B 3 pitches for its 2 units. On the schematic at tt the same bench gives 3000.1 Ohm for group A of r1. Worked out in tests/test_resistor_array.py from the kit's res_high_po parameters, as sheet resistance (325 Ohm) times the effective squares plus the head resistance of each unit, it is 3003 Ohm. For group A of m1 the schematic gives 1989 fF, and the kit's area capacitance (2 fF/um2) and fringe capacitance (0.19 fF/um) give 2003 fF in tests/test_mim_array.py.
 
 7. Planted faults
 =================
