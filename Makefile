@@ -9,7 +9,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 
-.PHONY: all layouts netlists tools check-rings sizes sizing-figures sizing-crossings test clean
+.PHONY: all layouts netlists tools check-rings sizes sizing-figures sizing-crossings rout-study test clean
 
 all: tools layouts netlists
 
@@ -64,6 +64,9 @@ sizing-figures:
 
 sizing-crossings:
 	$(PYTHON) -m stimlayout.sizing crossings --runs $(BUILD)/sizing
+
+rout-study: netlists
+	$(PYTHON) -m stimlayout.rout_study --runs $(BUILD)/rout_study
 
 # ----------------------------------------------------------------------------
 # Guard-ring check on every layout that holds a ring

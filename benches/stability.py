@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,91 +10,41 @@ from pathlib import Path
 # Run from a clean clone too, where the package is not installed
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from stimlayout import spice
+from stimlayout import driver_bench, spice
 from stimlayout.analysis import AnalysisError, phase_margin, worst
+from stimlayout.driver_bench import (CELL, DRAIN, GATE, OTA, OTA_OUT, BenchError, instance_nodes, kit_terminals,
+                                     logical_lines, read_ac)
 
-CELL     = "driver"
-OTA      = "x1"
-OTA_OUT  = "amp"
-GATE     = "gate"
-DRAIN    = "vd"
 CURRENTS = {"10ua": 10e-6, "250ua": 250e-6}
+EXPOSED  = ("probe_o", "probe_r", GATE, DRAIN)
 
-VIN       = 0.3
-IBIAS     = 100e-9
-LINE_CAP  = 0.5e-12
-LOAD      = 10e3
-HOLD      = 1e15
-WRITE     = 20e-6
-SETTLE    = 200e-9
-ACTIVE    = 5e-6
-EDGE      = 2e-9
-
-# Terminal count of the kit devices that an extracted netlist can hold
-TERMINALS = {"nfet": 4, "pfet": 4, "cap_mim": 2, "res_": 3}
-
-
-class ProbeError(ValueError):
-    """A netlist in which the loop cannot be broken, or a run that gives no loop gain."""
+ProbeError = BenchError
 
 
 # ----------------------------------------------------------------------------
 # Netlist with the loop broken
 # ----------------------------------------------------------------------------
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def _nodes(words):
-    """Node words of an instance line: those before the cell name and the first parameter."""
-    end = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    return words[1:end - 1], words[end - 1]
-
-
-def _kit_terminals(model):
-    for key, count in TERMINALS.items():
-        if key in model:
-            return count
-    return None
-
-
 def probe_netlist(text, cell=CELL, ota=OTA, net=OTA_OUT, exposed=(GATE, DRAIN)):
     """The netlist with net split at the OTA output into probe_o (OTA side) and net,
     and with probe_o, net and the exposed nets added to the ports of cell."""
     lines = logical_lines(text)
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}\s", line.strip() + " ")), None)
-    if start is None:
-        raise ProbeError(f"the netlist holds no subcircuit {cell}")
-    end = next((index for index in range(start + 1, len(lines))
-                if lines[index].strip().lower().startswith(".ends")), None)
-    if end is None:
-        raise ProbeError(f"the subcircuit {cell} has no .ends")
-
+    start, end = driver_bench.subckt_span(lines, cell)
     defined = {line.split()[1].lower() for line in lines if re.match(r"(?i)\s*\.subckt\s+\S", line)}
     body = lines[start + 1:end]
-    seen = {exposed_net.lower(): False for exposed_net in (net, *exposed)}
+    missing = driver_bench.missing_nets(body, (net, *exposed))
+
     split = 0
     for index, line in enumerate(body):
         words = line.split()
         if not words or words[0][0] in "*.":
             continue
-        nodes, model = _nodes(words)
-        for node in nodes:
-            if node.lower() in seen:
-                seen[node.lower()] = True
+        nodes, model = instance_nodes(words)
 
         if words[0].lower() == ota.lower() and model.lower() in defined:
             on_ota = True
         elif words[0][0] in "xX" and ota.lower() + "_" in " ".join(nodes).lower():
-            count = _kit_terminals(model.lower())
+            count = kit_terminals(model.lower())
             if count is None:
                 raise ProbeError(f"{words[0]} calls {model}, whose terminals are not known")
             nodes = words[1:1 + count]
@@ -113,37 +62,18 @@ def probe_netlist(text, cell=CELL, ota=OTA, net=OTA_OUT, exposed=(GATE, DRAIN)):
             split += 1
         body[index] = " ".join(words)
 
-    if missing := [name for name, found in seen.items() if not found]:
+    if missing:
         raise ProbeError(f"the subcircuit {cell} has no net {', '.join(missing)}")
     if split == 0:
         raise ProbeError(f"no terminal of the OTA {ota} lies on {net}")
 
-    header = lines[start].split()
-    ports = [word for word in header[2:] if "=" not in word]
-    extra = ["probe_o", net, *exposed]
-    if any(port.lower() in (name.lower() for name in extra) for port in ports):
-        raise ProbeError(f"the net {net} or an exposed net is already a port of {cell}")
-    header = header[:2] + ports + extra + [word for word in header[2:] if "=" in word]
-    return "\n".join([*lines[:start], " ".join(header), *body, *lines[end:]]) + "\n"
+    header = driver_bench.with_ports(lines[start], ["probe_o", net, *exposed], cell)
+    return "\n".join([*lines[:start], header, *body, *lines[end:]]) + "\n"
 
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-
-COMMON = """\
-.include "{header}"
-.include "{netlist}"
-.option gmin=1e-15
-
-vsupply  vdd    0      {vdd}
-vref     vin    0      dc {vin} ac 0
-ibias    vdd    ibias  {ibias}
-cline    iin    0      {line_cap}
-vload    vdd    load   0
-rload    load   out    {load}
-xdut     vdd 0 iin vin ibias wr en out probe_o probe_r gate vd  {cell}
-"""
 
 PROBE = """\
 vprobe   probe_o  probe_r  dc 0 ac 1
@@ -179,7 +109,7 @@ def setup_deck(paths, vdd, current):
     """Setup phase: the closed loop sets the gate, and nothing is held."""
     return "\n".join([
         f"setup loop at {current * 1e6:g} uA",
-        COMMON.format(vdd=vdd, vin=VIN, ibias=IBIAS, line_cap=LINE_CAP, load=LOAD, cell=CELL, **paths),
+        driver_bench.testbench(paths, vdd, EXPOSED),
         f"vwr      wr     0      {vdd}",
         "ven      en     0      0",
         f"idac     0      iin    {current}",
@@ -189,39 +119,17 @@ def setup_deck(paths, vdd, current):
 
 
 def write_deck(paths, vdd, current):
-    """One write and the start of the active phase, for the stored gate voltage."""
-    enable = EDGE + WRITE + EDGE + SETTLE
-    stop = enable + EDGE + ACTIVE
-    return "\n".join([
-        f"write at {current * 1e6:g} uA",
-        COMMON.format(vdd=vdd, vin=VIN, ibias=IBIAS, line_cap=LINE_CAP, load=LOAD, cell=CELL, **paths),
-        f"vwr      wr     0      pwl(0 0 {EDGE} {vdd} {EDGE + WRITE} {vdd} {2 * EDGE + WRITE} 0)",
-        f"ven      en     0      pwl(0 0 {enable} 0 {enable + EDGE} {vdd})",
-        f"idac     0      iin    pwl(0 0 {EDGE} {current} {EDGE + WRITE} {current} {2 * EDGE + WRITE} 0)",
-        "vprobe   probe_o  probe_r  0",
-        f".tran 10n {stop}",
-        ".control",
-        "set num_threads = 1",
-        "run",
-        f"meas tran stored find v(gate) at={stop}",
-        f"meas tran read find i(vload) at={stop}",
-        'echo "gate_v = $&stored"',
-        'echo "iout_a = $&read"',
-        ".endc",
-        ".end",
-    ])
+    """One write with the probe shorted, for the stored gate voltage."""
+    return driver_bench.write_deck(paths, vdd, current, EXPOSED, ["vprobe   probe_o  probe_r  0"])
 
 
 def active_deck(paths, vdd, current, gate):
     """Active phase with the gate held at its written value through a large inductor."""
     return "\n".join([
         f"active loop at {current * 1e6:g} uA",
-        COMMON.format(vdd=vdd, vin=VIN, ibias=IBIAS, line_cap=LINE_CAP, load=LOAD, cell=CELL, **paths),
-        "vwr      wr     0      0",
-        f"ven      en     0      {vdd}",
-        "idac     0      iin    0",
-        f"lhold    gate   held   {HOLD:g}",
-        f"vhold    held   0      {gate:.9g}",
+        driver_bench.testbench(paths, vdd, EXPOSED),
+        *driver_bench.active_phase(vdd),
+        *driver_bench.gate_hold(gate),
         PROBE,
         AC,
     ])
@@ -230,33 +138,6 @@ def active_deck(paths, vdd, current, gate):
 # ----------------------------------------------------------------------------
 # Loop gain
 # ----------------------------------------------------------------------------
-
-def read_ac(path):
-    """Frequencies and complex columns of an ngspice wrdata file of an .ac run."""
-    path = Path(path)
-    try:
-        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise ProbeError(f"cannot read {path}: {error.strerror}") from None
-    if len(rows) < 3:
-        raise ProbeError(f"{path} holds fewer than two frequencies")
-    names = rows[0]
-    if names[0].lower() != "frequency" or len(names) % 2 == 0:
-        raise ProbeError(f"{path} does not start with frequency and pairs of real and imaginary columns")
-    columns = {names[index].lower(): [] for index in range(1, len(names), 2)}
-    frequencies = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(names):
-            raise ProbeError(f"{path} line {number} has {len(row)} values for {len(names)} columns")
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
-            raise ProbeError(f"{path} line {number} holds a value that is not a number") from None
-        frequencies.append(values[0])
-        for offset, name in enumerate(columns):
-            columns[name].append(complex(values[1 + 2 * offset], values[2 + 2 * offset]))
-    return frequencies, columns
-
 
 def loop_gain(voltage, current):
     """Return ratio from the two injections (Middlebrook's formula).
@@ -352,15 +233,9 @@ def report(results):
 
 def main():
     try:
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        header = os.environ["SIGNOFF_HEADER"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"stability: {missing} is not set; signoff runs this command", file=sys.stderr)
-        return 2
-    except ValueError:
-        print("stability: SIGNOFF_VDD is not a number", file=sys.stderr)
+        netlist, header, folder, vdd = driver_bench.signoff_environment("stability")
+    except BenchError as error:
+        print(error, file=sys.stderr)
         return 2
 
     try:

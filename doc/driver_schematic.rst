@@ -220,6 +220,9 @@ Each testbench feeds the DAC from a testbench current source that is gated by WR
    * - quiescent
      - iq_ua
      - benches/quiescent.sp runs setup, active and hold (20 us each) after a write of 10 uA and after one of 250 uA, and averages the current of VDD and IBIAS over each phase from 2 us after its edge.
+   * - rout
+     - rout_mohm
+     - benches/rout.py writes 250 uA, holds ``gate`` at the written value through a 1e15 H inductor and reads the impedance at OUT at 1 Hz, with the 10 kOhm load from VDD in place. The study behind it is the output-resistance study of the driver.
 
 The stability bench also reads the loop gain a second way, from a closed-loop .ac from VIN to ``vd`` as A/(1 - A), and prints the difference from the probe's loop gain at 1 Hz as probe_check_setup_db and probe_check_active_db (section 6.3).
 

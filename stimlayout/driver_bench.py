@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------------
+# driver_bench.py    shared parts of the driver's command benches
+# ----------------------------------------------------------------------------
+
+import os
+import re
+from pathlib import Path
+
+CELL     = "driver"
+OTA      = "x1"
+OTA_OUT  = "amp"
+GATE     = "gate"
+DRAIN    = "vd"
+
+VIN       = 0.3
+IBIAS     = 100e-9
+LINE_CAP  = 0.5e-12
+LOAD      = 10e3
+HOLD      = 1e15
+WRITE     = 20e-6
+SETTLE    = 200e-9
+ACTIVE    = 5e-6
+EDGE      = 2e-9
+
+PINS = ("vdd", "0", "iin", "vin", "ibias", "wr", "en", "out")
+
+# Terminal count of the kit devices that an extracted netlist can hold
+TERMINALS = {"nfet": 4, "pfet": 4, "cap_mim": 2, "res_": 3}
+
+
+class BenchError(ValueError):
+    """A netlist that a bench cannot use, or a run whose results cannot be read."""
+
+
+# ----------------------------------------------------------------------------
+# Netlist copies
+# ----------------------------------------------------------------------------
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance_nodes(words):
+    """Node words of an instance line and its cell: those before the cell name and the first parameter."""
+    end = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    return words[1:end - 1], words[end - 1]
+
+
+def kit_terminals(model):
+    for key, count in TERMINALS.items():
+        if key in model:
+            return count
+    return None
+
+
+def subckt_span(lines, cell=CELL):
+    """Indices of the .subckt line of cell and of its .ends."""
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}\s", line.strip() + " ")), None)
+    if start is None:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    end = next((index for index in range(start + 1, len(lines))
+                if lines[index].strip().lower().startswith(".ends")), None)
+    if end is None:
+        raise BenchError(f"the subcircuit {cell} has no .ends")
+    return start, end
+
+
+def body_nets(body):
+    """Lower-case names of every net that an instance line of a subcircuit body touches."""
+    nets = set()
+    for line in body:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        nodes, _ = instance_nodes(words)
+        nets.update(node.lower() for node in nodes)
+    return nets
+
+
+def missing_nets(body, nets):
+    found = body_nets(body)
+    return [net for net in nets if net.lower() not in found]
+
+
+def with_ports(header, extra, cell=CELL):
+    """The .subckt line with extra nets added after its ports, ahead of its parameters."""
+    words = header.split()
+    ports = [word for word in words[2:] if "=" not in word]
+    if any(port.lower() in (name.lower() for name in extra) for port in ports):
+        raise BenchError(f"the net {extra[0]} or an exposed net is already a port of {cell}")
+    return " ".join(words[:2] + ports + list(extra) + [word for word in words[2:] if "=" in word])
+
+
+def expose(text, nets, cell=CELL, added=()):
+    """The netlist with inner nets of cell made ports after its own, and lines added to its body."""
+    lines = logical_lines(text)
+    start, end = subckt_span(lines, cell)
+    body = lines[start + 1:end]
+    if missing := missing_nets(body, nets):
+        raise BenchError(f"the subcircuit {cell} has no net {', '.join(missing)}")
+    header = with_ports(lines[start], nets, cell)
+    return "\n".join([*lines[:start], header, *body, *added, *lines[end:]]) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Testbench
+# ----------------------------------------------------------------------------
+
+TESTBENCH = """\
+* Testbench elements, all ideal: supply, reference, bias and DAC sources, the
+* IIN line capacitor, the load and any gate hold.
+.include "{header}"
+.include "{netlist}"
+.option gmin=1e-15
+{options}
+vsupply  vdd    0      {vdd}
+vref     vin    0      dc {vin} ac 0
+ibias    vdd    ibias  {ibias}
+cline    iin    0      {line_cap}
+vload    vdd    load   {load_source}
+rload    load   out    {load}
+xdut     {ports}  {cell}
+"""
+
+
+def testbench(paths, vdd, extra_ports, options="", load_source="0"):
+    """Supplies, reference, bias, IIN line, load and the driver with its exposed nets."""
+    return TESTBENCH.format(vdd=vdd, vin=VIN, ibias=IBIAS, line_cap=LINE_CAP, load=LOAD, cell=CELL,
+                            ports=" ".join([*PINS, *extra_ports]), options=options,
+                            load_source=load_source, **paths)
+
+
+def active_phase(vdd):
+    """Sources of the active phase, with the DAC off."""
+    return [
+        "vwr      wr     0      0",
+        f"ven      en     0      {vdd}",
+        "idac     0      iin    0",
+    ]
+
+
+def gate_hold(gate):
+    """The gate held at its written value through an inductor, open at 1 Hz and a short at DC."""
+    return [
+        f"lhold    gate   held   {HOLD:g}",
+        f"vhold    held   0      {gate:.9g}",
+    ]
+
+
+def write_deck(paths, vdd, current, extra_ports, added=()):
+    """One write and the start of the active phase, for the stored gate voltage."""
+    enable = EDGE + WRITE + EDGE + SETTLE
+    stop = enable + EDGE + ACTIVE
+    return "\n".join([
+        f"write at {current * 1e6:g} uA",
+        testbench(paths, vdd, extra_ports),
+        f"vwr      wr     0      pwl(0 0 {EDGE} {vdd} {EDGE + WRITE} {vdd} {2 * EDGE + WRITE} 0)",
+        f"ven      en     0      pwl(0 0 {enable} 0 {enable + EDGE} {vdd})",
+        f"idac     0      iin    pwl(0 0 {EDGE} {current} {EDGE + WRITE} {current} {2 * EDGE + WRITE} 0)",
+        *added,
+        f".tran 10n {stop}",
+        ".control",
+        "set num_threads = 1",
+        "run",
+        f"meas tran stored find v(gate) at={stop}",
+        f"meas tran read find i(vload) at={stop}",
+        f"meas tran level find v(out) at={stop}",
+        'echo "gate_v = $&stored"',
+        'echo "iout_a = $&read"',
+        'echo "out_v = $&level"',
+        ".endc",
+        ".end",
+    ])
+
+
+# ----------------------------------------------------------------------------
+# Result files
+# ----------------------------------------------------------------------------
+
+def read_table(path, scale, paired):
+    """Sweep values and named columns of an ngspice wrdata file written with wr_vecnames.
+
+    A paired file holds a real and an imaginary column for each vector, as
+    an .ac run writes it, and its columns come back complex.
+    """
+    path = Path(path)
+    try:
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds no values")
+    names = rows[0]
+    step = 2 if paired else 1
+    if names[0].lower() != scale or len(names) < 1 + step or (len(names) - 1) % step:
+        kind = "pairs of real and imaginary columns" if paired else "one column for each vector"
+        raise BenchError(f"{path} does not start with {scale} and {kind}")
+    columns = {names[index].lower(): [] for index in range(1, len(names), step)}
+    sweep = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(names):
+            raise BenchError(f"{path} line {number} has {len(row)} values for {len(names)} columns")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise BenchError(f"{path} line {number} holds a value that is not a number") from None
+        sweep.append(values[0])
+        for offset, name in enumerate(columns):
+            position = 1 + step * offset
+            columns[name].append(complex(values[position], values[position + 1]) if paired else values[position])
+    return sweep, columns
+
+
+def read_ac(path):
+    """Frequencies and complex columns of an ngspice wrdata file of an .ac run."""
+    frequencies, columns = read_table(path, "frequency", paired=True)
+    if len(frequencies) < 2:
+        raise BenchError(f"{path} holds fewer than two frequencies")
+    return frequencies, columns
+
+
+def columns_of(found, names, where):
+    """The named columns of a table, each of which must be there."""
+    if missing := [name for name in names if name not in found]:
+        raise BenchError(f"no column {', '.join(missing)} in {where}")
+    return [found[name] for name in names]
+
+
+# ----------------------------------------------------------------------------
+# Command environment
+# ----------------------------------------------------------------------------
+
+def signoff_environment(bench):
+    """Netlist, header, run folder and supply that signoff hands to a command bench."""
+    try:
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        header = os.environ["SIGNOFF_HEADER"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError(f"{bench}: {missing} is not set; signoff runs this command") from None
+    except ValueError:
+        raise BenchError(f"{bench}: SIGNOFF_VDD is not a number") from None
+    return netlist, header, folder, vdd

@@ -1,0 +1,305 @@
+# ----------------------------------------------------------------------------
+# test_rout_study.py    estimate, sweep and coupling budget of the rout study
+# ----------------------------------------------------------------------------
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from stimlayout import rout_study, spice
+from stimlayout.driver_bench import BenchError
+from stimlayout.rout_study import StudyError
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+IDEAL = CASES / "rout_ideal.spice"
+RECORDED = CASES / "rout_sweep_tt.txt"
+
+
+def ideal_paths(folder, coupling=0.0, **parameters):
+    overrides = "".join(f".param {name} = {value}\n" for name, value in parameters.items())
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "ideal.spice"
+    copy.write_text(rout_study.rout_netlist(IDEAL.read_text() + overrides, coupling))
+    header = folder / "header.spice"
+    header.write_text("* no models\n")
+    return {"header": header, "netlist": copy}
+
+
+# ----------------------------------------------------------------------------
+# Estimate
+# ----------------------------------------------------------------------------
+
+def made_up_op():
+    device = lambda gm, gds, gmbs=0.0: {"gm": gm, "gds": gds, "gmbs": gmbs}
+    return {
+        "m1":       device(2e-3, 2e-4),
+        "m2":       device(3e-3, 1.25e-4, 6e-4),
+        "inp":      device(4.2e-6, 1e-8),
+        "inn":      device(3.8e-6, 1e-8),
+        "ncascode": device(3e-6, 2.5e-9, 1e-6),
+        "pcascode": device(2e-6, 5e-9, 0.5e-6),
+        "mirror":   device(1.9e-6, 1e-8),
+        "sink1":    device(1.4e-6, 2e-8),
+        "sink2":    device(1.4e-6, 2e-8),
+    }
+
+
+def test_estimate_against_the_written_product():
+    # fold 1 / (1e-8 + 2 x 2e-8) = 20 MOhm
+    # down 400 MOhm x (1 + 4e-6 x 20 MOhm) + 20 MOhm = 32.42 GOhm
+    # up   200 MOhm x (1 + 2.5e-6 x 100 MOhm) + 100 MOhm = 50.3 GOhm
+    # A    4 uS x (32.42 || 50.3 GOhm), then x gm2 3 mS, ro2 8 kOhm, ro1 5 kOhm
+    ota = 32.42e9 * 50.3e9 / (32.42e9 + 50.3e9)
+    expected = 4e-6 * ota * 3e-3 * 8e3 * 5e3
+    found = rout_study.estimate(made_up_op())
+    assert found["ota_rout_gohm"] * 1e9 == pytest.approx(ota, rel=1e-9)
+    assert found["ota_gain"] == pytest.approx(4e-6 * ota, rel=1e-9)
+    assert found["rout_mohm"] * 1e6 == pytest.approx(expected, rel=1e-9)
+    assert (found["gm2_ms"], found["ro2_kohm"], found["ro1_kohm"]) == pytest.approx((3, 8, 5))
+
+
+@pytest.mark.parametrize("role, quantity", [("m1", "gds"), ("sink2", "gds"), ("inn", "gm")])
+def test_estimate_of_a_dead_device_fails(role, quantity):
+    op = made_up_op()
+    op[role][quantity] = 0.0
+    with pytest.raises(StudyError, match=role):
+        rout_study.estimate(op)
+
+
+def test_operating_point_with_a_figure_missing_or_repeated_fails():
+    roles = {"m1": "@m.xdut.xm1.mnfet", "m2": "@m.xdut.xm2.mnfet"}
+    printed = {f"op_{role}_{quantity}": [1.0] for role in roles for quantity in rout_study.QUANTITIES}
+    printed["op_m1_cgg"] = [4e-14]
+    assert rout_study.operating_point(printed, roles)["m1"]["cgg"] == 4e-14
+    with pytest.raises(StudyError, match="op_m2_gm"):
+        rout_study.operating_point(printed | {"op_m2_gm": []}, roles)
+    with pytest.raises(StudyError, match="op_m2_gds"):
+        rout_study.operating_point(printed | {"op_m2_gds": [1.0, 2.0]}, roles)
+    with pytest.raises(StudyError, match="op_m1_cgg"):
+        rout_study.operating_point({name: value for name, value in printed.items() if name != "op_m1_cgg"}, roles)
+
+
+def test_estimate_needs_the_schematic():
+    with pytest.raises(StudyError, match="schematic"):
+        rout_study.estimate_devices((CASES / "driver_standin.spice").read_text().replace("x1 ", "xota "))
+    with pytest.raises(StudyError, match="xm2"):
+        rout_study.estimate_devices((CASES / "driver_standin.spice").read_text().replace("xm2 ", "xq2 "))
+
+
+# ----------------------------------------------------------------------------
+# DC sweep
+# ----------------------------------------------------------------------------
+
+def test_sweep_of_the_ideal_driver(tmp_path):
+    # The inductor is a short at DC, so coupling onto the gate is not seen.
+    paths = ideal_paths(tmp_path, 100e-18, rdev="50meg")
+    assert rout_study.run_sweep(paths, 3.3, 0.1, tmp_path / "run") == pytest.approx(50.000001, rel=1e-6)
+
+
+def test_recorded_sweep_of_the_driver_at_tt():
+    rows = [line.split() for line in RECORDED.read_text().splitlines()[1:]]
+    first, last = [float(value) for value in rows[0]], [float(value) for value in rows[-1]]
+    chord = (first[1] - last[1]) / (first[2] - last[2]) / 1e6
+    found = rout_study.sweep_rout(RECORDED)
+    assert found == pytest.approx(chord, rel=0.01)
+    assert found == pytest.approx(6094, abs=1)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        rout_study.sweep_rout(tmp_path / "sweep.txt")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [lines[0], lines[1].replace("e-01", "e-0.1"), *lines[2:]], "not a number"),
+    (lambda lines: [lines[0].replace("v-sweep", "time"), *lines[1:]], "does not start"),
+    (lambda lines: [lines[0].replace("i(vload)", "i(vother)"), *lines[1:]], "no column i\\(vload\\)"),
+    (lambda lines: lines[:3], "three or more"),
+    (lambda lines: [lines[0], *(" ".join(line.split()[:2]) for line in lines[1:])], "values for"),
+    (lambda lines: [lines[0], *reversed_current(lines[1:])], "not a resistance"),
+], ids=["number", "not_dc", "column_missing", "two_points", "short_row", "sign"])
+def test_garbled_sweep_fails(tmp_path, edit, message):
+    path = tmp_path / "sweep.txt"
+    path.write_text("\n".join(edit(RECORDED.read_text().splitlines())) + "\n")
+    with pytest.raises(BenchError, match=message):
+        rout_study.sweep_rout(path)
+
+
+def reversed_current(rows):
+    """Rows with the currents in reverse order, so the current falls as OUT falls."""
+    words = [row.split() for row in rows]
+    currents = [row[2] for row in words][::-1]
+    return [" ".join([row[0], row[1], current]) for row, current in zip(words, currents)]
+
+
+# ----------------------------------------------------------------------------
+# Coupling budget
+# ----------------------------------------------------------------------------
+
+def test_coupling_budget_of_the_ideal_driver(tmp_path):
+    # 1 / (rdev + 1) + gm1 Cx / (Cx + Cmem) = 1 / 20 MOhm gives
+    # Cx = Cmem d / (gm1 - d) with d = 1 / 20 MOhm - 1 / (rdev + 1), 30.0005 aF
+    rdev, gm1, cmem, limit = 50e6 + 1, 2e-3, 2e-12, 20e6
+    d = 1 / limit - 1 / rdev
+    exact_af = cmem * d / (gm1 - d) * 1e18
+    assert 30.0 < exact_af < 30.1
+
+    paths = ideal_paths(tmp_path, rdev="50meg")
+    text = (IDEAL.read_text() + ".param rdev = 50meg\n")
+    found = rout_study.run_coupling(text, paths["header"], 3.3, 0.1, tmp_path / "coupling", 20)
+    assert found["cx_budget_af"] == pytest.approx(30.0)
+    assert found["cx_missed_af"] == pytest.approx(30.1)
+    # gm1 / Cmem, 1 nS per aF, less the Cx / Cmem bow of a few percent
+    assert found["cx_slope_ns_per_af"] == pytest.approx(gm1 / cmem * 1e-18 * 1e9, rel=0.03)
+
+
+def line_rout(offset_ns, slope_ns_per_af):
+    return lambda value_af: 1e3 / (offset_ns + slope_ns_per_af * value_af)
+
+
+def test_budget_on_its_grid():
+    # 50 nS is the limit: met at exactly 37.5 aF, missed just above
+    budget, missed, points = rout_study.largest_holding(line_rout(12.5, 1.0), 20)
+    assert (budget, missed) == pytest.approx((37.5, 37.6))
+    assert points[0] == (0, pytest.approx(80))
+    assert all(value > 0 for value, _ in points[1:])
+
+
+def test_budget_with_no_room_fails():
+    with pytest.raises(StudyError, match="no budget"):
+        rout_study.largest_holding(line_rout(51, 1.0), 20)
+
+
+def test_budget_that_never_ends_fails():
+    with pytest.raises(StudyError, match="still holds"):
+        rout_study.largest_holding(line_rout(1, 1e-9), 20)
+
+
+# ----------------------------------------------------------------------------
+# Verdicts and the worst corner
+# ----------------------------------------------------------------------------
+
+def result(sweep, ac, guess, budget=40.0):
+    return {"sweep_mohm": sweep, "ac_mohm": ac, "held_mohm": ac, "estimate": {"rout_mohm": guess},
+            "cx_budget_af": budget}
+
+
+@pytest.mark.parametrize("ac, agree", [(901, True), (899, False), (1099, True), (1101, False)],
+                         ids=["low_inside", "low_past", "high_inside", "high_past"])
+def test_simulations_agree_within_ten_percent(ac, agree):
+    assert rout_study.agreement(result(1000, ac, 1000))["simulations_agree"] is agree
+
+
+@pytest.mark.parametrize("guess, agree", [(1490, True), (1510, False), (672, True), (662, False)],
+                         ids=["high_inside", "high_past", "low_inside", "low_past"])
+def test_estimate_within_a_factor_of_one_and_a_half(guess, agree):
+    assert rout_study.agreement(result(1000, 1000, guess))["estimate_agrees"] is agree
+
+
+def test_estimate_must_hold_against_both_simulations():
+    assert rout_study.agreement(result(1000, 1100, 1600))["estimate_agrees"] is False
+    assert rout_study.agreement(result(1100, 1000, 1600))["estimate_agrees"] is False
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_least_corner_in_both_orders(order):
+    values = {"tt": result(6000, 5500, 6300, 49.5), "ss_hot": result(3800, 3500, 4300, 68.2)}
+    results = {name: values[name] for name in order}
+    assert rout_study.least_rout(results) == ("ss_hot", 3500)
+    assert rout_study.least_rout(results, "sweep_mohm") == ("ss_hot", 3800)
+
+    lines = rout_study.report_verdicts(results, 20)
+    assert "least .ac output resistance: 3500 MOhm at ss_hot" in lines
+    assert "least coupling budget: 49.5 aF at tt" in lines
+
+
+# ----------------------------------------------------------------------------
+# Corner models
+# ----------------------------------------------------------------------------
+
+def test_header_of_each_corner():
+    by_name = {at.name: at for at in rout_study.corners()}
+    hot = rout_study.header_text(by_name["ss_hot"])
+    assert "parameters_fet_ss.spice" in hot and "parameters_cap_high.spice" in hot
+    assert "rescap/res_high__cap_high__lin.spice" in hot
+    assert ".temp 85" in hot and ".param vdd=3.135" in hot
+    typical = rout_study.header_text(by_name["tt"])
+    assert "parameters_res_nom.spice" in typical and "res_typical__cap_typical.spice" in typical
+
+
+def test_header_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError):
+        rout_study.header_text(rout_study.corners()[0])
+    monkeypatch.undo()
+    with pytest.raises(StudyError, match="passive corner"):
+        rout_study.header_text(rout_study.Corner("odd", "tt", 3.3, 27, res="mid"))
+
+
+# ----------------------------------------------------------------------------
+# The driver schematic
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def driver_netlist(tmp_path_factory):
+    """The driver netlisted by the project's own make rule, into a scratch build folder."""
+    build = tmp_path_factory.mktemp("build")
+    done = subprocess.run(["make", "-s", "netlists", f"BUILD={build}"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=300, stdin=subprocess.DEVNULL)
+    path = build / "spice" / "driver.spice"
+    if done.returncode != 0 or not path.is_file():
+        pytest.fail(f"make netlists wrote no driver netlist:\n{done.stdout}{done.stderr}")
+    return path
+
+
+CORNERS = {at.name: at for at in rout_study.corners()}
+
+
+@pytest.fixture(scope="module")
+def driver_results(driver_netlist, tmp_path_factory):
+    cache = {}
+
+    def get(name):
+        if name not in cache:
+            folder = tmp_path_factory.mktemp(name)
+            cache[name] = rout_study.run_corner(driver_netlist, CORNERS[name], folder, rout_study.rout_limit(),
+                                                coupling=False) | {"folder": folder}
+        return cache[name]
+    return get
+
+
+def test_driver_sweep_against_the_held_ac(driver_results, tmp_path):
+    # At 1 mHz, with the gate on a source, the .ac is the small-signal slope
+    # that the sweep measures. At 1 Hz the OTA's gain has started to fall.
+    found = driver_results("tt")
+    at = CORNERS["tt"]
+    folder = found["folder"]
+    paths = {"header": folder / "header.spice", "netlist": folder / "rout.spice"}
+    slow = rout_study.run_impedance(paths, at.vdd, found["gate_v"], tmp_path, held=True, frequency=1e-3)
+    assert slow["rout_mohm"] == pytest.approx(found["sweep_mohm"], rel=0.005)
+    assert found["held_mohm"] / found["sweep_mohm"] == pytest.approx(0.983, abs=0.01)
+
+
+def test_driver_floating_gate_explains_the_ac(driver_results):
+    found = driver_results("tt")
+    assert found["held_mohm"] / found["ac_mohm"] == pytest.approx(rout_study.floating_gate_factor(found), rel=0.01)
+
+
+@pytest.mark.parametrize("name", [
+    "tt",
+    "ss_hot",
+    pytest.param("ff_cold", marks=pytest.mark.xfail(
+        strict=True, reason="the .ac reads 12 % under the sweep at ff_cold, because M1's gate floats at 1 Hz "
+                            "and follows vd through M1's gate-drain capacitance")),
+])
+def test_driver_simulations_agree(driver_results, name):
+    assert rout_study.agreement(driver_results(name))["simulations_agree"]
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
+def test_driver_estimate_within_its_factor(driver_results, name):
+    found = driver_results(name)
+    assert rout_study.agreement(found)["estimate_agrees"]
+    assert rout_study.row_met(found["ac_mohm"], rout_study.rout_limit())
