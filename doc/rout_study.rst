@@ -57,7 +57,7 @@ A run takes about 2.5 s at each corner. The extracted netlist must keep the net 
 3. Running
 ==========
 
-The study runs from the repository root on the netlist that ``make netlists`` writes (build/spice/driver.spice), with its runs under build/rout_study/. The figures of sections 4 and 5 were made with ngspice 45 and the sky130A models under /opt/pdk, on the tree of the commit that adds this study, by
+The study runs from the repository root on the netlist that ``make netlists`` writes (build/spice/driver.spice), with its runs under build/rout_study/. The figures of sections 4 and 5 were made with ngspice 45 and the sky130A models under /opt/pdk, on the tree of commit f91e7a7, by
 
 .. code-block:: sh
 
