@@ -6,6 +6,7 @@ import argparse
 import re
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from .sizing import ROOT, SIZES
@@ -17,12 +18,14 @@ GENERATOR = "python -m stimlayout.driver_schematic"
 NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
 PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
 MIM = "sky130_fd_pr/cap_mim_m3_1.sym"
+RESISTORS = ("res_xhigh_po_0p35", "res_high_po_0p35")
 
 # pin places of the kit symbols, relative to the instance
 KIT_PINS = {
     NFET: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     PFET: {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
     MIM:  {"c0": (0, -30), "c1": (0, 30)},
+    **{f"sky130_fd_pr/{model}.sym": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)} for model in RESISTORS},
 }
 
 PORTS = (("VDD", "iopin"), ("VSS", "iopin"), ("IIN", "ipin"), ("VIN", "ipin"),
@@ -33,9 +36,43 @@ OTA_NETS = {"VDD": "VDD", "VSS": "VSS", "INP": "inp", "INN": "inn", "IBIAS": "IB
 UNIT_UM = 7.07
 UNIT_PF = 2e-3 * UNIT_UM * UNIT_UM
 
+COMPENSATIONS = ("miller", "lead")
+ACTIVE_NODES  = ("amp", "casc")
+MAX_UNITS     = 80
+
 
 class DriverSchematicError(ValueError):
     """A sizes file or OTA symbol that cannot give the driver schematic."""
+
+
+@dataclass(frozen=True)
+class Lead:
+    """Lead resistor from M1's gate to Cmem, and the capacitors that go with it.
+
+    miller_units of None keeps the Cc of the sizes file, and segments of 0
+    leaves the resistor out.
+    """
+    resistor:     str        = "res_xhigh_po_0p35"
+    length_um:    float      = 10.0
+    segments:     int        = 8
+    active_node:  str        = "amp"
+    active_units: int        = 5
+    setup_units:  int        = 0
+    drain_units:  int        = 0
+    miller_units: int | None = None
+
+    def check(self):
+        if self.resistor not in RESISTORS:
+            raise DriverSchematicError(f"lead resistor {self.resistor} is not one of {sorted(RESISTORS)}")
+        if not 0.5 <= self.length_um <= 100:
+            raise DriverSchematicError(f"lead resistor segment of {self.length_um:g} um is outside 0.5 to 100 um")
+        if not 0 <= self.segments <= 40:
+            raise DriverSchematicError(f"lead resistor of {self.segments} segments is outside 0 to 40")
+        if self.active_node not in ACTIVE_NODES:
+            raise DriverSchematicError(f"active capacitor node {self.active_node} is not one of {ACTIVE_NODES}")
+        for name in ("active_units", "setup_units", "drain_units", "miller_units"):
+            if getattr(self, name) is not None and not 0 <= getattr(self, name) <= MAX_UNITS:
+                raise DriverSchematicError(f"{name} of {getattr(self, name)} is outside 0 to {MAX_UNITS}")
 
 
 # ----------------------------------------------------------------------------
@@ -76,6 +113,10 @@ class Sheet:
         self.place(MIM, x, y, f"name={name} model=cap_mim_m3_1 W={UNIT_UM} L={UNIT_UM} MF=1 spiceprefix=X",
                    {"c0": top, "c1": bottom})
 
+    def resistor(self, name, x, y, model, length, top, bottom):
+        self.place(f"sky130_fd_pr/{model}.sym", x, y, f"name={name} L={length:g} model={model} spiceprefix=X mult=1",
+                   {"P": top, "M": bottom, "B": "VSS"})
+
     def text(self, words, x, y, size=0.4):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
@@ -104,7 +145,14 @@ def read_sizes(path):
     return pair, round(cmem_pf / UNIT_PF), round(cc_pf / UNIT_PF)
 
 
-def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL):
+def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="miller", lead=None):
+    if compensation not in COMPENSATIONS:
+        raise DriverSchematicError(f"compensation {compensation} is not one of {COMPENSATIONS}")
+    if compensation == "miller" and lead is not None:
+        raise DriverSchematicError("a lead resistor is given with Miller compensation")
+    if compensation == "lead":
+        lead = lead or Lead()
+        lead.check()
     pair, cmem_units, cc_units = read_sizes(sizes)
     ota_pins = symbol_pins(Path(ota_symbol))
     if set(ota_pins) != set(OTA_NETS):
@@ -124,10 +172,14 @@ def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL):
     sheet.mos("M2", 400, 100, "OUT", "casc", "vd", *pair["M2"])
 
     # Cmem and Cc of equal units, one instance each
+    stored = "mem" if compensation == "lead" and lead.segments else "gate"
     for index in range(cmem_units):
-        sheet.mim(f"CMEM{index + 1}", 1600 + 100 * (index % 10), 100 + 150 * (index // 10), "gate", "VSS")
-    for index in range(cc_units):
-        sheet.mim(f"CC{index + 1}", 1600 + 100 * (index % 10), 500 + 150 * (index // 10), "amp", "vd")
+        sheet.mim(f"CMEM{index + 1}", 1600 + 100 * (index % 10), 100 + 150 * (index // 10), stored, "VSS")
+    if compensation == "miller":
+        for index in range(cc_units):
+            sheet.mim(f"CC{index + 1}", 1600 + 100 * (index % 10), 500 + 150 * (index // 10), "amp", "vd")
+    else:
+        lead_compensation(sheet, lead, cc_units if lead.miller_units is None else lead.miller_units)
 
     # Cmem switch and its half-size dummy
     sheet.mos("MSMEM", 800, 100, "amp", "wr_mem", "gate", 0.84, 0.5)
@@ -167,18 +219,74 @@ def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL):
     for words, x, y in (("OTA", -60, -80), ("M1, M2", 380, 20), ("Cmem switch and dummy", 760, 20),
                         ("DAC switch", 960, 20), ("input swap", -40, 230), ("M2 gate switches", 960, 230),
                         ("WR controls: Cmem switch first, DAC switch after the delay", -40, 620),
-                        ("EN controls", 1160, 620), ("Cmem", 1580, 20), ("Cc (Miller, VD to OTA output)", 1580, 420)):
+                        ("EN controls", 1160, 620), ("Cmem", 1580, 20)):
         sheet.text(words, x, y)
+    if compensation == "miller":
+        sheet.text("Cc (Miller, VD to OTA output)", 1580, 420)
     sheet.text(f"Generated by {GENERATOR} from sizing/sizes.toml. Edit the generator, not this file.", -600, -480, 0.3)
     return "\n".join(sheet.lines) + "\n"
+
+
+def lead_compensation(sheet, lead, miller_units):
+    """Lead resistor from gate to Cmem, and the capacitors of both loops."""
+    nets = ["gate", *(f"lead{index}" for index in range(1, lead.segments)), "mem"]
+    for index in range(lead.segments):
+        sheet.resistor(f"RLEAD{index + 1}", 1600 + 100 * (index % 10), 500 + 150 * (index // 10),
+                       lead.resistor, lead.length_um, nets[index], nets[index + 1])
+
+    # The active capacitor is switched onto amp only while EN is high, so that
+    # it does not load the setup loop. Left floating, it keeps the last casc
+    # voltage, and the next active phase starts near it.
+    if lead.active_node == "amp" and lead.active_units:
+        sheet.mos("MSCA", 1400, 300, "amp", "en_a", "cact", 0.84, 0.5)
+        sheet.mos("MSCAP", 1400, 100, "amp", "en_b", "cact", 1.68, 0.5, pmos=True)
+    plate = "cact" if lead.active_node == "amp" else "casc"
+    for index in range(lead.active_units):
+        sheet.mim(f"CACT{index + 1}", 1600 + 100 * (index % 10), 1100 + 150 * (index // 10), plate, "VSS")
+
+    # setup capacitor on amp, open while EN is high
+    if lead.setup_units:
+        sheet.mos("MSCS", 1400, 1100, "amp", "en_b", "cset", 0.84, 0.5)
+        sheet.mos("MSCSP", 1400, 1300, "amp", "en_a", "cset", 1.68, 0.5, pmos=True)
+    for index in range(lead.setup_units):
+        sheet.mim(f"CSET{index + 1}", 4900 + 100 * (index % 10), 100 + 150 * (index // 10), "cset", "VSS")
+
+    for index in range(lead.drain_units):
+        sheet.mim(f"CVD{index + 1}", 2700 + 100 * (index % 10), 100 + 150 * (index // 10), "vd", "VSS")
+    for index in range(miller_units):
+        sheet.mim(f"CC{index + 1}", 3800 + 100 * (index % 10), 100 + 150 * (index // 10), "amp", "vd")
+
+    for words, x, y, count in (
+            (f"Lead resistor, {lead.segments} x {lead.resistor} L={lead.length_um:g}, gate to Cmem", 1580, 420,
+             lead.segments),
+            (f"Active-loop capacitor on {lead.active_node}", 1580, 1020, lead.active_units),
+            ("Setup capacitor on amp", 4880, 20, lead.setup_units),
+            ("Capacitor on VD", 2680, 20, lead.drain_units),
+            ("Cc (Miller, VD to OTA output)", 3780, 20, miller_units)):
+        if count:
+            sheet.text(words, x, y)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("--out", default=str(SCHEMATIC))
+    parser.add_argument("--compensation", choices=COMPENSATIONS, default="miller")
+    parser.add_argument("--resistor", choices=RESISTORS, default=Lead.resistor)
+    parser.add_argument("--length-um", type=float, default=Lead.length_um)
+    parser.add_argument("--segments", type=int, default=Lead.segments)
+    parser.add_argument("--active-node", choices=ACTIVE_NODES, default=Lead.active_node)
+    parser.add_argument("--active-units", type=int, default=Lead.active_units)
+    parser.add_argument("--setup-units", type=int, default=Lead.setup_units)
+    parser.add_argument("--drain-units", type=int, default=Lead.drain_units)
+    parser.add_argument("--miller-units", type=int, default=Lead.miller_units,
+                        help="Cc units from VD to amp (default: the sizes file)")
     arguments = parser.parse_args(argv)
+    lead = Lead(arguments.resistor, arguments.length_um, arguments.segments, arguments.active_node,
+                arguments.active_units, arguments.setup_units, arguments.drain_units, arguments.miller_units)
+    if arguments.compensation == "miller" and lead == Lead():
+        lead = None
     try:
-        Path(arguments.out).write_text(schematic_text())
+        Path(arguments.out).write_text(schematic_text(compensation=arguments.compensation, lead=lead))
     except DriverSchematicError as error:
         print(f"driver_schematic: {error}", file=sys.stderr)
         return 1

@@ -248,3 +248,184 @@ def test_missing_ota_pin_fails(tmp_path):
     symbol.write_text(driver_schematic.OTA_SYMBOL.read_text().replace("name=IBIAS", "name=IREF"))
     with pytest.raises(driver_schematic.DriverSchematicError, match="expected"):
         driver_schematic.schematic_text(ota_symbol=symbol)
+
+
+# ----------------------------------------------------------------------------
+# Lead compensation
+# ----------------------------------------------------------------------------
+
+# res_xhigh_po from the kit model: 2 kOhm per square on the effective width,
+# and one head at each end
+SHEET_OHMS         = 2000
+LENGTH_TRIM_UM     = 0.0592
+HEAD_OHMS          = 188.2
+RESISTOR_TOLERANCE = 0.03
+
+PURE_LEAD = driver_schematic.Lead(length_um=5, segments=1, miller_units=0, active_units=10, setup_units=20)
+
+
+def xschem_netlist(schematic, run):
+    """The schematic netlisted by xschem as a subcircuit, the OTA symbol taken from xschem/."""
+    xschem = shutil.which("xschem")
+    assert xschem, "xschem is not on PATH"
+    home, scratch, out = run / "home", run / "scratch", run / "netlist"
+    for folder in (home / ".xschem", scratch, out):
+        folder.mkdir(parents=True)
+    settings = "; ".join([
+        "set undo_type memory",
+        "set bespice_listen_port {}",
+        f"set XSCHEM_TMP_DIR {{{scratch}}}",
+        f"append XSCHEM_LIBRARY_PATH {{:{SCHEMATIC.parent}}}",
+        "set top_is_subckt 1",
+    ])
+    command = [xschem, "--rcfile", str(rcfile()), "-n", "-s", "-q", "-x", "-r", "--tcl", settings,
+               "-o", str(out), "-N", "driver.spice", str(schematic)]
+    done = subprocess.run(command, cwd=run, env=dict(os.environ, HOME=str(home)), capture_output=True,
+                          text=True, timeout=120, stdin=subprocess.DEVNULL)
+    path = out / "driver.spice"
+    if done.returncode != 0 or not path.is_file():
+        pytest.fail(f"xschem wrote no netlist of {schematic}:\n{done.stdout}{done.stderr}")
+    assert "IS MISSING" not in path.read_text(), f"a symbol of {schematic} was not found"
+    return path
+
+
+def lead_netlist(tmp_path_factory, lead):
+    run = tmp_path_factory.mktemp("lead_netlist")
+    schematic = run / "driver.sch"
+    schematic.write_text(driver_schematic.schematic_text(compensation="lead", lead=lead))
+    return xschem_netlist(schematic, run)
+
+
+@pytest.fixture(scope="module")
+def lead(tmp_path_factory):
+    return lead_netlist(tmp_path_factory, driver_schematic.Lead())
+
+
+@pytest.fixture(scope="module")
+def pure_lead(tmp_path_factory):
+    return lead_netlist(tmp_path_factory, PURE_LEAD)
+
+
+def mim_pf(netlist, nets):
+    units = [parameters for model, nodes, parameters in elements(netlist).values()
+             if model == KIT + "cap_mim_m3_1" and nodes == nets]
+    return sum(float(parameters["w"]) * float(parameters["l"]) for parameters in units) * MIM_FF_PER_UM2 / 1000
+
+
+def resistor_chain(netlist):
+    """Kit resistors from gate onwards as [(name, nodes, length)], and the net at the far end."""
+    left = {name: (nodes, float(parameters["l"])) for name, (model, nodes, parameters) in elements(netlist).items()
+            if model == KIT + "res_xhigh_po_0p35"}
+    chain, net = [], "gate"
+    while steps := [name for name, (nodes, _) in left.items() if net in nodes[:2]]:
+        assert len(steps) == 1, f"{net} branches into {steps}"
+        nodes, length = left.pop(steps[0])
+        chain.append((steps[0], nodes, length))
+        net = nodes[1] if nodes[0] == net else nodes[0]
+    assert not left, f"{sorted(left)} lie outside the chain from gate"
+    return chain, net
+
+
+def test_default_lead_keeps_cc_and_puts_a_resistor_before_cmem(lead):
+    chain, end = resistor_chain(lead)
+    assert end == "mem"
+    assert len(chain) == 8
+    assert all(nodes[2] == "VSS" and length == 10 for _, nodes, length in chain)
+    assert mim_pf(lead, ["mem", "VSS"]) == pytest.approx(float(sizes()["operating"]["cmem_pf"]), rel=MIM_TOLERANCE)
+    assert mim_pf(lead, ["amp", "vd"]) == pytest.approx(float(sizes()["operating"]["cc_pf"]), rel=MIM_TOLERANCE)
+    assert mim_pf(lead, ["gate", "VSS"]) == 0
+    assert mim_pf(lead, ["cact", "VSS"]) == pytest.approx(5 * driver_schematic.UNIT_PF, rel=MIM_TOLERANCE)
+
+
+@pytest.mark.parametrize("which", ["lead", "pure_lead"])
+def test_lead_adds_no_diffusion_on_the_stored_nets(request, which):
+    netlist = request.getfixturevalue(which)
+    stored = {"gate", "mem"} | {f"lead{index}" for index in range(1, 40)}
+    on_stored = sorted(name for name, (model, nodes, _) in elements(netlist).items()
+                       if "fet" in model and stored & {nodes[0], nodes[2]})
+    assert on_stored == ["XMSDUM", "XMSMEM"]
+    assert all(model.startswith(KIT) or model == "ota" for model, _, _ in elements(netlist).values())
+
+
+def test_pure_lead_switches_its_capacitors_by_phase(pure_lead):
+    found = elements(pure_lead)
+    assert mim_pf(pure_lead, ["amp", "vd"]) == 0
+    assert mim_pf(pure_lead, ["cact", "VSS"]) == pytest.approx(10 * driver_schematic.UNIT_PF, rel=MIM_TOLERANCE)
+    assert mim_pf(pure_lead, ["cset", "VSS"]) == pytest.approx(20 * driver_schematic.UNIT_PF, rel=MIM_TOLERANCE)
+
+    # (device, gate) of each switch, closed while EN is high for cact and low for cset
+    switches = {net: sorted((model.removeprefix(KIT)[:4], nodes[1]) for model, nodes, _ in found.values()
+                            if "fet" in model and {nodes[0], nodes[2]} == {"amp", net})
+                for net in ("cact", "cset")}
+    assert switches["cact"] == [("nfet", "en_a"), ("pfet", "en_b")]
+    assert switches["cset"] == [("nfet", "en_b"), ("pfet", "en_a")]
+
+
+def test_lead_resistance_against_the_sheet_resistance(lead, tmp_path):
+    chain, _ = resistor_chain(lead)
+    names = {name for name, _, _ in chain}
+    lines = [line for line in cell_lines(lead.read_text(), "driver") if line.split() and line.split()[0].upper() in names]
+    assert len(lines) == len(chain)
+    deck = "\n".join([
+        "lead resistor",
+        *(line.replace(" gate ", " a ").replace(" mem ", " b ").replace(" VSS ", " 0 ") for line in lines),
+        "vtest a 0 0.1",
+        "vsense b 0 0",
+        ".control",
+        "set num_threads = 1",
+        "op",
+        "let ohms = 0.1 / i(vsense)",
+        'echo "ohms = $&ohms"',
+        ".endc",
+        ".end",
+    ])
+    found = spice.run(spice.with_models(deck), tmp_path, ("ohms",), "lead.sp")
+
+    width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
+    head = HEAD_OHMS / (width + 1.41)
+    expected = sum(SHEET_OHMS * (length - LENGTH_TRIM_UM) / width + 2 * head for _, _, length in chain)
+    print(f"lead resistor {found['ohms'][0] / 1e3:.1f} kOhm, hand {expected / 1e3:.1f} kOhm")
+    assert found["ohms"][0] == pytest.approx(expected, rel=RESISTOR_TOLERANCE)
+
+
+@pytest.mark.parametrize("field, inside, past", [
+    ("segments", 40, 41),
+    ("segments", 0, -1),
+    ("length_um", 0.5, 0.49),
+    ("length_um", 100, 100.1),
+    ("active_units", driver_schematic.MAX_UNITS, driver_schematic.MAX_UNITS + 1),
+    ("setup_units", 0, -1),
+    ("miller_units", 0, -1),
+])
+def test_lead_limits(field, inside, past):
+    driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead(**{field: inside}))
+    with pytest.raises(driver_schematic.DriverSchematicError, match="outside"):
+        driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead(**{field: past}))
+
+
+@pytest.mark.parametrize("compensation, lead, match", [
+    ("nulling", None, "compensation"),
+    ("miller", driver_schematic.Lead(), "Miller"),
+    ("lead", driver_schematic.Lead(resistor="res_generic_po"), "resistor"),
+    ("lead", driver_schematic.Lead(active_node="vd"), "node"),
+])
+def test_bad_compensation_fails(compensation, lead, match):
+    with pytest.raises(driver_schematic.DriverSchematicError, match=match):
+        driver_schematic.schematic_text(compensation=compensation, lead=lead)
+
+
+def test_command_line_rejects_a_bad_lead(tmp_path, capsys):
+    out = tmp_path / "driver.sch"
+    assert driver_schematic.main(["--out", str(out), "--compensation", "lead", "--segments", "41"]) == 1
+    assert not out.exists()
+    assert "outside" in capsys.readouterr().err
+    assert driver_schematic.main(["--out", str(out), "--segments", "4"]) == 1
+    assert "Miller" in capsys.readouterr().err
+    assert driver_schematic.main(["--out", str(out), "--compensation", "lead"]) == 0
+    assert out.read_text() == driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead())
+
+
+def test_segments_of_zero_put_cmem_on_the_gate():
+    text = driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead(segments=0))
+    assert "RLEAD" not in text and "lab=mem}" not in text
+    assert len(re.findall(r"name=CMEM\d+ ", text)) == 20
