@@ -145,7 +145,7 @@ def read_sizes(path):
     return pair, round(cmem_pf / UNIT_PF), round(cc_pf / UNIT_PF)
 
 
-def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="miller", lead=None):
+def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="lead", lead=None):
     if compensation not in COMPENSATIONS:
         raise DriverSchematicError(f"compensation {compensation} is not one of {COMPENSATIONS}")
     if compensation == "miller" and lead is not None:
@@ -270,7 +270,7 @@ def lead_compensation(sheet, lead, miller_units):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("--out", default=str(SCHEMATIC))
-    parser.add_argument("--compensation", choices=COMPENSATIONS, default="miller")
+    parser.add_argument("--compensation", choices=COMPENSATIONS, default="lead")
     parser.add_argument("--resistor", choices=RESISTORS, default=Lead.resistor)
     parser.add_argument("--length-um", type=float, default=Lead.length_um)
     parser.add_argument("--segments", type=int, default=Lead.segments)

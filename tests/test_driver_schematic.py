@@ -127,7 +127,7 @@ def test_pair_follows_the_sizes_file(netlist, name, device, pins):
     assert int(parameters["nf"]) == int(wanted["fingers"])
 
 
-@pytest.mark.parametrize("nets, entry", [(["gate", "VSS"], "cmem_pf"), (["amp", "vd"], "cc_pf")],
+@pytest.mark.parametrize("nets, entry", [(["mem", "VSS"], "cmem_pf"), (["amp", "vd"], "cc_pf")],
                          ids=["cmem", "cc"])
 def test_capacitors_follow_the_sizes_file(netlist, nets, entry):
     units = [(nodes, parameters) for model, nodes, parameters in elements(netlist).values()
@@ -139,9 +139,10 @@ def test_capacitors_follow_the_sizes_file(netlist, nets, entry):
     assert len({(parameters["w"], parameters["l"]) for _, parameters in units}) == 1
 
 
-def test_every_mim_unit_is_cmem_or_cc(netlist):
+def test_every_mim_unit_is_cmem_cc_or_active(netlist):
     placed = [nodes for model, nodes, _ in elements(netlist).values() if model == KIT + "cap_mim_m3_1"]
-    assert all(nodes in (["gate", "VSS"], ["amp", "vd"]) for nodes in placed)
+    assert all(nodes in (["mem", "VSS"], ["amp", "vd"], ["cact", "VSS"]) for nodes in placed)
+    assert placed.count(["cact", "VSS"]) == driver_schematic.Lead().active_units
 
 
 def test_cmem_switch_and_dummy(netlist):
@@ -419,7 +420,7 @@ def test_command_line_rejects_a_bad_lead(tmp_path, capsys):
     assert driver_schematic.main(["--out", str(out), "--compensation", "lead", "--segments", "41"]) == 1
     assert not out.exists()
     assert "outside" in capsys.readouterr().err
-    assert driver_schematic.main(["--out", str(out), "--segments", "4"]) == 1
+    assert driver_schematic.main(["--out", str(out), "--compensation", "miller", "--segments", "4"]) == 1
     assert "Miller" in capsys.readouterr().err
     assert driver_schematic.main(["--out", str(out), "--compensation", "lead"]) == 0
     assert out.read_text() == driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead())
