@@ -27,17 +27,17 @@ The ten findings of the design review of the plan are listed below, worst first.
      - M1 inverts from gate to VD (gain near -200 at 10 uA) while M2 follows (near +0.75). With fixed OTA inputs one of the two loops has positive feedback and VD runs to a rail.
      - blocker
      - Four input switches, driven from WR and EN, swap the OTA inputs between setup and active. Their charge is counted in the injection budget.
-     - Schematic: the stability bench reads a positive DC loop gain in both phases at 10 and 250 uA (106.8 to 113.9 dB in setup, 90.1 to 94.7 dB active) and the transfer bench copies within 0.73 uA INL at tt, ss_hot and ff_cold (doc/driver_schematic.rst, section 6). ``test_input_swap`` of tests/test_driver_schematic.py holds the four switches and their controls. Pending ``driver:spec:inl``, ``driver:spec:pm_setup``, ``driver:spec:pm_active`` until the extracted driver is run.
+     - Schematic: the stability bench reads a positive DC loop gain in both phases at 10 and 250 uA (106.8 to 113.9 dB in setup, 90.0 to 94.6 dB active) and the transfer bench copies within 0.17 uA INL at tt, ss_hot and ff_cold (erdstimlayout current driver schematic, section 6). ``test_input_swap`` of tests/test_driver_schematic.py holds the four switches and their controls. Pending ``driver:spec:inl``, ``driver:spec:pm_setup``, ``driver:spec:pm_active`` until the extracted driver is run.
    * - R2
      - The setup loop at 10 uA and ss_hot, with Cc to ground on VD, has an OTA gm of 4 uS on 1 pF, gm1 of 0.2 mS, a VD pole near 0.4 MHz and a crossover near 6 MHz. The phase margin is 6 to 15 degrees (33 to 46 degrees at 250 uA), and more capacitance on VD makes it worse.
      - blocker
      - Cc is a Miller capacitor from VD to the OTA output net, ahead of the phase switches. A series resistor between Cmem and M1's gate is the alternative. Both loops are shown stable at 10 and 250 uA on the schematic before layout.
-     - Schematic: the stability bench with Cc of 1 pF as a Miller capacitor from VD to the OTA output gives at least 74.8 degrees in setup and 60.9 degrees active, at 10 and 250 uA and at the three corners. Cc of 0.3 pF on the same OTA gives 37.0 degrees active at ff_cold. The lead resistor was not needed (doc/driver_schematic.rst, section 6.2). Pending ``driver:spec:pm_setup``, ``driver:spec:pm_active`` until the extracted driver is run.
+     - Schematic: Cc of 1 pF as a Miller capacitor from VD to the OTA output, with a lead resistor of 588 kOhm between M1's gate and Cmem and 0.5 pF switched onto the OTA output in the active phase, gives at least 77.5 degrees in setup and 74.9 degrees active, at 10 and 250 uA and at the three corners. Cc alone gave 74.8 and 60.9 degrees, and Cc of 0.3 pF alone 37.0 degrees active at ff_cold. The resistor was added for case 1 of section 3, and a resistor alone in place of Cc never reached 45 degrees in setup (erdstimlayout current driver schematic, sections 6.2 and 6.5). Pending ``driver:spec:pm_setup``, ``driver:spec:pm_active`` until the extracted driver is run.
    * - R3
      - The stability bench held the stored gate node in both runs. In setup that node is the OTA's own output, so the return ratio is zero and pm_setup has no unity crossing.
      - major
      - The gate is held only in the active-phase run. The setup run holds nothing and carries the IIN line capacitance.
-     - Schematic: the setup run of the stability bench holds nothing and carries 0.5 pF on IIN, and finds its unity crossing at 0.30 to 0.68 MHz. Only the active run holds the gate, through a 1e15 H inductor. The bench's tests (tests/test_stability_bench.py) check the probe against a two-pole loop in closed form and on a stand-in driver. Pending ``driver:spec:pm_setup`` until the extracted driver is run.
+     - Schematic: the setup run of the stability bench holds nothing and carries 0.5 pF on IIN, and finds its unity crossing at 0.36 to 0.74 MHz. Only the active run holds the gate, through a 1e15 H inductor. The bench's tests (tests/test_stability_bench.py) check the probe against a two-pole loop in closed form and on a stand-in driver. Pending ``driver:spec:pm_setup`` until the extracted driver is run.
    * - R4
      - A half-size dummy of a 0.42/0.5 um switch would be 0.21 um wide, under the kit minimum. The smallest legal pair puts about four minimum diffusions (0.64 pA at 85 C) and about 80 fF of M1's gate on Cmem. With Cmem at 1 pF the drift is near 1.3 % and fails, and a quarter Cmem gives only 0.88 % when one diffusion is counted, so the planted case would be missed.
      - major
@@ -47,12 +47,12 @@ The ten findings of the design review of the plan are listed below, worst first.
      - Outside WR the IIN line has no current path. An ideal source charges it to junction breakdown (12.6 V), or into VDD through a PMOS, and the next write dumps that charge into VD. The pattern bench cannot hand off between channels.
      - major
      - Every bench gates the DAC source with WR and puts 0.5 pF on IIN, and the pattern bench leaves 100 ns between writes. A real DAC parks its current in a dump path between writes.
-     - The transfer, stability and quiescent benches gate the DAC source with WR and put 0.5 pF on IIN, which their tests check. The driver opens the Cmem switch before the DAC switch (5 to 11 ns apart, tests/test_driver_schematic.py). The pattern bench is not built yet. Pending ``driver:spec:pattern``, ``driver:spec:inl_dac_skew`` (missed at -10 ns of skew on the schematic).
+     - The transfer, stability and quiescent benches gate the DAC source with WR and put 0.5 pF on IIN, which their tests check. The driver opens the Cmem switch before the DAC switch (5 to 11 ns apart, tests/test_driver_schematic.py). The pattern bench is not built yet. Pending ``driver:spec:pattern``.
    * - R6
      - The rout bench held M1's gate with a source and could not see coupling from OUT onto the floating gate. At 250 uA a coupling of 0.09 fF from OUT to the Cmem net gives about 5 MOhm, while the held .ac still reports gigaohms.
      - major
      - The gate is held through a very large inductor, which is open at 1 Hz. The Cmem net is shielded and Cx is kept under about 45 aF. The budget is stated in the output-resistance study.
-     - Schematic: the rout bench (benches/rout.py) holds ``gate`` at its written value through a 1e15 H inductor, so its .ac at 1 Hz sees the gate float on Cmem. It reads at least 3,509 MOhm (ss_hot) against the 20 MOhm row, and tests/test_rout_bench.py checks on an ideal stand-in that 100 aF from OUT to the floating gate is seen to within 0.01 %, while a gate held by a source hides it. The output-resistance study (erdstimlayout output resistance of the driver, section 5) sets the budget of the capacitance from OUT to the Cmem net at 33.7 aF, bound at ff_cold (49.5 aF at tt, 68.2 aF at ss_hot), which is tighter than the 45 aF of the plan. Pending ``driver:spec:rout`` until the extracted driver is run, and ``sizing:study:rout_estimate`` because the .ac reads 12.2 % under the DC sweep at ff_cold (section 4.2 of the study).
+     - Schematic: the rout bench (benches/rout.py) holds ``gate`` at its written value through a 1e15 H inductor, so its .ac at 1 Hz sees the gate float on Cmem. It reads at least 3,224 MOhm (ss_hot) against the 20 MOhm row, and tests/test_rout_bench.py checks on an ideal stand-in that 100 aF from OUT to the floating gate is seen to within 0.01 %, while a gate held by a source hides it. The output-resistance study (erdstimlayout output resistance of the driver, section 5) sets the budget of the capacitance from OUT to the Cmem net at 33.5 aF, bound at ff_cold (49.4 aF at tt, 68.1 aF at ss_hot), which is tighter than the 45 aF of the plan. Pending ``driver:spec:rout`` until the extracted driver is run, and ``sizing:study:rout_estimate`` because the .ac reads 10.6 % and 12.9 % under the DC sweep at tt and ff_cold (section 4.2 of the study).
    * - R7
      - A spec row with samples is judged at tt only. The inl and read rows had samples and no twin, so INL and the trim read were never judged at ss_hot or ff_cold.
      - major
@@ -110,8 +110,8 @@ The state of both cases is given below.
      - Pending rows or cover
    * - 1
      - current driver and transfer bench
-     - missed on the schematic
-     - The driver opens the Cmem switch before the DAC switch, and the transfer bench takes dac_skew_ns and wr_fall_ns. At +10 ns the INL is under 0.04 uA. At -10 ns it is 5.5 to 7.5 uA, because the DAC stops while the Cmem switch is still closed and Cc couples the fall of VD onto Cmem (doc/driver_schematic.rst, section 6.4). ``driver:spec:inl_dac_skew`` and ``driver:spec:inl_dac_skew/schematic`` stay pending.
+     - still open, and listed
+     - The driver opens the Cmem switch before the DAC switch, the transfer bench takes dac_skew_ns and wr_fall_ns, and a lead resistor between M1's gate and Cmem keeps the kick that Cc couples from VD off Cmem while the switch is still closed. ``driver:spec:inl_dac_skew`` is now met on the schematic (at most 1.20 uA, against 7.50 uA with Cc alone). The stored current still falls by up to 9.44 % with the DAC stopping 10 ns early, because the charge kicked onto the gate node is shared with Cmem once the switch opens, so the project's row ``driver:spec:gain_error_dac_skew`` (at most 3 %) stands in signoff/pending (erdstimlayout current driver schematic, section 6.4).
    * - 2
      - ring check
      - fixed

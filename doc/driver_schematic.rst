@@ -9,9 +9,9 @@ The driver is a current copier that shares one OTA between two loops. In the set
 
 M1 inverts from gate to ``vd`` while M2 follows, so the OTA inputs are swapped between the phases. While EN is low, ``vd`` drives the non-inverting input (``inp``) and VIN the inverting one (``inn``). While EN is high the two are exchanged. The swap is driven from EN alone, so the OTA inputs are never left open in the hold phase.
 
-Cc is a Miller capacitor from ``vd`` to the OTA output (net ``amp``), placed ahead of the phase switches. In setup it splits the poles of M1's gate and ``vd``. In the active phase it lies across M2's gate and source. No lead resistor is fitted, because the Miller capacitor alone holds both loops above 45 degrees (section 6.2).
+Cc is a Miller capacitor from ``vd`` to the OTA output (net ``amp``), placed ahead of the phase switches. In setup it splits the poles of M1's gate and ``vd``. In the active phase it lies across M2's gate and source. Cmem sits on its own net ``mem``, which a lead resistor of 588 kOhm joins to M1's gate. The resistor adds a zero to the setup loop, and it keeps Cmem from following a fall of ``vd`` that Cc couples onto ``amp`` and ``gate`` in the last nanoseconds of a write, when the DAC may already have stopped (section 6.4). A capacitor of 0.5 pF is switched onto ``amp`` in the active phase only, which holds the active loop's margin. The choice among the variants that were tried is given in section 6.5.
 
-The schematic is xschem/driver.sch with the symbol xschem/driver.sym. It contains only kit devices and the OTA of xschem/ota.sch. M1, M2, Cmem and Cc are taken from sizing/sizes.toml, and tests/test_driver_schematic.py holds the netlist to that file. Cmem and Cc are built from equal cap_mim_m3_1 units of 7.07 x 7.07 um (0.1 pF each), so that both can share one common-centroid array.
+The schematic is xschem/driver.sch with the symbol xschem/driver.sym. It contains only kit devices and the OTA of xschem/ota.sch. M1, M2, Cmem and Cc are taken from sizing/sizes.toml, and tests/test_driver_schematic.py holds the netlist to that file. The lead resistor and the active capacitor are set by the generator's defaults (``Lead`` in stimlayout/driver_schematic.py). Cmem, Cc and the active capacitor are built from equal cap_mim_m3_1 units of 7.07 x 7.07 um (0.1 pF each), so that they can share one common-centroid array.
 
 The devices outside the OTA are listed below.
 
@@ -34,7 +34,11 @@ The devices outside the OTA are listed below.
    * - CMEM1 to CMEM20
      - cap_mim_m3_1
      - 7.07 x 7.07 each
-     - Cmem, 2.0 pF from ``gate`` to VSS
+     - Cmem, 2.0 pF from ``mem`` to VSS
+   * - RLEAD1 to RLEAD8
+     - res_xhigh_po_0p35
+     - L 10 each
+     - lead resistor, 588 kOhm at tt from ``gate`` to ``mem``
    * - CC1 to CC10
      - cap_mim_m3_1
      - 7.07 x 7.07 each
@@ -67,6 +71,14 @@ The devices outside the OTA are listed below.
      - nfet_g5v0d10v5
      - 0.42/0.5
      - holds ``casc`` at VSS while EN is low
+   * - CACT1 to CACT5
+     - cap_mim_m3_1
+     - 7.07 x 7.07 each
+     - active capacitor, 0.5 pF from ``cact`` to VSS
+   * - MSCA, MSCAP
+     - nfet and pfet_g5v0d10v5
+     - 0.84/0.5, 1.68/0.5
+     - transmission gate from ``amp`` to ``cact``
    * - MW1 to MW3, MD1 to MD3, MDC1, MDC2
      - nfet and pfet_g5v0d10v5
      - see the schematic
@@ -76,7 +88,7 @@ The devices outside the OTA are listed below.
      - 0.84/0.5, 1.68/0.5
      - EN controls, ``en_b`` and ``en_a``
 
-Every switch that touches the Cmem net is NMOS, so the hold leakage has one sign. The dummy shares the Cmem-side diffusion of the switch in layout.
+Every switch that touches M1's gate is NMOS, so the hold leakage has one sign. The resistor body lies on field oxide, so it adds no junction to the stored node. The dummy shares the Cmem-side diffusion of the switch in layout.
 
 2. Pins
 =======
@@ -152,6 +164,10 @@ The state of each switch in the three phases is given below.
      - closed
      - open
      - closed
+   * - ``amp`` to ``cact``
+     - open
+     - closed
+     - open
 
 At the end of a write the Cmem switch opens first, the dummy turns on after it, and the DAC switch opens after a delay, so that the DAC current keeps flowing into ``vd`` until Cmem is isolated. WR is sensed by an inverter with a high threshold (MW1, PMOS 8/0.5 against NMOS 0.42/2), followed by a strong pull-down (MW2) on the Cmem switch gate, so the Cmem switch opens while WR is still high in its fall. The DAC switch gate follows through two long-channel inverters (MD1, MD2, L of 4 um) loaded by the MOS capacitors MDC1 and MDC2.
 
@@ -229,7 +245,7 @@ The stability bench also reads the loop gain a second way, from a closed-loop .a
 5. Running
 ==========
 
-The netlist is written by xschem from xschem/driver.sch into build/spice/driver.spice (``make netlists``, part of ``make``). xschem/driver.sch itself is generated from sizing/sizes.toml by ``python -m stimlayout.driver_schematic``. The figures below were made on the tree of commit b08241e with signoff 1.6c by
+The netlist is written by xschem from xschem/driver.sch into build/spice/driver.spice (``make netlists``, part of ``make``). xschem/driver.sch itself is generated from sizing/sizes.toml by ``python -m stimlayout.driver_schematic``. The figures of sections 6.1 to 6.4 were made on the tree of commit a153f79 with signoff 1.6c by
 
 .. code-block:: sh
 
@@ -243,7 +259,7 @@ which judges every row on the schematic netlist while the driver has no layout, 
 6.1 Figures at the three corners
 --------------------------------
 
-The schematic figures of the rows are given below. The rows inl, iq, pm_setup and pm_active are met at every corner, and gain_error (a stretch row) is missed at ff_cold.
+The schematic figures of the rows are given below. Every row is met at every corner, the stretch row gain_error included.
 
 .. list-table::
    :header-rows: 1
@@ -257,27 +273,27 @@ The schematic figures of the rows are given below. The rows inl, iq, pm_setup an
      - Row
    * - inl_ua
      - at most 2.5
-     - 0.307
-     - 0.102
-     - 0.728
+     - 0.168
+     - 0.018
+     - 0.070
      - met
    * - gain_error_pct
      - -3 to 3
-     - -2.24
-     - -1.04
-     - -4.72
-     - missed at ff_cold
+     - -0.67
+     - -0.33
+     - -0.99
+     - met
    * - pm_setup_deg
      - at least 45
-     - 78.0
-     - 79.4
-     - 74.8
+     - 81.0
+     - 82.4
+     - 77.5
      - met
    * - pm_active_deg
      - at least 45
-     - 68.6
-     - 72.5
-     - 60.9
+     - 79.3
+     - 81.3
+     - 74.9
      - met
    * - iq_ua
      - at most 2
@@ -285,10 +301,18 @@ The schematic figures of the rows are given below. The rows inl, iq, pm_setup an
      - 1.292
      - 1.256
      - met
+   * - rout_mohm
+     - at least 20
+     - 5321
+     - 3224
+     - 7362
+     - met
 
-In 30 mismatch samples at tt the largest INL is 0.591 uA, so inl_mismatch is met. The gain error of the samples lies between -5.18 % and -0.09 %, and 7 of the 30 samples miss the stretch row gain_error_mismatch. The spread follows the OTA offset, which enters the copy twice because the inputs swap.
+In 30 mismatch samples at tt the largest INL is 0.073 uA, so inl_mismatch is met. The gain error of the samples lies between -3.58 % and 1.58 %, and 1 of the 30 samples misses the stretch row gain_error_mismatch. The spread follows the OTA offset, which enters the copy twice because the inputs swap.
 
-The largest quiescent current is drawn in the setup phase at 10 uA. The hold phase draws 0.82 to 0.86 uA and the active phase 1.18 to 1.19 uA.
+INL figures below about 0.3 uA are at the resolution of the transfer bench. The tt deck, run again by ngspice with ``.tran 2n {t_stop} 0 5n`` in place of ``.tran 20n {t_stop}``, gives an INL of 0.077 uA in place of 0.168 uA, and single points move by up to 0.3 uA.
+
+The largest quiescent current is drawn in the setup phase at 10 uA. The hold phase draws 0.82 to 0.86 uA and the active phase 1.18 to 1.21 uA.
 
 6.2 Loops
 ---------
@@ -304,23 +328,21 @@ The margin and unity-gain frequency of each loop at each current are given below
      - ss_hot
      - ff_cold
    * - setup, 10 uA
-     - 78.0 deg, 0.46 MHz
-     - 79.4 deg, 0.35 MHz
-     - 74.8 deg, 0.68 MHz
+     - 81.0 deg, 0.50 MHz
+     - 82.4 deg, 0.38 MHz
+     - 77.5 deg, 0.74 MHz
    * - setup, 250 uA
-     - 82.3 deg, 0.41 MHz
-     - 83.8 deg, 0.30 MHz
-     - 79.3 deg, 0.64 MHz
+     - 84.0 deg, 0.48 MHz
+     - 86.1 deg, 0.36 MHz
+     - 80.1 deg, 0.73 MHz
    * - active, 10 uA
-     - 68.6 deg, 1.32 MHz
-     - 72.5 deg, 0.99 MHz
-     - 60.9 deg, 1.96 MHz
+     - 79.3 deg, 0.51 MHz
+     - 81.3 deg, 0.38 MHz
+     - 75.1 deg, 0.77 MHz
    * - active, 250 uA
-     - 74.6 deg, 0.87 MHz
-     - 78.8 deg, 0.57 MHz
-     - 68.5 deg, 1.36 MHz
-
-The same schematic with Cc of 0.3 pF (three units), the paper's value, was run on the same OTA for comparison. Its setup margin falls to 51.4 degrees and its active margin to 37.0 degrees at ff_cold and 10 uA, so 1 pF is needed. The lead resistor between Cmem and M1's gate was not tried, because the Miller capacitor of 1 pF holds both loops.
+     - 79.4 deg, 0.40 MHz
+     - 82.1 deg, 0.27 MHz
+     - 74.9 deg, 0.62 MHz
 
 6.3 Probe against the closed loop
 ---------------------------------
@@ -345,14 +367,14 @@ The probe's loop gain at 1 Hz and the loop gain read from the closed loop are co
      - 8.69 dB
    * - active, probe at 10 uA
      - 91.7 dB
-     - 90.1 dB
+     - 90.0 dB
      - 93.9 dB
    * - active, difference
      - 0.04 dB
      - 0.09 dB
-     - 1.32 dB
+     - 1.31 dB
 
-The two agree within 1 dB at tt and ss_hot, and miss it at ff_cold. The cause lies in the closed-loop method rather than in the probe. VIN reaches the OTA through one input and ``vd`` through the other, so A/(1 - A) equals the loop gain only when both inputs have equal gain. With input gains Ap and An and a gain g from the OTA output to ``vd``, the closed-loop reading is g An / (1 + g (Ap - An)) while the probe reads g Ap. The OTA alone, biased at the setup operating point at 10 uA, gives the values below.
+The two agree within 1 dB at tt and ss_hot, and miss it at ff_cold. signoff/driver.toml holds the check as the project's rows probe_check_setup and probe_check_active, and both stand in signoff/pending. The cause lies in the closed-loop method rather than in the probe. VIN reaches the OTA through one input and ``vd`` through the other, so A/(1 - A) equals the loop gain only when both inputs have equal gain. With input gains Ap and An and a gain g from the OTA output to ``vd``, the closed-loop reading is g An / (1 + g (Ap - An)) while the probe reads g Ap. The OTA alone, biased at the setup operating point at 10 uA on the tree of commit b08241e (the OTA has not changed since), gives the values below.
 
 .. list-table::
    :header-rows: 1
@@ -379,7 +401,7 @@ These predict the differences seen in the setup loop (0.34 dB and 8.69 dB). In t
 6.4 DAC stopping early or late
 ------------------------------
 
-The project's row inl_dac_skew was run on the schematic for information. Its figures are given below.
+The project's rows inl_dac_skew and gain_error_dac_skew run the transfer bench with the DAC stopping 10 ns before and 10 ns after WR starts to fall, and with WR falling in 1 ns and in 20 ns. Their figures are given below as INL and gain error.
 
 .. list-table::
    :header-rows: 1
@@ -392,34 +414,231 @@ The project's row inl_dac_skew was run on the schematic for information. Its fig
      - ff_cold
    * - -10
      - 1
-     - 6.82 uA, -64.5 %
-     - 7.06 uA, -50.2 %
-     - 5.47 uA, -78.1 %
+     - 0.637 uA, -5.80 %
+     - 0.563 uA, -4.36 %
+     - 0.606 uA, -7.71 %
    * - -10
      - 20
-     - 7.24 uA, -66.2 %
-     - 7.50 uA, -56.2 %
-     - 6.31 uA, -77.9 %
+     - 1.199 uA, -7.04 %
+     - 0.923 uA, -5.22 %
+     - 1.024 uA, -9.44 %
    * - 10
      - 1
-     - 0.002 uA, 0.01 %
-     - 0.001 uA, 0.01 %
-     - 0.036 uA, -0.02 %
+     - 0.120 uA, 0.02 %
+     - 0.004 uA, -0.01 %
+     - 0.013 uA, 0.07 %
    * - 10
      - 20
+     - 0.008 uA, 0.01 %
+     - 0.006 uA, 0.00 %
      - 0.008 uA, 0.00 %
-     - 0.002 uA, 0.00 %
-     - 0.005 uA, 0.00 %
 
-A DAC that stops 10 ns after WR starts to fall leaves the copy nearly exact, because the Cmem switch is then already open. A DAC that stops 10 ns before WR lets M1 pull ``vd`` to VSS while the Cmem switch is closed. Cc couples that fall onto ``amp`` and through the closed switch onto Cmem, and the stored current drops by half or more. The schematic misses inl_dac_skew at -10 ns. With the defaults (0 ns of skew and a WR fall of 2 ns) the DAC current stops about 1 ns before the Cmem switch opens, and this is the main part of the gain error in section 6.1, since the same writes with the DAC stopping 10 ns late copy within 0.02 %.
+A DAC that stops 10 ns after WR starts to fall leaves the copy nearly exact, because the Cmem switch is then already open. A DAC that stops 10 ns before WR lets M1 pull ``vd`` towards VSS while the Cmem switch is still closed. Cc couples that fall onto ``amp`` and through the closed switch onto M1's gate. Cmem follows the gate only through the lead resistor (1.2 us with Cmem), so little of the kick reaches it within the 10 ns, and inl_dac_skew is met at every corner. The charge that the kick leaves on the gate node is shared with Cmem after the switch opens, however, and the stored current falls by 4 to 9 %. The row gain_error_dac_skew is therefore missed at -10 ns and stands in signoff/pending. A DAC that keeps its current on until the Cmem switch is open, as architecture section 5.1 asks, avoids the error.
+
+With the defaults (0 ns of skew and a WR fall of 2 ns) the DAC current stops about 1 ns before the Cmem switch opens, and the same mechanism gives the gain error of section 6.1.
+
+6.5 Compensation variants
+-------------------------
+
+The chosen variant keeps Cc and places a resistor between M1's gate and Cmem. The resistor is a chain of eight res_xhigh_po_0p35 units of L = 10 um (RLEAD1 to RLEAD8, 229 squares, 588 kOhm at tt) from ``gate`` to a new net ``mem``, which carries CMEM1 to CMEM20. The Cmem switch, its dummy and M1's gate stay on ``gate``. A 0.5 pF capacitor (CACT1 to CACT5) is switched onto ``amp`` by a transmission gate (MSCA 0.84/0.5 and MSCAP 1.68/0.5) that is closed only while EN is high. It is the generator's default, written by
+
+.. code-block:: sh
+
+   python -m stimlayout.driver_schematic
+
+and tests/test_driver_schematic.py holds its netlist to this description. The same test compares the resistance of the chain in ngspice with the kit's sheet resistance of 2 kOhm per square on the effective width, plus the heads, and both give 588.4 kOhm.
+
+While the Cmem switch is closed, a fall of ``vd`` still reaches ``amp`` and ``gate`` through Cc, but Cmem takes it only through the resistor, whose time constant with Cmem (1.2 us) is long against the 10 ns for which the DAC can stop early. The resistor body lies on field oxide, so no junction is added to the stored net. In the setup loop the resistor and Cmem add a zero at 135 kHz, below the crossover of 0.36 to 0.74 MHz, and the setup margin rises by about 3 degrees. Without the switched capacitor the active margin falls from 60.9 to 52.0 degrees at ff_cold, probably because M1's gate is then held by Cmem only through the resistor.
+
+The figures of the variants were made on the tree of commit 417d634, whose generator holds the options below and whose default was still the Miller variant, by signoff 1.6c. Each variant was written with the options given, netlisted by the xschem command of ``make netlists``, and run by
+
+.. code-block:: sh
+
+   signoff sim CONFIG transfer quiescent stability --samples 0 -j 2
+   signoff sim CONFIG transfer --corner tt --samples 30 -j 2
+
+where CONFIG includes signoff/driver.limits.toml, holds the benches and the inl_dac_skew row of signoff/driver.toml, and points the driver cell at the variant's netlist. The second command gives the mismatch figures.
+
+The remaining gain error at the default skew does not depend on the resistor. It is -0.58 to -0.59 % at tt for every resistor from 147 kOhm to 1.18 MOhm, and it is taken to be the kick that ``gate`` itself receives through Cc in the nanosecond between the DAC stopping and the switch opening. A capacitor of 1 pF from ``vd`` to VSS slows the fall of ``vd`` and about halves this error, but without the switched capacitor it lowers the active margin to 46.6 degrees at ff_cold.
+
+The variants tried are listed below with their worst figures over tt, ss_hot and ff_cold. Every variant has Cmem of 2 pF. The options are those of ``python -m stimlayout.driver_schematic``, with ``--compensation lead`` left out for brevity, and R is the resistance at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 12 8 8
+
+   * - Options
+     - Parts besides Cmem
+     - pm_setup
+     - pm_active
+     - inl
+     - gain_error
+     - iq
+     - inl_dac_skew
+   * - ``--compensation miller`` (the schematic of commit 89c7fc7)
+     - Cc 1 pF
+     - 74.8
+     - 60.9
+     - 0.728
+     - -4.72 to -1.04
+     - 1.292
+     - 7.50
+   * - ``--miller-units 0 --active-units 10 --length-um 2 --segments 1``
+     - R 14.5 kOhm, active C 1 pF
+     - 16.8
+     - 81.1
+     - 0.027
+     - -0.01 to 0.02
+     - 1.253
+     - 0.27
+   * - ``--miller-units 0 --active-units 10 --length-um 5 --segments 1``
+     - R 36.7 kOhm, active C 1 pF
+     - 24.3
+     - 81.0
+     - 0.036
+     - 0.00 to 0.02
+     - 1.254
+     - 0.42
+   * - ``--miller-units 0 --active-units 10 --length-um 5 --segments 2``
+     - R 73.3 kOhm, active C 1 pF
+     - 9.6
+     - 80.9
+     - 0.051
+     - 0.01 to 0.02
+     - 1.254
+     - 0.16
+   * - ``--miller-units 0 --active-units 10 --length-um 5 --segments 4``
+     - R 147 kOhm, active C 1 pF
+     - -11.9
+     - 80.8
+     - 1.712
+     - -0.36 to 0.17
+     - 1.255
+     - 3.44
+   * - ``--miller-units 0 --active-units 10 --active-node casc --length-um 5 --segments 1``
+     - R 36.7 kOhm, 1 pF on ``casc``
+     - 24.4
+     - 80.5
+     - 1.302
+     - -2.19 to -0.03
+     - 1.254
+     - 1.37
+   * - ``--miller-units 0 --active-units 10 --drain-units 20 --length-um 5 --segments 2``
+     - R 73.3 kOhm, active C 1 pF, 2 pF on ``vd``
+     - 22.2
+     - 79.6
+     - 0.029
+     - 0.01 to 0.02
+     - 1.253
+     - 0.79
+   * - ``--miller-units 0 --active-units 10 --setup-units 60 --segments 0``
+     - active C 1 pF, setup C 6 pF
+     - 48.1
+     - 81.1
+     - 0.025
+     - -0.01 to 0.01
+     - 1.653
+     - 0.93
+   * - ``--miller-units 0 --active-units 10 --setup-units 50 --length-um 5 --segments 1``
+     - R 36.7 kOhm, active C 1 pF, setup C 5 pF
+     - 49.6
+     - 81.0
+     - 0.072
+     - 0.11 to 0.46
+     - 1.588
+     - 1.35
+   * - ``--active-units 0 --length-um 5 --segments 4``
+     - Cc 1 pF, R 147 kOhm
+     - 78.6
+     - 57.4
+     - 0.062
+     - -1.01 to -0.35
+     - 1.292
+     - 2.30
+   * - ``--active-units 0 --length-um 5 --segments 8``
+     - Cc 1 pF, R 293 kOhm
+     - 78.4
+     - 54.7
+     - 0.170
+     - -1.00 to -0.43
+     - 1.292
+     - 1.61
+   * - ``--active-units 0``
+     - Cc 1 pF, R 588 kOhm
+     - 77.5
+     - 52.0
+     - 0.197
+     - -0.99 to -0.44
+     - 1.292
+     - 1.20
+   * - ``--active-units 0 --segments 16``
+     - Cc 1 pF, R 1.18 MOhm
+     - 76.8
+     - 52.0
+     - 0.205
+     - -0.99 to -0.37
+     - 1.291
+     - 0.97
+   * - ``--active-units 0 --miller-units 5``
+     - Cc 0.5 pF, R 588 kOhm
+     - 66.4
+     - 38.7
+     - 0.071
+     - -0.96 to -0.33
+     - 1.274
+     - 0.97
+   * - ``--active-units 0 --drain-units 10``
+     - Cc 1 pF, R 588 kOhm, 1 pF on ``vd``
+     - 76.5
+     - 46.6
+     - 0.069
+     - -0.52 to -0.11
+     - 1.292
+     - 0.58
+   * - (none, the lead variant)
+     - Cc 1 pF, R 588 kOhm, active C 0.5 pF
+     - 77.5
+     - 74.9
+     - 0.168
+     - -0.99 to -0.33
+     - 1.292
+     - 1.20
+
+A resistor alone, in place of Cc, removes the kick. With resistors up to 73.3 kOhm the INL with the DAC stopping 10 ns early is at most 0.43 uA, and the gain error at the default skew is within 0.03 %. No resistor gives a setup margin of 45 degrees, however. With 36.7 kOhm the setup loop at 10 uA crosses over at 3.2 to 4.9 MHz, close to the pole of ``vd`` (near 3 MHz at tt, read as v(vd)/v(gate) from an .ac of the stability bench's setup deck at 10 uA). Above the zero the OTA sees the resistor in place of Cmem, so the loop gain there grows with R, and a resistor that puts the zero well below the pole of ``vd`` moves the crossover up with it. A capacitor on ``vd`` lowers that pole but does not help either.
+
+A capacitor on ``amp`` that is switched in while EN is low lowers the crossover instead, and 5 pF with a 36.7 kOhm resistor meets every row listed above. It is not recommended. It needs 45 more MIM units than the lead variant, its setup margin at ff_cold is 49.6 degrees, and its supply current in the setup phase rises by 0.3 uA, probably because the OTA charges the capacitor. With the DAC stopping early its gain error turns positive (up to +4.1 %). This is explained by M1's Cgd, which couples the fall of ``vd`` into Cmem and the setup capacitor together while the switch is closed, and the return of ``vd`` into Cmem alone after it opens. In 30 mismatch samples its gain error lies between -2.79 % and 2.41 %.
+
+The parts that each variant adds are compared below as the bounding boxes of arrays from the library's generators (``python -m stimlayout build``), which are not checked by DRC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 30 26
+
+   * - Array
+     - Holds
+     - Area (um2)
+   * - mim_array_w7p07_l7p07_g20x10_r5_c6
+     - Cmem and Cc (Miller)
+     - 7542
+   * - mim_array_w7p07_l7p07_g20x10x5_r5_c7
+     - Cmem, Cc and active C (lead variant)
+     - 9359
+   * - resistor_array_xhigh_po_w0p35_l10_g4x4_d1
+     - the 588 kOhm resistor, one dummy at each end
+     - 393
+   * - mim_array_w7p07_l7p07_g20x50x10_r5_c16
+     - Cmem, setup C and active C (5 pF setup variant)
+     - 36611
+
+The lead variant adds about 2200 um2 and two switches to the driver. The output resistance of the chosen variant is given in section 6.1. The hold drift, compliance and pattern rows have no bench yet, so the effect of the resistor on them has not been measured.
 
 7. Open items
 =============
 
 The items below are not met on the schematic.
 
-- inl_dac_skew at a skew of -10 ns, with an INL of up to 7.5 uA (section 6.4).
-- gain_error at ff_cold (-4.72 %) and gain_error_mismatch in 7 of 30 samples, both stretch rows.
+- gain_error_dac_skew at a skew of -10 ns, with a gain error of up to -9.44 % (section 6.4), a row of the project's own.
+- gain_error_mismatch in 1 of 30 samples (-3.58 %), a stretch row.
 - The closed-loop check of the probe at ff_cold (section 6.3), which signoff/driver.toml holds as the project's rows probe_check_setup and probe_check_active, at most 1 dB.
 
 Every row is judged again on the extracted netlist once the layout exists. The stability bench breaks an extracted netlist at every device that joins ``amp`` to a net of the OTA (``x1_*``), which has been tried on a small netlist of that shape only.

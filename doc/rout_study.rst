@@ -5,7 +5,7 @@ erdstimlayout output resistance of the driver
 1. Design
 =========
 
-In the active phase the OTA holds ``vd`` at VIN through M2, so the driver is a regulated cascode. CMOS Current-Copying Neural Stimulator with OTA-Sharing (section IV.A, equation 1) gives its output resistance as Rout = A gm2 ro2 ro1, with A the OTA's gain. The study computes that estimate for the driver schematic and holds it against two simulations of the same netlist, a DC sweep of OUT and an .ac impedance at OUT. It also finds the largest capacitance from OUT to the Cmem net (``gate``) that still holds the rout row, which is the coupling budget of the layout.
+In the active phase the OTA holds ``vd`` at VIN through M2, so the driver is a regulated cascode. CMOS Current-Copying Neural Stimulator with OTA-Sharing (section IV.A, equation 1) gives its output resistance as Rout = A gm2 ro2 ro1, with A the OTA's gain. The study computes that estimate for the driver schematic and holds it against two simulations of the same netlist, a DC sweep of OUT and an .ac impedance at OUT. It also finds the largest capacitance from OUT to the Cmem net (M1's ``gate``, which the lead resistor joins to Cmem on ``mem``) that still holds the rout row, which is the coupling budget of the layout.
 
 Every figure is taken at 250 uA, at the operating point that the 10 kOhm load from OUT to VDD sets. A transient write of 250 uA (20 us of WR, then EN) gives the stored gate voltage. Each analysis then runs in the active phase with ``gate`` held at that voltage through a 1e15 H inductor, which is a short at DC and open at 1 Hz. The DC sweep therefore sees the gate held, while the .ac sees it floating on Cmem as in the real driver. The decks set gmin to 1e-15 S and reltol to 1e-6. Supplies, the DAC, the load, the IIN line capacitor and the hold are ideal testbench elements.
 
@@ -57,7 +57,7 @@ A run takes about 2.5 s at each corner. The extracted netlist must keep the net 
 3. Running
 ==========
 
-The study runs from the repository root on the netlist that ``make netlists`` writes (build/spice/driver.spice), with its runs under build/rout_study/. The figures of sections 4 and 5 were made with ngspice 45 and the sky130A models under /opt/pdk, on the tree of commit f91e7a7, by
+The study runs from the repository root on the netlist that ``make netlists`` writes (build/spice/driver.spice), with its runs under build/rout_study/. The figures of sections 4 and 5 were made with ngspice 45 and the sky130A models under /opt/pdk, on the tree of commit a153f79, by
 
 .. code-block:: sh
 
@@ -86,78 +86,78 @@ The factors of the estimate, the three figures and two diagnostic values are giv
      - 3.187
      - 4.821
    * - OTA output resistance (GOhm)
-     - 18.47
-     - 21.74
-     - 16.16
+     - 18.48
+     - 21.78
+     - 16.18
    * - A from the operating point
-     - 68,454
-     - 69,285
-     - 77,912
+     - 68,510
+     - 69,409
+     - 78,027
    * - A seen at 1 Hz
-     - 64,681
-     - 59,463
-     - 74,804
+     - 63,917
+     - 58,564
+     - 74,270
    * - gm2 (mS)
-     - 3.115
-     - 2.522
-     - 4.012
+     - 3.121
+     - 2.519
+     - 4.041
    * - ro2 (kOhm)
-     - 6.66
-     - 5.57
-     - 6.66
+     - 6.52
+     - 5.24
+     - 6.43
    * - ro1 (kOhm)
-     - 4.42
-     - 4.43
-     - 4.29
+     - 4.40
+     - 4.39
+     - 4.23
    * - M1 cgg (fF)
      - 39.2
-     - 39.3
+     - 39.4
      - 39.1
    * - MSOFF drain conductance (pS)
      - 1.040
-     - 5.693
+     - 5.694
      - 0.034
    * - Estimate A gm2 ro2 ro1 (MOhm)
-     - 6,280
-     - 4,313
-     - 8,918
+     - 6,135
+     - 4,030
+     - 8,567
    * - DC sweep (MOhm)
-     - 6,094
-     - 3,784
-     - 8,794
+     - 5,951
+     - 3,527
+     - 8,447
    * - .ac at 1 Hz (MOhm)
-     - 5,515
-     - 3,509
-     - 7,725
+     - 5,321
+     - 3,224
+     - 7,362
    * - .ac at 1 Hz, gate on a source (MOhm)
-     - 5,988
-     - 3,730
-     - 8,659
+     - 5,775
+     - 3,426
+     - 8,246
    * - .ac over sweep
-     - 0.905
-     - 0.928
-     - 0.878
+     - 0.894
+     - 0.914
+     - 0.871
    * - Estimate over sweep
      - 1.031
-     - 1.140
+     - 1.142
      - 1.014
    * - Estimate over .ac
-     - 1.139
-     - 1.229
-     - 1.155
+     - 1.153
+     - 1.250
+     - 1.164
    * - Row (at least 20 MOhm)
      - met
      - met
      - met
 
-The rout row is met on the schematic at every corner, with 3,509 MOhm at ss_hot as the least. The estimate is within a factor of 1.23 of both simulations at every corner. The two simulations agree within 10 % at tt (9.5 %) and ss_hot (7.2 %) and miss it at ff_cold, where the .ac reads 12.2 % under the sweep.
+The rout row is met on the schematic at every corner, with 3,224 MOhm at ss_hot as the least. The estimate is within a factor of 1.25 of both simulations at every corner. The two simulations agree within 10 % at ss_hot (8.6 %) and miss it at tt and ff_cold, where the .ac reads 10.6 % and 12.9 % under the sweep.
 
 4.2 Sweep against the .ac
 -------------------------
 
 The gap between the sweep and the .ac has two causes, which the .ac with the gate on a source separates.
 
-The OTA's gain has started to fall at 1 Hz, so the held .ac reads 1.4 to 1.7 % under the sweep at every corner. A single-pole fit of the phase (-10 to -12 degrees at 1 Hz) puts the OTA's pole near 5 Hz. The same held .ac at 1 mHz is within 0.7 % of the sweep at every corner, which shows that the sweep resolves the small-signal slope.
+The OTA's gain has started to fall at 1 Hz, so the held .ac reads 2.4 to 3.0 % under the sweep. The phase at 1 Hz is -12.7 to -15.9 degrees, which puts the OTA's pole near 4 Hz, lowered by the active capacitor that loads ``amp`` while EN is high. On the tree of commit f91e7a7, before the active capacitor, the same held .ac at 1 mHz was within 0.7 % of the sweep at every corner, which shows that the sweep resolves the small-signal slope.
 
 The larger part comes from the floating gate. At 1 Hz the gate follows ``vd`` through M1's gate-drain capacitance, by 0.89 % of the ``vd`` swing at tt (about 19 fF on the 2.18 pF of the gate net). M1 then conducts gm1 v(gate) as well as v(vd)/ro1, so ro1 is divided by 1 + gm1 ro1 v(gate)/v(vd). The factors are listed below, and each equals the ratio of the held .ac to the .ac within 0.1 %.
 
@@ -170,19 +170,19 @@ The larger part comes from the floating gate. At 1 Hz the gate follows ``vd`` th
      - ss_hot
      - ff_cold
    * - v(gate)/v(vd) at 1 Hz
-     - 0.00886
-     - 0.00787
-     - 0.01005
+     - 0.00885
+     - 0.00788
+     - 0.01006
    * - 1 + gm1 ro1 v(gate)/v(vd)
-     - 1.086
+     - 1.085
      - 1.063
-     - 1.121
+     - 1.120
    * - gm1 (mS)
-     - 2.189
-     - 1.802
-     - 2.809
+     - 2.194
+     - 1.808
+     - 2.828
 
-A DC sweep cannot see this, because at DC the inductor holds the gate. At ff_cold gm1 is largest, so the factor is largest and the two simulations differ by more than 10 %. The estimate follows the sweep, since the paper's equation also takes M1's gate as held. It misses the same factor against the .ac, as ro1 of the estimate is the device's own ro1 rather than ro1 / (1 + gm1 ro1 v(gate)/v(vd)).
+A DC sweep cannot see this, because at DC the inductor holds the gate. At ff_cold gm1 is largest, so the factor is largest, and together with the OTA's roll-off the two simulations differ by more than 10 % there and, by a small margin, at tt. The estimate follows the sweep, since the paper's equation also takes M1's gate as held. It misses the same factor against the .ac, as ro1 of the estimate is the device's own ro1 rather than ro1 / (1 + gm1 ro1 v(gate)/v(vd)).
 
 4.3 Estimate against the sweep
 ------------------------------
@@ -192,7 +192,7 @@ The estimate reads 1.4 to 14 % over the sweep. The difference is in A, which the
 4.4 Against the paper
 ---------------------
 
-The paper gives 93 dB of OTA gain and no figure for Rout. A of 68,454 to 77,912 is 96.7 to 97.8 dB. These are compared and are not pass marks.
+The paper gives 93 dB of OTA gain and no figure for Rout. A of 68,510 to 78,027 is 96.7 to 97.8 dB. These are compared and are not pass marks.
 
 5. Coupling budget
 ==================
@@ -208,25 +208,25 @@ A capacitance Cx from OUT to the Cmem net moves the gate by Cx / Cgate of the OU
      - ss_hot
      - ff_cold
    * - Largest Cx that holds 20 MOhm (aF)
+     - 49.4
+     - 68.1
+     - 33.5
+   * - Least Cx that misses (aF)
      - 49.5
      - 68.2
-     - 33.7
-   * - Least Cx that misses (aF)
-     - 49.6
-     - 68.3
-     - 33.8
+     - 33.6
    * - Conductance per aF of Cx (nS)
-     - 1.006
-     - 0.728
-     - 1.479
+     - 1.007
+     - 0.729
+     - 1.486
    * - Gate net, gm1 over that conductance (pF)
      - 2.18
      - 2.48
      - 1.90
 
-At ss_hot the budget is 68.2 aF, against about 45 aF in the plan, which assumed gm1 near 2.3 mS there. The simulated gm1 at ss_hot is 1.80 mS, and the high capacitor corner puts 2.48 pF on the gate. ff_cold binds instead, with gm1 of 2.81 mS and 1.90 pF, so the layout must keep the capacitance from OUT to the Cmem net under 33.7 aF.
+At ss_hot the budget is 68.1 aF, against about 45 aF in the plan, which assumed gm1 near 2.3 mS there. The simulated gm1 at ss_hot is 1.80 mS, and the high capacitor corner puts 2.48 pF on the gate. ff_cold binds instead, with gm1 of 2.81 mS and 1.90 pF, so the layout must keep the capacitance from OUT to the Cmem net under 33.5 aF. With the lead resistor, that net is ``gate`` and ``mem`` together, because the resistor is a short at 1 Hz.
 
-The binding corner agrees with a hand calculation. At ff_cold the kit's model gives 90.4 fF for one 7.07 x 7.07 um MIM unit, and M1's cgg adds 39 fF, so the gate net carries 1.85 pF. Cx = Cgate (1/20 MOhm - 1/7,725 MOhm) / gm1 then gives 32.8 aF, 2.8 % under the simulated budget. The rest is capacitance on the gate net outside cgg and the MIM units, such as the Cmem switch and its dummy.
+The binding corner agrees with a hand calculation. At ff_cold the kit's model gives 90.4 fF for one 7.07 x 7.07 um MIM unit, and M1's cgg adds 39 fF, so the gate net carries 1.85 pF. Cx = Cgate (1/20 MOhm - 1/7,362 MOhm) / gm1 then gives 32.6 aF, 2.7 % under the simulated budget. The rest is capacitance on the gate net outside cgg and the MIM units, such as the Cmem switch and its dummy.
 
 6. Tests
 ========
@@ -264,4 +264,4 @@ The tests also pick the least corner in both orders and refuse a missing or garb
 7. Open items
 =============
 
-Every figure here is at schematic level. The rout bench is judged again on the extracted driver, where the wiring of the Cmem net adds its own Cx. The two simulations differ by 12.2 % at ff_cold (section 4.2), so the study's agreement is not met at that corner.
+Every figure here is at schematic level. The rout bench is judged again on the extracted driver, where the wiring of the Cmem net adds its own Cx. The two simulations differ by 10.6 % at tt and 12.9 % at ff_cold (section 4.2), so the study's agreement is not met at those corners.

@@ -30,7 +30,7 @@ The OTA's pins are listed below.
      - input
      - 100 nA into the cell
 
-M1 and M2 are the driver's copy and cascode devices, sized here for the driver. Cmem is 2 pF and Cc is 1 pF, placed as a Miller capacitor from VD to the OTA output net.
+M1 and M2 are the driver's copy and cascode devices, sized here for the driver. Cmem is 2 pF and Cc is 1 pF, placed as a Miller capacitor from VD to the OTA output net. The driver later added a lead resistor between M1's gate and Cmem and a capacitor switched onto the OTA output in the active phase (erdstimlayout current driver schematic, section 6.5). The figures of this study are for the OTA's own bench and do not include them.
 
 The sizes are generated, and the schematic is drawn from them. The commands are given below. Each runs from the repository root with the kit found through ``PDK_ROOT`` and ``PDK``.
 
