@@ -250,7 +250,7 @@ Each kind of figure is held to a hand calculation or a second simulation by the 
      - the ideal stand-in, within 1 ppm, and the driver at tt against the .ac at 1 mHz with the gate on a source, within 0.5 %
      - tests/test_rout_study.py
    * - Estimate
-     - a made-up operating point against the product written out by hand
+     - a made-up operating point against the product written out in the test
      - tests/test_rout_study.py
    * - Floating-gate factor
      - the ratio of the held .ac to the .ac on the driver at tt, within 1 %

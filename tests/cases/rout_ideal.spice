@@ -4,7 +4,7 @@
 
 * Test input only, every element ideal. OUT sinks gm1 v(gate) and sees
 * rdev + 1 Ohm to VSS, the amplifier gives amp = -again v(vd), and the gate
-* carries cmem alone, so coupling onto it can be worked by hand. IIN and
+* carries cmem alone, so coupling onto it has a closed form. IIN and
 * IBIAS are tied down so that the operating point exists.
 
 .param rdev  = 50meg
