@@ -635,8 +635,12 @@ def kit_rcfile():
     return path
 
 
-def netlist(schematic, folder):
-    """The xschem netlist of a schematic as a subcircuit, written in folder."""
+def netlist(schematic, folder, library=None):
+    """The xschem netlist of a schematic as a subcircuit, written in folder.
+
+    Symbols are looked for in library as well, which defaults to the
+    schematic's own folder.
+    """
     xschem = shutil.which("xschem")
     if not xschem:
         raise SimulationError("xschem is not on PATH")
@@ -645,6 +649,7 @@ def netlist(schematic, folder):
     for path in (home / ".xschem", scratch, out):
         path.mkdir(parents=True, exist_ok=True)
     schematic = Path(schematic).resolve()
+    library = Path(library).resolve() if library else schematic.parent
 
     # xschem keeps only the last --tcl option. Runs started in the same second
     # share /tmp/xschem_* names and can crash, so each run gets its own
@@ -653,7 +658,7 @@ def netlist(schematic, folder):
         "set undo_type memory",
         "set bespice_listen_port {}",
         f"set XSCHEM_TMP_DIR {{{scratch}}}",
-        f"append XSCHEM_LIBRARY_PATH {{:{schematic.parent}}}",
+        f"append XSCHEM_LIBRARY_PATH {{:{library}}}",
         "set top_is_subckt 1",
     ])
     name = schematic.stem + ".spice"
@@ -670,6 +675,8 @@ def netlist(schematic, folder):
     if done.returncode != 0 or not path.is_file():
         raise SimulationError(f"xschem wrote no netlist of {schematic.name}:\n{log[-600:]}")
     text = path.read_text()
+    if "IS MISSING" in text:
+        raise SimulationError(f"a symbol of {schematic.name} was not found, see {folder / 'xschem.log'}")
     if not re.search(rf"(?im)^\.subckt\s+{schematic.stem}\b", text):
         raise SimulationError(f"the netlist of {schematic.name} holds no .subckt {schematic.stem}")
     return path

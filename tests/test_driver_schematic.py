@@ -2,16 +2,13 @@
 # test_driver_schematic.py    driver schematic against the sizes file
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from stimlayout import driver_schematic, spice
+from stimlayout import driver_schematic, sizing, spice
 
 ROOT      = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "xschem" / "driver.sch"
@@ -28,42 +25,18 @@ MIM_TOLERANCE = 0.02
 # Netlist
 # ----------------------------------------------------------------------------
 
-def rcfile():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit xschemrc cannot be found"
-    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "xschem" / "xschemrc"
-    assert path.is_file(), f"no kit xschemrc at {path}"
-    return path
-
-
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     """The driver netlisted by xschem as a subcircuit, with the OTA below it."""
-    xschem = shutil.which("xschem")
-    assert xschem, "xschem is not on PATH"
-    run = tmp_path_factory.mktemp("driver_netlist")
-    home, scratch, out = run / "home", run / "scratch", run / "netlist"
-    for folder in (home / ".xschem", scratch, out):
-        folder.mkdir(parents=True)
+    return sizing.netlist(SCHEMATIC, tmp_path_factory.mktemp("driver_netlist"))
 
-    # One --tcl option holds every setting, because xschem keeps only the last.
-    settings = "; ".join([
-        "set undo_type memory",
-        "set bespice_listen_port {}",
-        f"set XSCHEM_TMP_DIR {{{scratch}}}",
-        f"append XSCHEM_LIBRARY_PATH {{:{SCHEMATIC.parent}}}",
-        "set top_is_subckt 1",
-    ])
-    command = [xschem, "--rcfile", str(rcfile()), "-n", "-s", "-q", "-x", "-r", "--tcl", settings,
-               "-o", str(out), "-N", "driver.spice", str(SCHEMATIC)]
-    done = subprocess.run(command, cwd=run, env=dict(os.environ, HOME=str(home)), capture_output=True,
-                          text=True, timeout=120, stdin=subprocess.DEVNULL)
-    path = out / "driver.spice"
-    if done.returncode != 0 or not path.is_file():
-        pytest.fail(f"xschem wrote no netlist of {SCHEMATIC.name}:\n{done.stdout}{done.stderr}")
-    text = path.read_text()
-    assert "IS MISSING" not in text, "a symbol of the driver schematic was not found"
-    return path
+
+def test_missing_symbol_fails(tmp_path):
+    # A copy away from xschem/ cannot find ota.sym, so xschem leaves the OTA out.
+    copy = tmp_path / "driver.sch"
+    copy.write_text(SCHEMATIC.read_text())
+    with pytest.raises(sizing.SimulationError, match="was not found"):
+        sizing.netlist(copy, tmp_path / "run")
 
 
 def cell_lines(text, cell):
@@ -265,36 +238,11 @@ RESISTOR_TOLERANCE = 0.03
 PURE_LEAD = driver_schematic.Lead(length_um=5, segments=1, miller_units=0, active_units=10, setup_units=20)
 
 
-def xschem_netlist(schematic, run):
-    """The schematic netlisted by xschem as a subcircuit, the OTA symbol taken from xschem/."""
-    xschem = shutil.which("xschem")
-    assert xschem, "xschem is not on PATH"
-    home, scratch, out = run / "home", run / "scratch", run / "netlist"
-    for folder in (home / ".xschem", scratch, out):
-        folder.mkdir(parents=True)
-    settings = "; ".join([
-        "set undo_type memory",
-        "set bespice_listen_port {}",
-        f"set XSCHEM_TMP_DIR {{{scratch}}}",
-        f"append XSCHEM_LIBRARY_PATH {{:{SCHEMATIC.parent}}}",
-        "set top_is_subckt 1",
-    ])
-    command = [xschem, "--rcfile", str(rcfile()), "-n", "-s", "-q", "-x", "-r", "--tcl", settings,
-               "-o", str(out), "-N", "driver.spice", str(schematic)]
-    done = subprocess.run(command, cwd=run, env=dict(os.environ, HOME=str(home)), capture_output=True,
-                          text=True, timeout=120, stdin=subprocess.DEVNULL)
-    path = out / "driver.spice"
-    if done.returncode != 0 or not path.is_file():
-        pytest.fail(f"xschem wrote no netlist of {schematic}:\n{done.stdout}{done.stderr}")
-    assert "IS MISSING" not in path.read_text(), f"a symbol of {schematic} was not found"
-    return path
-
-
 def lead_netlist(tmp_path_factory, lead):
     run = tmp_path_factory.mktemp("lead_netlist")
     schematic = run / "driver.sch"
     schematic.write_text(driver_schematic.schematic_text(compensation="lead", lead=lead))
-    return xschem_netlist(schematic, run)
+    return sizing.netlist(schematic, run, library=SCHEMATIC.parent)
 
 
 @pytest.fixture(scope="module")
