@@ -52,7 +52,7 @@ The ten findings of the design review of the plan are listed below, worst first.
      - The rout bench held M1's gate with a source and could not see coupling from OUT onto the floating gate. At 250 uA a coupling of 0.09 fF from OUT to the Cmem net gives about 5 MOhm, while the held .ac still reports gigaohms.
      - major
      - The gate is held through a very large inductor, which is open at 1 Hz. The Cmem net is shielded and Cx is kept under about 45 aF. The budget is stated in the output-resistance study.
-     - Schematic: the rout bench (benches/rout.py) holds ``gate`` at its written value through a 1e15 H inductor, so its .ac at 1 Hz sees the gate float on Cmem. It reads at least 3,224 MOhm (ss_hot) against the 20 MOhm row, and tests/test_rout_bench.py checks on an ideal stand-in that 100 aF from OUT to the floating gate is seen to within 0.01 %, while a gate held by a source hides it. The output-resistance study (erdstimlayout output resistance of the driver, section 5) sets the budget of the capacitance from OUT to the Cmem net at 33.5 aF, bound at ff_cold (49.4 aF at tt, 68.1 aF at ss_hot), which is tighter than the 45 aF of the plan. Pending ``driver:spec:rout`` until the extracted driver is run, and ``sizing:study:rout_estimate`` because the .ac reads 10.6 % and 12.9 % under the DC sweep at tt and ff_cold (section 4.2 of the study).
+     - Schematic: the rout bench (benches/rout.py) holds ``gate`` at its written value through a 1e15 H inductor, so its .ac at 1 Hz sees the gate float on Cmem. It reads at least 3,224 MOhm (ss_hot) against the 20 MOhm row, and tests/test_rout_bench.py checks on an ideal stand-in that 100 aF from OUT to the floating gate is seen to within 0.01 %, while a gate held by a source hides it. The output-resistance study (erdstimlayout output resistance of the driver, section 5) sets the budget of the capacitance from OUT to the Cmem net at 33.5 aF, bound at ff_cold (49.4 aF at tt, 68.1 aF at ss_hot), which is tighter than the 45 aF estimated in this finding. Pending ``driver:spec:rout`` until the extracted driver is run, and ``sizing:study:rout_estimate`` because the .ac reads 10.6 % and 12.9 % under the DC sweep at tt and ff_cold (section 4.2 of the study).
    * - R7
      - A spec row with samples is judged at tt only. The inl and read rows had samples and no twin, so INL and the trim read were never judged at ss_hot or ff_cold.
      - major
@@ -71,7 +71,7 @@ The ten findings of the design review of the plan are listed below, worst first.
    * - R10
      - The plan said that the OTA offset cancels apart from an output-voltage term. With the input swap it enters as -Vos while writing and +Vos while driving, a copy error of gds1 times 2 Vos that is largest at 250 uA (about 0.75 uA for 5 mV).
      - minor
-     - The mismatch analysis in the architecture, section 5.3, is restated, and the mismatch samples keep 250 uA among their points.
+     - The offset enters as a copy error of gds1 times 2 Vos in the driver's mismatch analysis, and the mismatch samples keep 250 uA among their points.
      - inl_mismatch and gain_error_mismatch rows. Pending ``driver:spec:inl_mismatch``.
 
 3. Second review of the plan
@@ -82,14 +82,14 @@ The two cases below were found by reading the plan and the specification. The fi
 3.1 DAC current stopping before the Cmem switch opens
 ------------------------------------------------------
 
-This case concerns the write at the end of the setup phase (the architecture, sections 5.1 and 5.2). The NMOS Cmem switch conducts until WR falls to about 2.1 V, because M1's gate sits near 1.1 V. If the DAC parks its current a few ns before that point at 250 uA, M1 keeps sinking 250 uA from about 1 pF at VD, and VD falls at about 0.25 V/ns. Cc (about 0.5 pF) couples that fall onto Cmem through the switch that is still closed, with a ratio near 0.19. A fall of 0.1 V at VD then moves the stored gate by up to 19 mV, which is about 40 uA at a gm1 of 2.3 mS. A bench with ideal, aligned edges cannot show the error.
+This case concerns the write at the end of the setup phase and the transfer bench that measures it. The NMOS Cmem switch conducts until WR falls to about 2.1 V, because M1's gate sits near 1.1 V. If the DAC parks its current a few ns before that point at 250 uA, M1 keeps sinking 250 uA from about 1 pF at VD, and VD falls at about 0.25 V/ns. Cc (about 0.5 pF) couples that fall onto Cmem through the switch that is still closed, with a ratio near 0.19. A fall of 0.1 V at VD then moves the stored gate by up to 19 mV, which is about 40 uA at a gm1 of 2.3 mS. A bench with ideal, aligned edges cannot show the error.
 
 The driver must open the Cmem switch first and the IIN switch after a delay, so the DAC current flows until the Cmem switch is open. The transfer bench must run at both limits of DAC skew and of the WR edge time. The row inl_dac_skew of the driver configuration sets them: the DAC current stops 10 ns before or 10 ns after WR starts to fall, and WR falls in 1 ns or in 20 ns.
 
 3.2 Guard ring not wired to its supply
 --------------------------------------
 
-This case concerns the ring check (the architecture, section 3.2). The ring cell carries its own VSS label on its own met1. A ring that is placed in the driver without its strap to the VSS pin therefore still reaches a label reading VSS. Magic's extraction joins every p-tap through the ideal substrate node, so LVS passes as well. A ring whose contacts between metal and tap are removed also passes, because the check looks only at the metal and the label.
+This case concerns the ring check. The ring cell carries its own VSS label on its own met1. A ring that is placed in the driver without its strap to the VSS pin therefore still reaches a label reading VSS. Magic's extraction joins every p-tap through the ideal substrate node, so LVS passes as well. A ring whose contacts between metal and tap are removed also passes, because the check looks only at the metal and the label.
 
 The ring check must trace from the tap diffusion through licon, li, mcon and metal to the pin label of the net in the top cell itself. Labels in subcells and conduction through the substrate or a well must not count. Test cases with an omitted supply strap and with omitted contacts must fail the check.
 

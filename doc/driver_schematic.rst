@@ -171,7 +171,7 @@ The state of each switch in the three phases is given below.
 
 At the end of a write the Cmem switch opens first, the dummy turns on after it, and the DAC switch opens after a delay, so that the DAC current keeps flowing into ``vd`` until Cmem is isolated. WR is sensed by an inverter with a high threshold (MW1, PMOS 8/0.5 against NMOS 0.42/2), followed by a strong pull-down (MW2) on the Cmem switch gate, so the Cmem switch opens while WR is still high in its fall. The DAC switch gate follows through two long-channel inverters (MD1, MD2, L of 4 um) loaded by the MOS capacitors MDC1 and MDC2.
 
-The order measured by tests/test_driver_schematic.py is given below, in ns after WR starts to fall, for WR falling in 1 ns and in 20 ns.
+The order is given below, in ns after WR starts to fall, for WR falling in 1 ns and in 20 ns. It was printed by ``python -m pytest -s tests/test_driver_schematic.py -k opens_before`` on the tree of commit a1cf097, which asserts the order at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -186,32 +186,32 @@ The order measured by tests/test_driver_schematic.py is given below, in ns after
      - 1 ns
      - 0.59
      - 0.63
-     - 7.58
+     - 7.65
    * - ss_hot
      - 1 ns
      - 0.63
      - 0.68
-     - 10.74
+     - 10.83
    * - ff_cold
      - 1 ns
      - 0.55
      - 0.59
-     - 5.12
+     - 5.18
    * - tt
      - 20 ns
      - 7.52
      - 7.59
-     - 15.05
+     - 15.09
    * - ss_hot
      - 20 ns
      - 7.66
-     - 7.75
-     - 18.32
+     - 7.74
+     - 18.36
    * - ff_cold
      - 20 ns
      - 7.47
      - 7.53
-     - 12.55
+     - 12.59
 
 Each switch is taken to switch where its gate crosses VDD/2.
 
@@ -433,7 +433,7 @@ The project's rows inl_dac_skew and gain_error_dac_skew run the transfer bench w
      - 0.006 uA, 0.00 %
      - 0.008 uA, 0.00 %
 
-A DAC that stops 10 ns after WR starts to fall leaves the copy nearly exact, because the Cmem switch is then already open. A DAC that stops 10 ns before WR lets M1 pull ``vd`` towards VSS while the Cmem switch is still closed. Cc couples that fall onto ``amp`` and through the closed switch onto M1's gate. Cmem follows the gate only through the lead resistor (1.2 us with Cmem), so little of the kick reaches it within the 10 ns, and inl_dac_skew is met at every corner. The charge that the kick leaves on the gate node is shared with Cmem after the switch opens, however, and the stored current falls by 4 to 9 %. The row gain_error_dac_skew is therefore missed at -10 ns and stands in signoff/pending. A DAC that keeps its current on until the Cmem switch is open, as architecture section 5.1 asks, avoids the error.
+A DAC that stops 10 ns after WR starts to fall leaves the copy nearly exact, because the Cmem switch is then already open. A DAC that stops 10 ns before WR lets M1 pull ``vd`` towards VSS while the Cmem switch is still closed. Cc couples that fall onto ``amp`` and through the closed switch onto M1's gate. Cmem follows the gate only through the lead resistor (1.2 us with Cmem), so little of the kick reaches it within the 10 ns, and inl_dac_skew is met at every corner. The charge that the kick leaves on the gate node is shared with Cmem after the switch opens, however, and the stored current falls by 4 to 9 %. The row gain_error_dac_skew is therefore missed at -10 ns and stands in signoff/pending. A DAC that keeps its current on until the Cmem switch is open avoids the error, and the switch order of section 3 gives such a DAC 4.6 to 10.7 ns.
 
 With the defaults (0 ns of skew and a WR fall of 2 ns) the DAC current stops about 1 ns before the Cmem switch opens, and the same mechanism gives the gain error of section 6.1.
 

@@ -57,7 +57,7 @@ A run takes about 2.5 s at each corner. The extracted netlist must keep the net 
 3. Running
 ==========
 
-The study runs from the repository root on the netlist that ``make netlists`` writes (build/spice/driver.spice), with its runs under build/rout_study/. The figures of sections 4 and 5 were made with ngspice 45 and the sky130A models under /opt/pdk, on the tree of commit a153f79, by
+The study runs from the repository root on the netlist that ``make netlists`` writes (build/spice/driver.spice), with its runs under build/rout_study/. The figures of sections 4 and 5 were made with ngspice 45 and the sky130A models of the kit under $PDK_ROOT, on the tree of commit a153f79, by
 
 .. code-block:: sh
 
@@ -224,9 +224,9 @@ A capacitance Cx from OUT to the Cmem net moves the gate by Cx / Cgate of the OU
      - 2.48
      - 1.90
 
-At ss_hot the budget is 68.1 aF, against about 45 aF in the plan, which assumed gm1 near 2.3 mS there. The simulated gm1 at ss_hot is 1.80 mS, and the high capacitor corner puts 2.48 pF on the gate. ff_cold binds instead, with gm1 of 2.81 mS and 1.90 pF, so the layout must keep the capacitance from OUT to the Cmem net under 33.5 aF. With the lead resistor, that net is ``gate`` and ``mem`` together, because the resistor is a short at 1 Hz.
+At ss_hot the budget is 68.1 aF, against the 45 aF of finding R6 of the design review table, which assumed gm1 near 2.3 mS there. The simulated gm1 at ss_hot is 1.80 mS, and the high capacitor corner puts 2.48 pF on the gate. ff_cold binds instead, with gm1 of 2.81 mS and 1.90 pF, so the layout must keep the capacitance from OUT to the Cmem net under 33.5 aF. With the lead resistor, that net is ``gate`` and ``mem`` together, because the resistor is a short at 1 Hz.
 
-The binding corner agrees with a hand calculation. At ff_cold the kit's model gives 90.4 fF for one 7.07 x 7.07 um MIM unit, and M1's cgg adds 39 fF, so the gate net carries 1.85 pF. Cx = Cgate (1/20 MOhm - 1/7,362 MOhm) / gm1 then gives 32.6 aF, 2.7 % under the simulated budget. The rest is capacitance on the gate net outside cgg and the MIM units, such as the Cmem switch and its dummy.
+The binding corner agrees with a hand calculation. At ff_cold the kit's model gives 90.4 fF for one 7.07 x 7.07 um MIM unit, and M1's cgg adds 39 fF, so the gate net carries 1.85 pF. Cx = Cgate (1/20 MOhm - 1/7,362 MOhm) / gm1 then gives 32.8 aF with gm1 of 2.81 mS, 2.1 % under the simulated budget. The rest is capacitance on the gate net outside cgg and the MIM units, such as the Cmem switch and its dummy.
 
 6. Tests
 ========

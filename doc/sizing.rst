@@ -255,7 +255,7 @@ The table estimate of the gain at the chosen sizes is 96.8 dB at tt, 94.0 dB at 
 
 The OTA bench (benches/ota.sp) holds five copies of the circuit, each with its own IBIAS source. Four are the driver's loops, setup and active at 10 and 250 uA, wired as the phase switches connect them, with Cmem, Cc, M1, M2, 10 kOhm to VDD and a WR-gated DAC stand-in with 0.5 pF of IIN line. The active copies hold M1's gate where the setup copy of the same current wrote it. A Tian probe sits at each OTA output pin, with Cc on the far side, so every return path passes through it. The fifth copy is the OTA alone, its output held at 1.2 V at DC through a level shift, an inductor and 1 F, which leaves the loop open at 1 Hz. The swing is the output range, swept in 10 mV steps, over which every output-path device keeps 50 mV over its Vdsat.
 
-The figures below were made at schematic level by ``python -m stimlayout.sizing figures`` on the tree of commit 21d8a60, with ngspice 45 and the sky130A models under /opt/pdk.
+The figures below were made at schematic level by ``python -m stimlayout.sizing figures`` on the tree of commit 21d8a60, with ngspice 45 and the sky130A models of the kit under $PDK_ROOT.
 
 .. list-table::
    :header-rows: 1
