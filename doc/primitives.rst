@@ -135,7 +135,7 @@ A guarded cell (``guarded_<inner cell>_r<ring>_s<space>``) places a library cell
 3.2 Ring check
 --------------
 
-Extraction cannot see a ring, and Magic joins every p-tap through the substrate node, so LVS passes a ring that is wired to nothing. ``make check-rings`` runs ``stimlayout.ringcheck`` on each built cell with a ring, against the description that the build writes beside its GDS (``build/gds/NAME.rings.json``). For each ring it proves the following.
+Extraction cannot see a ring, and Magic joins every p-tap through the substrate node, so LVS passes a ring that is wired to nothing. ``make check-rings`` runs ``stimlayout.ringcheck`` on each built cell with a ring, against the description that the build writes beside its GDS (``build/gds/NAME.rings.json``). A ring's tap and a guarded cell's diffusion are read from the named cell together with every cell below it, at each of its placements in the top cell. Implants, wells and conductors are read from the top cell and every cell below it, and pin labels from the top cell only. For each ring it proves the following.
 
 .. list-table::
    :header-rows: 1
@@ -143,13 +143,13 @@ Extraction cannot see a ring, and Magic joins every p-tap through the substrate 
    * - Property
      - Test
    * - closed
-     - the ring's tap merges into one polygon with one hole; the hole size and the least side width are printed
+     - the ring's tap merges into one polygon with one hole; the hole size and the least side width are printed, and a least width under 0.29 um fails
    * - tap type
      - a p-tap lies under p+ implant and outside any n-well, an n-tap under n+ implant and inside an n-well
    * - tied
      - a trace from the tap through licon, li, mcon and met1 to met5 (diffusion with its gates cut out, poly, vias) reaches a pin label of the ring's net in the top cell itself. Labels in subcells, the substrate and the wells never count, and a reached label of another net is a short
    * - around its devices
-     - the diffusion of every instance of every guarded cell lies inside the hole
+     - the diffusion of every instance of every guarded cell lies inside the hole, and a guarded cell without diffusion fails
 
 The check printed the lines below on the build of commit 5a7c59c.
 

@@ -10,6 +10,8 @@ import sys
 
 import klayout.db as db
 
+from .ptap_ring import RING_MIN_UM
+
 # ----------------------------------------------------------------------------
 # Layers
 # ----------------------------------------------------------------------------
@@ -146,18 +148,38 @@ def read_layout(path):
     return layout
 
 
+def placements(layout, top, target):
+    """Transformations into top coordinates of every placement of cell target in top's tree."""
+    callers = set(layout.cell(target).caller_cells())
+    found = {target: [db.ICplxTrans()]}
+
+    def below(index):
+        if index not in found:
+            found[index] = []
+            for instance in layout.cell(index).each_inst():
+                if instance.cell_index != target and instance.cell_index not in callers:
+                    continue
+                inner = below(instance.cell_index)
+                for element in instance.cell_inst.each_cplx_trans():
+                    found[index] += [element * trans for trans in inner]
+        return found[index]
+
+    return below(top.cell_index())
+
+
 def shapes(layout, top, pairs, within=None):
-    """Shapes of the given layers in top coordinates, from every cell or from within one cell's tree."""
+    """Shapes of the given layers in top coordinates, from top's whole tree or from the whole tree of
+    cell within, at every placement of it."""
     region = db.Region()
+    cell = top if within is None else layout.cell(within)
+    where = [db.ICplxTrans()] if within is None else placements(layout, top, within)
     for layer, datatype in pairs:
         index = layout.find_layer(layer, datatype)
         if index is None:
             continue
-        iterator = top.begin_shapes_rec(index)
-        if within is not None:
-            iterator.unselect_all_cells()
-            iterator.select_cells([within])
-        region += db.Region(iterator)
+        tree = db.Region(cell.begin_shapes_rec(index))
+        for trans in where:
+            region += tree.transformed(trans)
     return region
 
 
@@ -249,9 +271,12 @@ def check_ring(layout, top, ring, layers, labels):
         outer = polygons[0].bbox()
         hole = db.Polygon(list(polygons[0].each_point_hole(0)))
         inner = hole.bbox()
+        least = min(inner.left - outer.left, outer.right - inner.right,
+                    inner.bottom - outer.bottom, outer.top - inner.top)
         result.hole = (inner.width() * dbu, inner.height() * dbu)
-        result.width = min(inner.left - outer.left, outer.right - inner.right,
-                           inner.bottom - outer.bottom, outer.top - inner.top) * dbu
+        result.width = least * dbu
+        if least < round(RING_MIN_UM / dbu):
+            problems.append(f"width {result.width:.3f} um under the {RING_MIN_UM:.2f} um of one contact row")
     else:
         problems.append(f"not closed ({len(polygons)} polygon{'' if len(polygons) == 1 else 's'}, "
                         f"{holes} hole{'' if holes == 1 else 's'})")
@@ -291,6 +316,9 @@ def check_ring(layout, top, ring, layers, labels):
             continue
         diffusion = shapes(layout, top, DIFFUSION, guarded.cell_index())
         diffusion.merged_semantics = False
+        if diffusion.is_empty():
+            problems.append(f"guarded cell {name} holds no diffusion")
+            continue
         outside = diffusion.not_inside(inside).count()
         if outside:
             problems.append(f"{outside} diffusion shape{'s' if outside > 1 else ''} of {name} outside the hole")

@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# test_ringcheck.py    guard-ring check on layouts drawn here
+# test_ringcheck.py    guard-ring check on drawn and committed layouts
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import json
 import pathlib
 import random
@@ -13,105 +14,26 @@ import pytest
 
 from stimlayout import ringcheck
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+ROOT  = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
-TAP    = (65, 44)
-DIFF   = (65, 20)
-POLY   = (66, 20)
-LICON  = (66, 44)
-LI     = (67, 20)
-MCON   = (67, 44)
-MET1   = (68, 20)
-VIA    = (68, 44)
-MET2   = (69, 20)
-PSDM   = (94, 20)
-NSDM   = (93, 44)
-NWELL  = (64, 20)
-LABEL1 = (68, 5)
-LABEL2 = (69, 5)
+_spec = importlib.util.spec_from_file_location("ring_cases", CASES / "ring_cases.py")
+cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cases)
 
-HOLE  = (0.0, 0.0, 10.0, 5.0)
-WIDTH = 0.5
-STEP  = 0.005
+Drawing    = cases.Drawing
+draw_ring  = cases.draw_ring
+ring_entry = cases.ring_entry
+dbu        = cases.dbu
+
+TAP, DIFF, POLY, LICON, LI = cases.TAP, cases.DIFF, cases.POLY, cases.LICON, cases.LI
+MCON, MET1, VIA, MET2      = cases.MCON, cases.MET1, cases.VIA, cases.MET2
+LABEL1, LABEL2             = cases.LABEL1, cases.LABEL2
 
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
-
-def dbu(value):
-    return round(value * 1000)
-
-
-class Drawing:
-    def __init__(self, top):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(top)
-
-    def cell(self, name):
-        return self.layout.cell(name) or self.layout.create_cell(name)
-
-    def box(self, cell, pair, x1, y1, x2, y2):
-        cell.shapes(self.layout.layer(*pair)).insert(db.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
-
-    def label(self, cell, pair, text, x, y):
-        cell.shapes(self.layout.layer(*pair)).insert(db.Text(text, db.Trans(db.Vector(dbu(x), dbu(y)))))
-
-    def place(self, cell, trans=db.Trans()):
-        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
-
-    def write(self, path):
-        self.layout.write(str(path))
-
-
-def draw_ring(drawing, cell, hole=HOLE, widths=(WIDTH,) * 4, tap=TAP, contacts=True, gap=False, kind="ptap"):
-    """Tap, li and met1 loops round hole, with licon and mcon rows. widths are left, bottom, right, top."""
-    x1, y1, x2, y2 = hole
-    left, bottom, right, top = widths
-    ox1, oy1, ox2, oy2 = x1 - left, y1 - bottom, x2 + right, y2 + top
-
-    # Implant over the loop, and the well of an n-tap ring
-    if kind == "ptap":
-        drawing.box(cell, PSDM, ox1 - 0.125, oy1 - 0.125, ox2 + 0.125, oy2 + 0.125)
-    elif kind == "ntap":
-        drawing.box(cell, NSDM, ox1 - 0.125, oy1 - 0.125, ox2 + 0.125, oy2 + 0.125)
-        drawing.box(cell, NWELL, ox1 - 0.4, oy1 - 0.4, ox2 + 0.4, oy2 + 0.4)
-    sides = [(ox1, oy1, ox2, y1), (ox1, y2, ox2, oy2), (ox1, oy1, x1, oy2), (x2, oy1, ox2, oy2)]
-    for layer in (LI, MET1):
-        for side in sides:
-            drawing.box(cell, layer, *side)
-
-    # Tap gap of one grid step across the right side, halfway up
-    middle = round((y1 + y2) / 2, 3)
-    if gap:
-        sides[3:] = [(x2, oy1, ox2, middle), (x2, middle + STEP, ox2, oy2)]
-    for side in sides:
-        drawing.box(cell, tap, *side)
-
-    if not contacts:
-        return
-    centres = [(x1 - left / 2, y) for y in frange(y1 + 0.2, y2 - 0.2)]
-    centres += [(x2 + right / 2, y) for y in frange(y1 + 0.2, y2 - 0.2) if abs(y - middle) > 0.3]
-    centres += [(x, y1 - bottom / 2) for x in frange(x1 + 0.2, x2 - 0.2)]
-    centres += [(x, y2 + top / 2) for x in frange(x1 + 0.2, x2 - 0.2)]
-    for x, y in centres:
-        for layer in (LICON, MCON):
-            drawing.box(cell, layer, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-
-
-def frange(start, stop, pitch=0.34):
-    values = []
-    value = start
-    while value <= stop + 1e-9:
-        values.append(round(value, 3))
-        value += pitch
-    return values
-
-
-def ring_entry(cell, net="VSS", guards=(), name="ring", kind="ptap"):
-    return {"name": name, "cell": cell, "kind": kind, "net": net, "guards": list(guards)}
-
 
 def run(tmp_path, drawing, rings, top=None):
     gds = tmp_path / "layout.gds"
@@ -189,6 +111,37 @@ def test_hole_and_width_match_the_drawing(tmp_path):
     assert result.hole == pytest.approx((7.35, 4.2), abs=1e-9)
     assert result.width == pytest.approx(0.34, abs=1e-9)
     assert "hole 7.350 x 4.200 um, width 0.340 um" in result.line
+
+
+SIDES = ("left", "bottom", "right", "top")
+
+
+def sided_ring(tmp_path, side, width, others=(0.5, 0.6, 0.55, 0.65)):
+    """A ring with width on one side and unequal widths on the other three."""
+    widths = list(others)
+    widths[SIDES.index(side)] = width
+    drawing = Drawing("sided")
+    draw_ring(drawing, drawing.top, widths=widths)
+    drawing.label(drawing.top, LABEL1, "VSS", 5.0, 5.0 + widths[3] / 2)
+    return only(run(tmp_path, drawing, [ring_entry("sided")]))
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_thinnest_side_is_the_width(tmp_path, side):
+    result = sided_ring(tmp_path, side, 0.495)
+    assert result.passed, result.line
+    assert result.width == pytest.approx(0.495, abs=1e-9)
+    assert "hole 10.000 x 5.000 um, width 0.495 um" in result.line
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("width, passed", [(0.29, True), (0.285, False)])
+def test_width_limit_on_each_side(tmp_path, side, width, passed):
+    result = sided_ring(tmp_path, side, width)
+    assert result.passed is passed, result.line
+    assert result.width == pytest.approx(width, abs=1e-9)
+    if not passed:
+        assert result.problems == ["width 0.285 um under the 0.29 um of one contact row"]
 
 
 # ----------------------------------------------------------------------------
@@ -270,22 +223,12 @@ def test_no_conduction_through_a_channel(tmp_path, gate, passed):
 # Around its devices
 # ----------------------------------------------------------------------------
 
-INSIDE = {
-    "left":   (0.005, 1.0, 4.0, 3.0),
-    "bottom": (1.0, 0.005, 4.0, 3.0),
-    "right":  (6.0, 1.0, 9.995, 3.0),
-    "top":    (1.0, 2.0, 4.0, 4.995),
-}
-OUTSIDE = {
-    "left":   (-0.005, 1.0, 4.0, 3.0),
-    "bottom": (1.0, -0.005, 4.0, 3.0),
-    "right":  (6.0, 1.0, 10.005, 3.0),
-    "top":    (1.0, 2.0, 4.0, 5.005),
-}
+INSIDE  = cases.INSIDE
+OUTSIDE = cases.OUTSIDE
 TRANSFORMS = {
-    "shifted": db.Trans(db.Vector(2000, 1000)),
-    "turned":  db.Trans(db.Trans.R90, db.Vector(6000, -500)),
-    "mirrored": db.Trans(db.Trans.M45, db.Vector(3000, 2000)),
+    "shifted":  cases.SHIFTED,
+    "turned":   cases.TURNED,
+    "mirrored": cases.MIRRORED,
 }
 
 
@@ -363,12 +306,15 @@ def test_two_good_rings_pass(tmp_path, capsys):
 # Inputs that stop the check
 # ----------------------------------------------------------------------------
 
-def good_pair(tmp_path):
+def good_pair(tmp_path, diffusion=True):
     drawing = Drawing("pair_guarded")
     ring = drawing.cell("pair_guarded_ring")
     draw_ring(drawing, ring)
     drawing.place(ring)
-    drawing.place(drawing.cell("pair"))
+    pair = drawing.cell("pair")
+    if diffusion:
+        drawing.box(pair, DIFF, 1.0, 1.0, 4.0, 3.0)
+    drawing.place(pair)
     drawing.cell("loose")
     drawing.label(drawing.top, LABEL1, "VSS", 5.0, 5.25)
     gds = tmp_path / "pair.gds"
@@ -443,6 +389,13 @@ def test_good_pair_passes(tmp_path):
     assert only(ringcheck.check(gds, description)).passed
 
 
+def test_guarded_cell_without_diffusion_fails(tmp_path):
+    gds = good_pair(tmp_path, diffusion=False)
+    description = tmp_path / "pair.json"
+    description.write_text(json.dumps(BASE))
+    assert only(ringcheck.check(gds, description)).problems == ["guarded cell pair holds no diffusion"]
+
+
 def test_missing_description_fails(tmp_path):
     result = only(ringcheck.check(good_pair(tmp_path), tmp_path / "absent.json"))
     assert not result.passed
@@ -511,3 +464,68 @@ def test_tap_type(tmp_path, drawn, described, passes, problem):
     assert result.passed is passes
     if problem:
         assert problem in result.line
+
+
+# ----------------------------------------------------------------------------
+# Through the cell hierarchy
+# ----------------------------------------------------------------------------
+
+HIERARCHY = {
+    "tap_below":          "PASS ring tap_below/ring net VSS: closed, hole 10.000 x 5.000 um, width 0.500 um, "
+                          "tied to top-cell pin VSS, no guarded cell",
+    "gap_below":          "FAIL ring gap_below/ring net VSS: not closed (1 polygon, 0 holes)",
+    "turned_below":       "PASS ring turned_below/ring net VSS: closed, hole 5.000 x 10.000 um, width 0.500 um, "
+                          "tied to top-cell pin VSS, no guarded cell",
+    "sized_below":        "PASS ring sized_below/ring net VSS: closed, hole 4.200 x 7.350 um, width 0.340 um, "
+                          "tied to top-cell pin VSS, no guarded cell",
+    "label_below":        "FAIL ring label_below/ring net VSS: not tied to a top-cell pin VSS",
+    "ntap_below":         "PASS ring ntap_below/ring net VDD: closed, hole 10.000 x 5.000 um, width 0.500 um, "
+                          "tied to top-cell pin VDD, no guarded cell",
+    "ntap_below_as_ptap": "FAIL ring ntap_below_as_ptap/ring net VDD: tap not wholly under its ptap implant; "
+                          "p-tap in an n-well",
+    "ptap_in_well_below": "FAIL ring ptap_in_well_below/ring net VSS: p-tap in an n-well",
+    "strap_below":        "PASS ring strap_below/ring net VSS: closed, hole 10.000 x 5.000 um, width 0.500 um, "
+                          "tied to top-cell pin VSS, no guarded cell",
+    "via_below":          "PASS ring via_below/ring net VSS: closed, hole 10.000 x 5.000 um, width 0.500 um, "
+                          "tied to top-cell pin VSS, no guarded cell",
+    "channel_below":      "FAIL ring channel_below/ring net VSS: not tied to a top-cell pin VSS",
+    "strip_below":        "PASS ring strip_below/ring net VSS: closed, hole 10.000 x 5.000 um, "
+                          "width 0.500 um, tied to top-cell pin VSS, no guarded cell",
+    "inside_below":       "PASS ring inside_below/ring net VSS: closed, hole 10.000 x 5.000 um, width 0.500 um, "
+                          "tied to top-cell pin VSS, 4 guarded cells inside",
+    "outside_below":      "FAIL ring outside_below/ring net VSS: "
+                          + "; ".join(f"1 diffusion shape of pair_{side} outside the hole" for side in SIDES),
+    "pair_below_outside": "FAIL ring pair_below_outside/ring net VSS: 1 diffusion shape of pair outside the hole",
+    "guard_empty":        "FAIL ring guard_empty/ring net VSS: guarded cell pair holds no diffusion",
+    "counted_below":      "FAIL ring counted_below/ring net VSS: 3 diffusion shapes of pair outside the hole",
+    "instance_below":     "FAIL ring instance_below/ring net VSS: 1 diffusion shape of pair outside the hole",
+    "shared_device":      "PASS ring shared_device/ring net VSS: closed, hole 10.000 x 5.000 um, width 0.500 um, "
+                          "tied to top-cell pin VSS, 1 guarded cell inside",
+}
+
+
+@pytest.mark.parametrize("name", HIERARCHY)
+def test_hierarchical_case(name):
+    gds, description = cases.paths(name, CASES)
+    assert [result.line for result in ringcheck.check(gds, description)] == [HIERARCHY[name]]
+
+
+def test_every_case_is_listed():
+    assert set(HIERARCHY) == set(cases.CASES)
+    written = {path.name for path in CASES.glob("ring_*.*") if path.suffix in (".gds", ".json")}
+    assert written == {path.name for name in cases.CASES for path in cases.paths(name, CASES)}
+
+
+@pytest.mark.parametrize("name", sorted(cases.CASES))
+def test_case_is_what_its_generator_writes(tmp_path, name):
+    cases.write(name, tmp_path)
+    fresh, committed = cases.paths(name, tmp_path), cases.paths(name, CASES)
+    assert json.loads(fresh[1].read_text()) == json.loads(committed[1].read_text())
+
+    layouts = []
+    for path in (fresh[0], committed[0]):
+        layout = db.Layout()
+        layout.read(str(path))
+        layouts.append(layout)
+    assert layouts[1].meta_info_value("libname") == cases.GENERATOR
+    assert db.LayoutDiff().compare(*layouts, db.LayoutDiff.Silent)
