@@ -128,7 +128,7 @@ The ABAB pairs are point-symmetric (a half turn maps A onto B), so their extract
 3.1 Layout
 ----------
 
-A ring is a closed loop of tap diffusion of the given width around an inner box, with li and met1 loops over it and rows of licon and mcon along its straight sides. The ``ptap_ring`` uses p-tap on its net (VSS by default). The ``nwell_ring`` uses n-tap and an n-well that covers the loop and the whole box inside it, so PMOS devices placed in the box share the well. A ring width under 0.29 um, which is the least tap width that holds a row of 0.17 um contacts, is rejected, as are an inner box that is zero, negative or not a number and an empty or malformed net name.
+A ring is a closed loop of tap diffusion of the given width around an inner box, with li and met1 loops over it and rows of licon and mcon along its straight sides. The ``ptap_ring`` uses p-tap on its net (VSS by default). The ``nwell_ring`` uses n-tap and an n-well that covers the loop and the whole box inside it, so PMOS devices placed in the box share the well. The box is drawn at exactly the size in the name. A side of an odd number of 5 nm steps cannot be centred on the origin with both edges on the grid, so its extra step is placed right of or above the origin. A ring width under 0.29 um, which is the least tap width that holds a row of 0.17 um contacts, is rejected, as are an inner box that is zero, negative or not a number and an empty or malformed net name.
 
 A guarded cell (``guarded_<inner cell>_r<ring>_s<space>``) places a library cell and its ring as subcells. An NMOS cell gets a p-tap ring on VSS and a PMOS cell an n-well ring on VDD, with the given space between the cell's bounding box and the ring. Two met1 straps join the cell's rail bars to the ring. The top cell's pins stand on the inner cell's own pin metal, so the ring reaches its pin only through the straps.
 

@@ -2,6 +2,9 @@
 # test_rings.py    parameters, names and netlists of the guard rings
 # ----------------------------------------------------------------------------
 
+import json
+
+import klayout.db as db
 import pytest
 
 from stimlayout import ParameterError, library, magic, ringcheck
@@ -80,6 +83,14 @@ def test_tcl_check_rejects_thin_ring(tmp_path):
     assert not (tmp_path / "thin.gds").exists()
 
 
+@pytest.mark.parametrize("key", ["width", "height"])
+def test_tcl_check_rejects_an_off_grid_box(tmp_path, key):
+    script = library.generator_script("ptap_ring", f"{key} 3.7775 cell off", tmp_path / "off.gds")
+    with pytest.raises(magic.MagicError, match=f"{key} 3.7775 of the inner box is off the 5 nm grid"):
+        magic.run(script, tmp_path)
+    assert not (tmp_path / "off.gds").exists()
+
+
 # ----------------------------------------------------------------------------
 # Names and views
 # ----------------------------------------------------------------------------
@@ -129,7 +140,11 @@ def test_guarded_netlist(pair, kind, net):
 # Generated rings under the ring check
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("ring", [PtapRing(7.5, 3.25, 0.45, "VSS"), NwellRing(4, 6.5, 0.29, "AVDD")])
+# The last two have a width and a height of an odd number of 5 nm steps
+@pytest.mark.parametrize("ring", [
+    PtapRing(7.5, 3.25, 0.45, "VSS"), NwellRing(4, 6.5, 0.29, "AVDD"),
+    PtapRing(3.775, 3.16, 0.625, "VSS"), NwellRing(4, 2.345, 0.295, "VDD"),
+])
 def test_generated_ring_measures_as_drawn(tmp_path, ring):
     paths = library.build(ring, tmp_path)
     [result] = ringcheck.check(paths["gds"], paths["rings"])
@@ -151,3 +166,30 @@ def test_check_rings_fails_without_rings(tmp_path):
     config = tmp_path / "pairs.toml"
     config.write_text('[library]\ncells = ["matched_pair_n_w2_l0p5_f4_abba_d1_ss"]\n')
     assert main(["check-rings", str(config), "--out", str(tmp_path)]) == 1
+
+
+def test_guarded_space_is_exact_round_an_odd_step_cell(tmp_path):
+    """The guarded generator around a bare ring of 3.775 x 2.345 um, whose own outer size is an odd number of
+    5 nm steps both ways."""
+    inner = "{width 3.775 height 2.345 ring 0.29 net VSS cell inner_ring}"
+    parameters = f"inner ptap_ring inner_parameters {inner} ring 0.5 space 0.5 kind ptap net VSS cell odd"
+    gds = tmp_path / "odd.gds"
+    magic.run(library.generator_script("guarded", parameters, gds, ["ptap_ring", "guarded"]), tmp_path)
+
+    layout = ringcheck.read_layout(gds)
+    top = layout.cell("odd")
+    taps = {name: ringcheck.shapes(layout, top, ringcheck.DIFFUSION, layout.cell(name).cell_index()).merged()
+            for name in ("odd_ring", "inner_ring")}
+    [loop] = taps["odd_ring"].each()
+    hole = db.Polygon(list(loop.each_point_hole(0))).bbox()
+    cell = taps["inner_ring"].bbox()
+    assert (cell.width(), cell.height()) == (4355, 2925)
+    assert (hole.width(), hole.height()) == (5355, 3925)
+    assert [cell.left - hole.left, hole.right - cell.right, cell.bottom - hole.bottom, hole.top - cell.top] == [500] * 4
+
+    description = tmp_path / "odd.json"
+    description.write_text(json.dumps({"cell": "odd", "rings": [
+        {"name": "ring", "cell": "odd_ring", "kind": "ptap", "net": "VSS", "guards": ["inner_ring"]}]}))
+    [result] = ringcheck.check(gds, description)
+    assert result.line == ("PASS ring odd/ring net VSS: closed, hole 5.355 x 3.925 um, width 0.500 um, "
+                           "tied to top-cell pin VSS, 1 guarded cell inside")

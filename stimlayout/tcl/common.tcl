@@ -86,6 +86,7 @@ proc stimlayout::via2_column {x y1 y2} {
 
 # Parameters shared by both ring generators.
 proc stimlayout::ring_check {primitive parameters} {
+    variable grid
     foreach key {width height ring net cell} {
         if {![dict exists $parameters $key]} {error "$primitive: $key is missing"}
     }
@@ -93,6 +94,9 @@ proc stimlayout::ring_check {primitive parameters} {
         set value [dict get $parameters $key]
         if {![string is double -strict $value] || $value <= 0} {
             error "$primitive: $key $value of the inner box is not a positive size"
+        }
+        if {abs($value / $grid - round($value / $grid)) > 1e-6} {
+            error "$primitive: $key $value of the inner box is off the 5 nm grid"
         }
     }
     set ring [dict get $parameters ring]
@@ -104,14 +108,27 @@ proc stimlayout::ring_check {primitive parameters} {
     }
 }
 
-# Ring of either type around the inner box, centred on the origin, with its
-# net label on the middle of the top side.
+# Inner box of a ring as {x1 y1 x2 y2} in um, about the origin. A side of an
+# odd number of grid steps puts its extra step right of or above the origin,
+# because centring it would leave both edges half a step off the grid.
+proc stimlayout::ring_hole {width height} {
+    variable grid
+    set box {}
+    foreach size [list $width $height] {
+        set steps [expr {round($size / $grid)}]
+        lappend box [expr {-($steps / 2) * $grid}] [expr {($steps - $steps / 2) * $grid}]
+    }
+    lassign $box x1 x2 y1 y2
+    return [list [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]]
+}
+
+# Ring of either type around the inner box, with its net label on the middle
+# of the top side.
 proc stimlayout::ring_draw {parameters tap_type contact_type} {
-    set x [expr {[dict get $parameters width] / 2.0}]
-    set y [expr {[dict get $parameters height] / 2.0}]
+    lassign [ring_hole [dict get $parameters width] [dict get $parameters height]] x1 y1 x2 y2
     set ring [dict get $parameters ring]
-    tap_loop $tap_type $contact_type [expr {-$x}] [expr {-$y}] $x $y $ring
-    set top [expr {$y + $ring / 2.0}]
+    tap_loop $tap_type $contact_type $x1 $y1 $x2 $y2 $ring
+    set top [expr {$y2 + $ring / 2.0}]
     return [list [dict get $parameters net] m1 0 $top 0 $top]
 }
 

@@ -30,15 +30,16 @@ proc stimlayout::guarded_draw {parameters} {
     set space [dict get $parameters space]
     set strap [dict get $parameters strap]
 
-    # Inner cell, centred on its bounding box
+    # Inner cell, at the given space from the corner of the ring's hole
     set inner_parameters [dict get $parameters inner_parameters]
     set inner_cell [dict get $inner_parameters cell]
     set pins [make_cell [dict get $parameters inner] $inner_parameters]
     lassign [cell_bbox $inner_cell] x1 y1 x2 y2
-    set dx [expr {-($x1 + $x2) / 2.0}]
-    set dy [expr {-($y1 + $y2) / 2.0}]
-    set width [expr {$x2 - $x1 + 2 * $space}]
-    set height [expr {$y2 - $y1 + 2 * $space}]
+    set width [on_grid [expr {$x2 - $x1 + 2 * $space}]]
+    set height [on_grid [expr {$y2 - $y1 + 2 * $space}]]
+    lassign [ring_hole $width $height] hole_x1 hole_y1 hole_x2 hole_y2
+    set dx [on_grid [expr {$hole_x1 + $space - $x1}]]
+    set dy [on_grid [expr {$hole_y1 + $space - $y1}]]
 
     # Ring around it
     set ring_primitive [expr {[dict get $parameters kind] eq "ptap" ? "ptap_ring" : "nwell_ring"}]
@@ -65,10 +66,9 @@ proc stimlayout::guarded_draw {parameters} {
     }
     if {![info exists rail]} {error "guarded: $inner_cell has no pin $net for the ring"}
     lassign $rail rail_x rail_y1 rail_y2
-    set outer [expr {$height / 2.0 + $ring}]
     set half [expr {$strap / 2.0}]
-    rect m1 [expr {$rail_x - $half}] $rail_y1 [expr {$rail_x + $half}] $outer
+    rect m1 [expr {$rail_x - $half}] $rail_y1 [expr {$rail_x + $half}] [expr {$hole_y2 + $ring}]
     set low_y2 [expr {-$rail_y1 + 2 * $dy}]
-    rect m1 [expr {$rail_x - $half}] [expr {-$outer}] [expr {$rail_x + $half}] $low_y2
+    rect m1 [expr {$rail_x - $half}] [expr {$hole_y1 - $ring}] [expr {$rail_x + $half}] $low_y2
     return $moved
 }

@@ -14,9 +14,8 @@ proc stimlayout::nwell_ring_check {parameters} {
 # in the box share it.
 proc stimlayout::nwell_ring_draw {parameters} {
     set pins [ring_draw $parameters mvnsubdiff mvnsc]
-    set x [expr {[dict get $parameters width] / 2.0}]
-    set y [expr {[dict get $parameters height] / 2.0}]
+    lassign [ring_hole [dict get $parameters width] [dict get $parameters height]] x1 y1 x2 y2
     set grow [expr {[dict get $parameters ring] + [dict get $parameters well_surround]}]
-    rect nwell [expr {-$x - $grow}] [expr {-$y - $grow}] [expr {$x + $grow}] [expr {$y + $grow}]
+    rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
     return $pins
 }
