@@ -128,14 +128,14 @@ The ABAB pairs are point-symmetric (a half turn maps A onto B), so their extract
 3.1 Layout
 ----------
 
-A ring is a closed loop of tap diffusion of the given width around an inner box, with li and met1 loops over it and rows of licon and mcon along its straight sides. The ``ptap_ring`` uses p-tap on its net (VSS by default). The ``nwell_ring`` uses n-tap and an n-well that covers the loop and the whole box inside it, so PMOS devices placed in the box share the well. A ring width under 0.29 um, which is the least tap width that holds a row of 0.17 um contacts, is rejected, as are an inner box that is zero, negative or not a number and an empty or malformed net name.
+A ring is a closed loop of tap diffusion of the given width around an inner box, with li and met1 loops over it and rows of licon and mcon along its straight sides. The ``ptap_ring`` uses p-tap on its net (VSS by default). The ``nwell_ring`` uses n-tap and an n-well that covers the loop and the whole box inside it, so PMOS devices placed in the box share the well. The box is drawn at exactly the size in the name. A side of an odd number of 5 nm steps cannot be centred on the origin with both edges on the grid, so its extra step is placed right of or above the origin. A ring width under 0.29 um, which is the least tap width that holds a row of 0.17 um contacts, is rejected, as are an inner box that is zero, negative or not a number and an empty or malformed net name.
 
 A guarded cell (``guarded_<inner cell>_r<ring>_s<space>``) places a library cell and its ring as subcells. An NMOS cell gets a p-tap ring on VSS and a PMOS cell an n-well ring on VDD, with the given space between the cell's bounding box and the ring. Two met1 straps join the cell's rail bars to the ring. The top cell's pins stand on the inner cell's own pin metal, so the ring reaches its pin only through the straps.
 
 3.2 Ring check
 --------------
 
-Extraction cannot see a ring, and Magic joins every p-tap through the substrate node, so LVS passes a ring that is wired to nothing. ``make check-rings`` runs ``stimlayout.ringcheck`` on each built cell with a ring, against the description that the build writes beside its GDS (``build/gds/NAME.rings.json``). For each ring it proves the following.
+Extraction cannot see a ring, and Magic joins every p-tap through the substrate node, so LVS passes a ring that is wired to nothing. ``make check-rings`` runs ``stimlayout.ringcheck`` on each built cell with a ring, against the description that the build writes beside its GDS (``build/gds/NAME.rings.json``). A ring's tap and a guarded cell's diffusion are read from the named cell together with every cell below it, at each of its placements in the top cell. Implants, wells and conductors are read from the top cell and every cell below it, and pin labels from the top cell only. For each ring it proves the following.
 
 .. list-table::
    :header-rows: 1
@@ -143,13 +143,13 @@ Extraction cannot see a ring, and Magic joins every p-tap through the substrate 
    * - Property
      - Test
    * - closed
-     - the ring's tap merges into one polygon with one hole; the hole size and the least side width are printed
+     - the ring's tap merges into one polygon with one hole; the hole size and the least side width are printed, and a least width under 0.29 um fails
    * - tap type
      - a p-tap lies under p+ implant and outside any n-well, an n-tap under n+ implant and inside an n-well
    * - tied
      - a trace from the tap through licon, li, mcon and met1 to met5 (diffusion with its gates cut out, poly, vias) reaches a pin label of the ring's net in the top cell itself. Labels in subcells, the substrate and the wells never count, and a reached label of another net is a short
    * - around its devices
-     - the diffusion of every instance of every guarded cell lies inside the hole
+     - the diffusion of every instance of every guarded cell lies inside the hole, and a guarded cell without diffusion fails
 
 The check printed the lines below on the build of commit 5a7c59c.
 
