@@ -29,7 +29,7 @@ Two commands are run from the repository root.
 
 `make rout-study` runs the output-resistance study of the driver schematic at the three corners (the estimate A gm2 ro2 ro1 against a DC sweep and an .ac impedance) and the budget of the capacitance from OUT to the Cmem net.
 
-`make check-rings` runs the guard-ring check alone on every built cell that holds a ring. It proves each ring closed, tied through drawn metal to a pin of its net in the top cell, and around the devices it guards, because extraction cannot see a ring.
+`make check-rings` runs the guard-ring check alone on every built cell that holds a ring. It reads each ring and each guarded cell with every cell below it, and proves each ring closed, at least 0.29 um wide (one contact row), tied through drawn metal to a pin of its net in the top cell, and around the devices it guards, because extraction cannot see a ring.
 
 `make test` fails when a test fails, when the ring check fails, when pytest collects no test, or when any signoff run ends in FAIL or ERROR. The process kit is found through `PDK_ROOT` and `PDK` (`/opt/pdk` and `sky130A` on the build machines). CI runs `.ci/run`, which installs the Debian packages it uses, installs the project into a virtual environment (.venv) and then runs the two commands with an empty HOME.
 
