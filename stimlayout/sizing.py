@@ -123,6 +123,8 @@ def _finite(name, value):
 
 def binding(values, sense):
     """The corner whose value is nearest its bound: the greatest for a max, the least for a min."""
+    if sense not in ("max", "min"):
+        raise BudgetError(f"a budget is a max or a min, not {sense!r}")
     if not values:
         raise BudgetError("no corner to pick from")
     for name, value in values.items():
@@ -869,10 +871,24 @@ FIGURE_ROWS = (
 )
 
 
+JUDGED = ("gain_db", "ota_gain_db", "iq_ua", "pm_setup_deg", "pm_active_deg", "saturated_at_vin",
+          "swing_low_v", "swing_high_v", "gate_m1_s10", "gate_m1_s250", "gate_m2_a10", "gate_m2_a250")
+
+
 def judge(results):
     """Check every budget of the OTA figures and return the corner that binds each, with its value."""
+    if not results:
+        raise BudgetError("no corner to judge")
+    figures = {}
+    for name, value in results.items():
+        if not isinstance(value, dict):
+            raise BudgetError(f"the figures at {name} are not a table: {value!r}")
+        if missing := [key for key in JUDGED if key not in value]:
+            raise BudgetError(f"the figures at {name} hold no {', '.join(missing)}")
+        figures[name] = {key: _finite(f"{key} at {name}", value[key]) for key in JUDGED}
+
     def column(key):
-        return {name: value[key] for name, value in results.items()}
+        return {name: value[key] for name, value in figures.items()}
 
     bound = {
         "gain_db":       check_corners("active loop gain", column("gain_db"), GAIN_MIN_DB, "min"),
@@ -881,15 +897,15 @@ def judge(results):
         "pm_setup_deg":  check_corners("setup phase margin", column("pm_setup_deg"), PM_MIN_DEG, "min"),
         "pm_active_deg": check_corners("active phase margin", column("pm_active_deg"), PM_MIN_DEG, "min"),
     }
-    for name, value in results.items():
+    for name, value in figures.items():
         if value["saturated_at_vin"] != 1:
             raise BudgetError(f"a device of the OTA leaves saturation at {name} with the inputs at {VIN_V:g} V")
 
     # headroom left at each end of the swing, least over the corners
     high = {name: value["swing_high_v"] - max(value["gate_m2_a10"], value["gate_m2_a250"])
-            for name, value in results.items()}
+            for name, value in figures.items()}
     low = {name: min(value["gate_m1_s10"], value["gate_m1_s250"]) - value["swing_low_v"]
-           for name, value in results.items()}
+           for name, value in figures.items()}
     bound["swing_over_m2_gate_v"] = check_corners("swing over M2's gate", high, 0, "min")
     bound["swing_under_m1_gate_v"] = check_corners("swing under M1's gate", low, 0, "min")
     return bound

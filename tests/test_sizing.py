@@ -66,6 +66,12 @@ def test_binding_corner_is_checked():
     assert sizing.check_corners("quiescent current", {"tt": 1.9, "ss_hot": 1.99}, 2.0, "max") == ("ss_hot", 1.99)
 
 
+@pytest.mark.parametrize("sense", ["maximum", "least", None])
+def test_garbled_sense_fails(sense):
+    with pytest.raises(BudgetError, match="a max or a min"):
+        sizing.binding({"tt": 1.9, "ss_hot": 2.01}, sense)
+
+
 def test_no_corner_fails():
     with pytest.raises(BudgetError):
         sizing.binding({}, "max")
@@ -101,23 +107,104 @@ def test_judge_names_the_binding_corner_in_either_order(order):
     assert bound["iq_ua"] == ("tt", 1.9)
 
 
-@pytest.mark.parametrize("key, value", [("gain_db", 79.9), ("ota_gain_db", 79.9), ("iq_ua", 2.01),
-                                        ("pm_setup_deg", 44.9), ("pm_active_deg", 44.9),
+@pytest.mark.parametrize("key, value", [("gain_db", 79.99), ("ota_gain_db", 79.99), ("iq_ua", 2.0),
+                                        ("iq_ua", 2.01), ("pm_setup_deg", 44.99), ("pm_active_deg", 44.99),
                                         ("saturated_at_vin", 0.0), ("gate_m2_a250", 2.43),
                                         ("gate_m1_s10", 0.70)])
 @pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
 def test_figure_past_its_budget_fails(key, value, corner):
     figures = good_figures()
     figures[corner][key] = value
-    with pytest.raises(BudgetError):
+    with pytest.raises(BudgetError, match=corner):
         sizing.judge(figures)
 
 
-def test_missing_figure_fails():
+@pytest.mark.parametrize("key, value", [("gain_db", 80.0), ("ota_gain_db", 80.0), ("iq_ua", 1.99),
+                                        ("pm_setup_deg", 45.0), ("pm_active_deg", 45.0)])
+def test_figure_at_its_budget_passes(key, value):
     figures = good_figures()
-    del figures["tt"]["iq_ua"]
-    with pytest.raises(KeyError):
+    figures["ss_hot"][key] = value
+    assert sizing.judge(figures)[key] == ("ss_hot", value)
+
+
+# Headroom over M2's gate is swing_high_v less the greater M2 gate, and
+# under M1's gate the lesser M1 gate less swing_low_v, each 0 V or more. The
+# good figures swing from 0.71 to 2.42 V with the gates at 0.75 to 1.31 V,
+# and each case moves one of them 1 mV past, onto or inside its end.
+@pytest.mark.parametrize("key, value, headroom", [
+    ("gate_m2_a10",  2.421, -0.001), ("gate_m2_a10",  2.42, 0.0), ("gate_m2_a10",  2.419, 0.001),
+    ("gate_m2_a250", 2.421, -0.001), ("gate_m2_a250", 2.42, 0.0), ("gate_m2_a250", 2.419, 0.001),
+    ("swing_high_v", 1.309, -0.001), ("swing_high_v", 1.31, 0.0), ("swing_high_v", 1.311, 0.001),
+])
+def test_swing_over_m2_gate_at_its_budget(key, value, headroom):
+    figures = good_figures()
+    figures["ss_hot"][key] = value
+    if headroom < 0:
+        with pytest.raises(BudgetError, match="swing over M2's gate.*ss_hot"):
+            sizing.judge(figures)
+    else:
+        corner, least = sizing.judge(figures)["swing_over_m2_gate_v"]
+        assert (corner, least) == ("ss_hot", pytest.approx(headroom, abs=1e-12))
+
+
+@pytest.mark.parametrize("key, value, headroom", [
+    ("gate_m1_s10",  0.709, -0.001), ("gate_m1_s10",  0.71, 0.0), ("gate_m1_s10",  0.711, 0.001),
+    ("gate_m1_s250", 0.709, -0.001), ("gate_m1_s250", 0.71, 0.0), ("gate_m1_s250", 0.711, 0.001),
+    ("swing_low_v",  0.751, -0.001), ("swing_low_v",  0.75, 0.0), ("swing_low_v",  0.749, 0.001),
+])
+def test_swing_under_m1_gate_at_its_budget(key, value, headroom):
+    figures = good_figures()
+    figures["ss_hot"][key] = value
+    if headroom < 0:
+        with pytest.raises(BudgetError, match="swing under M1's gate.*ss_hot"):
+            sizing.judge(figures)
+    else:
+        corner, least = sizing.judge(figures)["swing_under_m1_gate_v"]
+        assert (corner, least) == ("ss_hot", pytest.approx(headroom, abs=1e-12))
+
+
+@pytest.mark.parametrize("gates", [(1.40, 1.31), (1.31, 1.40)], ids=["a10_greater", "a250_greater"])
+def test_greater_m2_gate_binds_in_either_order(gates):
+    # 2.42 - 1.40 at ss_hot against 2.42 - 1.31 elsewhere
+    figures = good_figures()
+    figures["ss_hot"]["gate_m2_a10"], figures["ss_hot"]["gate_m2_a250"] = gates
+    corner, least = sizing.judge(figures)["swing_over_m2_gate_v"]
+    assert (corner, least) == ("ss_hot", pytest.approx(2.42 - 1.40, abs=1e-12))
+
+
+@pytest.mark.parametrize("gates", [(0.73, 1.01), (1.01, 0.73)], ids=["s10_lesser", "s250_lesser"])
+def test_lesser_m1_gate_binds_in_either_order(gates):
+    # 0.73 - 0.71 at ss_hot against 0.75 - 0.71 elsewhere
+    figures = good_figures()
+    figures["ss_hot"]["gate_m1_s10"], figures["ss_hot"]["gate_m1_s250"] = gates
+    corner, least = sizing.judge(figures)["swing_under_m1_gate_v"]
+    assert (corner, least) == ("ss_hot", pytest.approx(0.73 - 0.71, abs=1e-12))
+
+
+@pytest.mark.parametrize("key", ["gain_db", "ota_gain_db", "iq_ua", "pm_setup_deg", "pm_active_deg",
+                                 "saturated_at_vin", "swing_low_v", "swing_high_v", "gate_m1_s10",
+                                 "gate_m1_s250", "gate_m2_a10", "gate_m2_a250"])
+def test_missing_figure_fails(key):
+    figures = good_figures()
+    del figures["tt"][key]
+    with pytest.raises(BudgetError, match=f"tt hold no {key}$"):
         sizing.judge(figures)
+
+
+# A NaN gate must fail even where max() or min() would pass over it.
+@pytest.mark.parametrize("key", ["gate_m2_a250", "gate_m1_s250", "iq_ua", "saturated_at_vin"])
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "1.2", None, True])
+def test_garbled_figure_fails(key, value):
+    figures = good_figures()
+    figures["ff_cold"][key] = value
+    with pytest.raises(BudgetError, match=f"{key} at ff_cold is not"):
+        sizing.judge(figures)
+
+
+@pytest.mark.parametrize("results", [{}, {"tt": None}, {"tt": [84.3, 90.7]}], ids=["empty", "none", "list"])
+def test_garbled_results_fail(results):
+    with pytest.raises(BudgetError):
+        sizing.judge(results)
 
 
 # ----------------------------------------------------------------------------
