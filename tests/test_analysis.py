@@ -59,6 +59,26 @@ def test_straight_line():
     assert figures["gain_error_pct"] == pytest.approx(2.0)
 
 
+# Residuals of 2c, -3c and c at the second, third and fifth of five even
+# inputs sum to zero and are orthogonal to the inputs, so the fit keeps the
+# line under them and the INL is 3|c|. With c > 0 the greatest signed
+# residual is 2c, and either listing puts a smaller residual first.
+@pytest.mark.parametrize("step", [0.2, -0.2], ids=["negative_widest", "positive_widest"])
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_inl_of_unequal_residuals_of_opposite_sign(step, order):
+    iin = [10, 50, 90, 130, 170]
+    residuals = [0, 2 * step, -3 * step, 0, step]
+    iout = [0.98 * x + 0.4 + r for x, r in zip(iin, residuals)]
+    figures = transfer_figures(iin[::order], iout[::order])
+    assert figures["inl"] == pytest.approx(3 * abs(step), rel=1e-9)
+    assert figures["gain_error_pct"] == pytest.approx(-2.0, rel=1e-9)
+
+
+def test_three_distinct_inputs_are_enough():
+    # points on y = 2x + 1, with 10 uA given twice
+    assert fit_line([10, 10, 20, 30], [21, 21, 41, 61]) == pytest.approx((2.0, 1.0))
+
+
 @pytest.mark.parametrize("iin, iout", [
     ([], []),
     ([10, 20], [10, 20]),
@@ -122,6 +142,54 @@ def test_phase_past_minus_180_unwraps():
     assert phase_margin(frequencies, gains)["pm_deg"] < 0
 
 
+def dipping(margins, frequencies=(1e2, 1e3, 1e4, 1e5, 1e6, 1e7)):
+    """A loop gain that falls through unity, rises again and falls once more.
+
+    |T| steps between 2 and 0.5 over each odd decade, with the phase held so
+    that each crossing has the margin given, in order down, up, down.
+    """
+    magnitudes = (2, 0.5, 0.5, 2, 2, 0.5)
+    phases = [margin - 180 for margin in margins for _ in range(2)]
+    return list(frequencies), [m * cmath.exp(1j * math.radians(p)) for m, p in zip(magnitudes, phases)]
+
+
+# |T| goes from 2 to 0.5 or back over one decade at a constant phase, so each
+# crossing lies at the middle of its decade on a log scale and its margin is
+# 180 degrees plus that phase.
+@pytest.mark.parametrize("margins, least, unity", [
+    ((60, 80, 30), 30, 10 ** 6.5),
+    ((30, 80, 60), 30, 10 ** 2.5),
+    ((60, 40, 70), 40, 10 ** 4.5),
+], ids=["last_worse", "first_worse", "rise_worse"])
+def test_least_margin_of_several_crossings(margins, least, unity):
+    result = phase_margin(*dipping(margins))
+    assert result["pm_deg"] == pytest.approx(least)
+    assert result["unity_hz"] == pytest.approx(unity)
+
+
+@pytest.mark.parametrize("last, ends_above", [(1.01, True), (1.0, False), (0.99, False)],
+                         ids=["past", "equal", "inside"])
+def test_loop_gain_that_ends_above_unity_fails(last, ends_above):
+    frequencies = [1e3, 1e4, 1e5]
+    gains = [2 * cmath.exp(-2j * math.pi / 3), 0.5 * cmath.exp(-2j * math.pi / 3), last]
+    if ends_above:
+        with pytest.raises(AnalysisError, match="rises above unity again"):
+            phase_margin(frequencies, gains)
+    else:
+        assert phase_margin(frequencies, gains)["pm_deg"] == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("first, crosses", [(1.0, False), (1.0001, True)], ids=["equal", "inside"])
+def test_first_gain_at_unity(first, crosses):
+    frequencies = [1e3, 1e4]
+    gains = [first * cmath.exp(-2j * math.pi / 3), 0.5 * cmath.exp(-2j * math.pi / 3)]
+    if crosses:
+        assert phase_margin(frequencies, gains)["pm_deg"] == pytest.approx(60.0)
+    else:
+        with pytest.raises(AnalysisError, match="no unity crossing"):
+            phase_margin(frequencies, gains)
+
+
 def test_no_crossing_is_an_error():
     frequencies = log_space(1.0, 1e6)
     with pytest.raises(AnalysisError, match="stays above unity"):
@@ -140,6 +208,9 @@ def test_no_gain_is_an_error():
     ([2.0, 1.0], [10.0, 0.1]),
     ([1.0, "x"], [10.0, 0.1]),
     ([1.0, 2.0], [10.0, complex("nan")]),
+    ([1.0, 1.0], [10.0, 0.1]),
+    ([1.0, 2.0], [10.0, 0.1, 0.01]),
+    ([1.0, 2.0, 3.0], [10.0, 0, 0.1]),
 ])
 def test_bad_loop_data(frequencies, gains):
     with pytest.raises(AnalysisError):
@@ -157,3 +228,21 @@ def test_worse_of_two_loops_in_both_orders(order):
 def test_worst_of_nothing_is_an_error():
     with pytest.raises(AnalysisError):
         worst({})
+
+
+@pytest.mark.parametrize("order", [("ss", "tt"), ("tt", "ss")])
+def test_tie_gives_the_same_pick_in_both_orders(order):
+    assert worst({name: 47.5 for name in order}) == ("ss", 47.5)
+
+
+@pytest.mark.parametrize("values, key", [
+    ({"setup": 52.0, "active": 47.5}, "worst"),
+    ({"setup": 52.0, "active": float("nan")}, "least"),
+    ({"setup": float("nan"), "active": 47.5}, "greatest"),
+    ({"setup": 52.0, "active": "47.5"}, "least"),
+    ({"setup": 52.0, "active": None}, "least"),
+    ({"setup": 52.0, "active": True}, "least"),
+])
+def test_garbled_pick_fails(values, key):
+    with pytest.raises(AnalysisError):
+        worst(values, key)
