@@ -38,6 +38,8 @@ def read_wave(path):
     if not rows:
         raise WaveError(f"{path} is empty")
     names = [name.lower() for name in rows[0]]
+    if repeated := sorted({name for name in names if names.count(name) > 1}):
+        raise WaveError(f"{path} repeats the column {', '.join(repeated)}")
     if missing := [name for name in COLUMNS if name not in names]:
         raise WaveError(f"{path} has no column {', '.join(missing)}")
 

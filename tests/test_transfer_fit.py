@@ -24,6 +24,7 @@ IIN_UA = [10, 50, 90, 130, 170, 210, 250]
 
 # deck timing, in seconds
 FIRST, PERIOD, WRITE, EDGE, GAP, ACTIVE = 1e-6, 26e-6, 20e-6, 2e-9, 200e-9, 5.5e-6
+READ_DELAY = 5e-6
 
 
 def bowed(height):
@@ -130,6 +131,90 @@ def test_garbled_waveform_fails(tmp_path, capsys, garble, message):
         transfer_fit.figures(tmp_path / transfer_fit.WAVE)
     assert transfer_fit.main([str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# The active phase measured at half of v(en) lasts the flat top plus one
+# edge, and its end lies half an edge past the flat top.
+@pytest.mark.parametrize("spare, reads", [(-1e-9, False), (1e-9, True)], ids=["under", "over"])
+def test_active_phase_either_side_of_the_read_delay(tmp_path, spare, reads):
+    active = READ_DELAY + spare - EDGE
+    path = tmp_path / transfer_fit.WAVE
+    path.write_text(wave_text(bowed(0), active=active))
+    if reads:
+        # 1 ns over reads the last point of the flat top
+        pairs = transfer_fit.points(transfer_fit.read_wave(path))
+        assert [read for _, read in pairs] == pytest.approx(bowed(0), rel=1e-6)
+    else:
+        with pytest.raises(transfer_fit.WaveError, match="ends before the read"):
+            transfer_fit.points(transfer_fit.read_wave(path))
+
+
+@pytest.mark.parametrize("count", [6, 7])
+def test_writes_either_side_of_the_least_count(tmp_path, count):
+    # Iout = 0.98 Iin + 0.4 uA, so the line is exact
+    iin = [10 + 40 * index for index in range(count)]
+    text = wave_text([0.98 * x + 0.4 for x in iin], iin_ua=iin)
+    if count < 7:
+        with pytest.raises(transfer_fit.WaveError, match=f"{count} writes were read, at least 7"):
+            figures_of(tmp_path, text)
+    else:
+        result = figures_of(tmp_path, text)
+        assert result["points"] == 7
+        assert result["inl_ua"] == pytest.approx(0.0, abs=1e-6)
+        assert result["gain_error_pct"] == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_phase_that_never_rises_fails(tmp_path):
+    lines = wave_text(IIN_UA).splitlines()
+    flat = [lines[0]] + [" ".join(line.split()[:4] + ["0.0000000000e+00"]) for line in lines[1:]]
+    with pytest.raises(transfer_fit.WaveError, match="never rises"):
+        figures_of(tmp_path, "\n".join(flat) + "\n")
+
+
+def test_phase_that_never_ends_fails(tmp_path):
+    # the last row, where the last active phase falls, is cut
+    lines = wave_text(IIN_UA).splitlines()
+    with pytest.raises(transfer_fit.WaveError, match="never ends"):
+        figures_of(tmp_path, "\n".join(lines[:-1]) + "\n")
+
+
+@pytest.mark.parametrize("rows, message", [(1, "fewer than two time points"), (2, None)])
+def test_time_points_either_side_of_two(tmp_path, rows, message):
+    lines = wave_text(IIN_UA).splitlines()
+    path = tmp_path / transfer_fit.WAVE
+    path.write_text("\n".join(lines[:1 + rows]) + "\n")
+    if message:
+        with pytest.raises(transfer_fit.WaveError, match=message):
+            transfer_fit.read_wave(path)
+    else:
+        assert len(transfer_fit.read_wave(path)["time"]) == 2
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda lines: lines[:3] + [lines[2]] + lines[3:], "do not rise"),
+    (lambda lines: lines[:3] + [lines[3].rsplit(" ", 1)[0]] + lines[4:], "line 4 has 4 values for 5 columns"),
+    (lambda lines: lines[:3] + [lines[3] + " 0"] + lines[4:], "line 4 has 6 values for 5 columns"),
+    (lambda lines: [lines[0] + " v(en)"] + [line + " 0" for line in lines[1:]], "repeats the column v\\(en\\)"),
+    (lambda lines: [lines[0] + " i(vload)"] + [line + " " + line.split()[2] for line in lines[1:]],
+     "repeats the column i\\(vload\\)"),
+], ids=["repeated_time", "short_row", "long_row", "repeated_enable", "repeated_load"])
+def test_garbled_row_fails(tmp_path, garble, message):
+    lines = wave_text(IIN_UA).splitlines()
+    with pytest.raises(transfer_fit.WaveError, match=message):
+        figures_of(tmp_path, "\n".join(garble(lines)) + "\n")
+
+
+# 0 to 1 over the first microsecond and 1 to 3 over the second
+@pytest.mark.parametrize("at, expected", [(-1e-12, None), (0.0, 0.0), (1.5e-6, 2.0), (2e-6, 3.0),
+                                          (2e-6 + 1e-12, None)],
+                         ids=["before", "first", "between", "last", "after"])
+def test_sample_either_side_of_the_waveform(at, expected):
+    time, values = [0.0, 1e-6, 2e-6], [0.0, 1.0, 3.0]
+    if expected is None:
+        with pytest.raises(transfer_fit.WaveError, match="outside the waveform"):
+            transfer_fit.sample(time, values, at)
+    else:
+        assert transfer_fit.sample(time, values, at) == pytest.approx(expected)
 
 
 def test_active_phase_shorter_than_the_read_fails(tmp_path):
