@@ -9,6 +9,9 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 
+# The kit reaches the commands through the environment
+export PDK_ROOT PDK
+
 .PHONY: all layouts netlists tools check-rings sizes sizing-figures sizing-crossings rout-study test clean
 
 all: tools layouts netlists

@@ -50,20 +50,37 @@ def _module(instance):
     return type(instance).__module__.rsplit(".", 1)[-1]
 
 
+def views(name, out):
+    """Paths of the views that a build writes for one cell under out."""
+    out = pathlib.Path(out)
+    return {
+        "spice": out / "spice" / f"{name}.spice",
+        "sym":   out / "sym" / f"{name}.sym",
+        "gds":   out / "gds" / f"{name}.gds",
+        "rings": out / "gds" / f"{name}.rings.json",
+    }
+
+
+def remove_views(name, out):
+    """Remove every view of one cell under out, so that none is left from an earlier build."""
+    for path in views(name, out).values():
+        path.unlink(missing_ok=True)
+
+
 def build(instance, out):
     """Write the netlist, symbol and GDS of one instance under out."""
-    out = pathlib.Path(out)
     name = instance.name
-    paths = {kind: out / kind / f"{name}.{suffix}" for kind, suffix in (("spice", "spice"), ("sym", "sym"), ("gds", "gds"))}
-    for path in [*paths.values(), out / "gds" / f"{name}.rings.json"]:
+    paths = views(name, out)
+    remove_views(name, out)
+    rings = paths.pop("rings")
+    for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.unlink(missing_ok=True)
-    magic.run(draw_script(instance, paths["gds"].resolve()), out / "magic" / name)
+    magic.run(draw_script(instance, paths["gds"].resolve()), pathlib.Path(out) / "magic" / name)
     if not paths["gds"].is_file():
         raise magic.MagicError(f"magic wrote no {paths['gds']}")
     paths["spice"].write_text(instance.netlist())
     paths["sym"].write_text(symbol.symbol_text(name, instance.pins()))
     if hasattr(instance, "rings"):
-        paths["rings"] = out / "gds" / f"{name}.rings.json"
-        paths["rings"].write_text(json.dumps({"cell": name, "rings": instance.rings()}, indent=2) + "\n")
+        paths["rings"] = rings
+        rings.write_text(json.dumps({"cell": name, "rings": instance.rings()}, indent=2) + "\n")
     return paths
