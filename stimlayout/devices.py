@@ -29,7 +29,6 @@ PEAK_FLOOR_A = 1e-10
 VGS_START, VGS_STOP, VGS_STEP = 0.2, 5.0, 0.01
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
-TIMEOUT_S = 300
 
 COLUMNS = ("device", "corner", "l_um", "vds_v", "ic", "gm_id", "gm_ro", "density_a", "vdsat_v", "vt_v", "vgs_v")
 
@@ -102,7 +101,7 @@ def header(title, at):
 def run_deck(text, folder, name="run", required=()):
     """Run a deck in its own folder and return {figure: [[numbers], ...]} in printed order."""
     try:
-        log = spice.run_log(text, folder, f"{name}.sp", TIMEOUT_S)
+        log = spice.run_log(text, folder, f"{name}.sp")
     except SpiceError as error:
         raise SimulationError(str(error)) from None
     return parse_figures(log, required, source=str(Path(folder) / f"{name}.sp"))

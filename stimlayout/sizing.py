@@ -664,11 +664,8 @@ def netlist(schematic, folder, library=None):
     name = schematic.stem + ".spice"
     command = [xschem, "--rcfile", str(kit_rcfile()), "-n", "-s", "-q", "-x", "-r", "--tcl", settings,
                "-o", str(out), "-N", name, str(schematic)]
-    try:
-        done = subprocess.run(command, cwd=folder, env=dict(os.environ, HOME=str(home)), capture_output=True,
-                              text=True, timeout=120, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"xschem ran over 120 s on {schematic}") from None
+    done = subprocess.run(command, cwd=folder, env=dict(os.environ, HOME=str(home)), capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
     log = f"{' '.join(command)}\nexit {done.returncode}\n{done.stdout}{done.stderr}"
     (folder / "xschem.log").write_text(log)
     path = out / name

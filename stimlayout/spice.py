@@ -9,7 +9,33 @@ import re
 import subprocess
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-TIMEOUT_S = 300
+
+# ----------------------------------------------------------------------------
+# Run limits, by count
+# ----------------------------------------------------------------------------
+
+# Newton iterations of an operating point (itl1), of a DC sweep point or
+# stepping attempt (itl2) and of a time point (itl4), and the source steps
+# (itl6) tried when an operating point fails.
+#
+# gminsteps stays at 1, ngspice's adaptive gmin stepping. Its every attempt
+# takes at most itl2 iterations, and it gives up once repeated failures have
+# shrunk its step to nothing. A fixed count of gmin steps does not find the
+# driver's operating point with its gate floating at gmin 1e-15.
+ITL1         = 100
+ITL2         = 50
+ITL4         = 10
+GMIN_STEPS   = 1
+SOURCE_STEPS = 10
+
+# Points of one analysis (accepted time points, sweep or frequency points),
+# ten times the most that a testbench of the project takes
+POINTS = 200000
+
+STOPPED            = re.compile(r"condition met: stop\s+after\s+(\d+)")
+ABORTED            = re.compile(r"simulation\(s\) aborted")
+NO_OPERATING_POINT = re.compile(r"(?i)operating point could not be simulated")
+STEP_TOO_SMALL     = re.compile(r"(?i)timestep too small")
 
 
 class SpiceError(Exception):
@@ -42,38 +68,74 @@ def figures(log):
     return found
 
 
-def run_log(text, folder, name="bench.sp", timeout=TIMEOUT_S):
-    """Run a deck with ngspice -b in folder and return its log, which is also written beside it."""
+def limited(text, points=POINTS):
+    """The deck with the run limits and one thread set after its title.
+
+    The stop is put in a control block of its own ahead of the deck's, so it
+    holds for every analysis, whether run from a dot card or from a control block.
+    """
+    title, _, body = text.partition("\n")
+    return "\n".join([
+        title,
+        f".options itl1={ITL1} itl2={ITL2} itl4={ITL4} gminsteps={GMIN_STEPS} itl6={SOURCE_STEPS}",
+        ".control",
+        "set num_threads = 1",
+        f"stop after {points}",
+        ".endc",
+        body,
+    ])
+
+
+def limit_reached(log):
+    """The limit that a run's log shows was reached, or None."""
+    if stop := STOPPED.search(log):
+        return f"the limit of {stop[1]} points in one analysis"
+    if not ABORTED.search(log):
+        return None
+    if NO_OPERATING_POINT.search(log):
+        return (f"the operating-point limits (itl1 = {ITL1} and itl2 = {ITL2} iterations, "
+                f"adaptive gmin stepping, itl6 = {SOURCE_STEPS} source steps)")
+    if STEP_TOO_SMALL.search(log):
+        return f"the least time step, with itl4 = {ITL4} iterations a time point"
+    return None
+
+
+def run_log(text, folder, name="bench.sp", points=POINTS):
+    """Run a deck with ngspice -b in folder and return its log, which is also written beside it.
+
+    The run is bounded by the counts above, never by time. A run that
+    reaches one raises SpiceError naming it.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / name
-    deck.write_text(text)
+    deck.write_text(limited(text, points))
 
     # The start-up file is looked for in the run folder, so that a
     # ~/.spiceinit cannot change the run.
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired as expired:
-        raise SpiceError(f"ngspice ran over {timeout} s on {deck}") from expired
     log = done.stdout + done.stderr
     deck.with_suffix(".log").write_text(log)
 
+    if limit := limit_reached(log):
+        raise SpiceError(f"ngspice reached {limit} on {deck}")
     if done.returncode != 0:
         raise SpiceError(f"ngspice exited with {done.returncode} on {deck}: {log[-400:]}")
     return log
 
 
-def run(text, folder, required=(), name="bench.sp", timeout=TIMEOUT_S):
+def run(text, folder, required=(), name="bench.sp", points=POINTS):
     """Run a deck with ngspice -b in folder and return its figures.
 
     A non-zero exit, a line that mentions an error and a required figure
     that is not printed all raise SpiceError.
     """
-    log = run_log(text, folder, name, timeout)
+    log = run_log(text, folder, name, points)
     deck = pathlib.Path(folder) / name
     errors = [line for line in log.splitlines() if "error" in line.lower() and not FIGURE.match(line)]
     if errors:

@@ -27,7 +27,6 @@ COMPARISONS = {
 }
 COPIES = ("ta", "tb", "ba", "bb")
 ERROR = "ratio_error_pct"
-TIMEOUT_S = 120
 
 INSTANCE = re.compile(r"(?m)^x(m\d[bc]?)(t[ab]|b[ab])((?:[ \t]+\S+)+?)[ \t]+(mim_array_\w+)[ \t]*$")
 
@@ -153,7 +152,7 @@ def test_netlist_counts_units_and_dummy_ring():
 # ----------------------------------------------------------------------------
 
 def run_deck(text, folder, required=(ERROR,)):
-    return spice.run(text, folder, required, name="mim.sp", timeout=TIMEOUT_S)
+    return spice.run(text, folder, required, name="mim.sp")
 
 
 

@@ -25,7 +25,6 @@ MIRRORS = {
 }
 RATED_NA = {"n1": 400, "p1": 200, "n2": 200, "p2": 100, "n3": 200}
 ERROR = "error_pct"
-TIMEOUT_S = 180
 
 INSTANCE = re.compile(r"(?m)^(x([np]\d)([ab])(?:[ \t]+\S+){4})[ \t]+(cascoded_mirror_\w+)[ \t]*$")
 
@@ -39,7 +38,7 @@ def error_pct(iout, ideal):
 # ----------------------------------------------------------------------------
 
 def run_deck(text, folder, required=(ERROR,)):
-    return spice.run(text, folder, required, name="mirror.sp", timeout=TIMEOUT_S)
+    return spice.run(text, folder, required, name="mirror.sp")
 
 
 

@@ -22,7 +22,6 @@ PAIRS = {
     "p2": "matched_pair_p_w2_l0p5_f2_abab_d1_ss",
 }
 IMBALANCE = "cap_imbalance_pct"
-TIMEOUT_S = 60
 
 INSTANCE = re.compile(r"(?im)^(x\S+(?:[ \t]+\S+)+?)[ \t]+(matched_pair_\w+)[ \t]*$")
 
@@ -36,7 +35,7 @@ def imbalance_pct(c_da, c_db):
 # ----------------------------------------------------------------------------
 
 def run_deck(text, folder, required=(IMBALANCE,)):
-    return spice.run(text, folder, required, name="pair.sp", timeout=TIMEOUT_S)
+    return spice.run(text, folder, required, name="pair.sp")
 
 
 # ----------------------------------------------------------------------------

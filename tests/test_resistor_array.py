@@ -23,7 +23,6 @@ ARRAYS = {
     "r3": "resistor_array_generic_po_w1_l8_g3x2_d2",
 }
 ERROR = "ratio_error_pct"
-TIMEOUT_S = 120
 
 INSTANCE = re.compile(r"(?m)^x(r\d)((?:[ \t]+\S+){5})[ \t]+(resistor_array_\w+)[ \t]*$")
 
@@ -145,7 +144,7 @@ def test_generic_unit_has_no_body():
 # ----------------------------------------------------------------------------
 
 def run_deck(text, folder, required=(ERROR,)):
-    return spice.run(text, folder, required, name="resarray.sp", timeout=TIMEOUT_S)
+    return spice.run(text, folder, required, name="resarray.sp")
 
 
 

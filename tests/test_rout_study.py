@@ -247,7 +247,7 @@ def driver_netlist(tmp_path_factory):
     """The driver netlisted by the project's own make rule, into a scratch build folder."""
     build = tmp_path_factory.mktemp("build")
     done = subprocess.run(["make", "-s", "netlists", f"BUILD={build}"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=300, stdin=subprocess.DEVNULL)
+                          text=True, stdin=subprocess.DEVNULL)
     path = build / "spice" / "driver.spice"
     if done.returncode != 0 or not path.is_file():
         pytest.fail(f"make netlists wrote no driver netlist:\n{done.stdout}{done.stderr}")

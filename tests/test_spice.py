@@ -67,3 +67,85 @@ def test_missing_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(SpiceError, match="no kit models"):
         spice.kit_models()
+
+
+# ----------------------------------------------------------------------------
+# Count limits
+# ----------------------------------------------------------------------------
+
+# An RC step whose points are counted, and sources into a resistor that
+# cancel its current, so that there is no operating point, or no solution
+# once a control voltage has ramped up.
+STEP = """rc step
+v1  in   0    pulse(0 1 1u 10n 10n 5u 10u)
+r1  in   out  1k
+c1  out  0    1n
+.control
+tran 20n 4u
+let count = length(time)
+echo "points = $&count"
+.endc
+.end
+"""
+
+NO_OPERATING_POINT = """no operating point
+r1  a  0  1
+b1  0  a  i = v(a) + 1 + 0.5*sin(v(a))
+.control
+op
+echo "done = 1"
+.endc
+.end
+"""
+
+NO_SOLUTION_IN_TIME = """no solution in time
+vramp  c  0  pwl(0 0 1u 0 2u 1)
+r1     a  0  1
+b1     0  a  i = v(a) + v(c)*(1 + 0.5*sin(v(a))) - 0.5*(1 - v(c))*v(a)
+.control
+tran 10n 3u
+echo "done = 1"
+.endc
+.end
+"""
+
+
+def test_run_is_bounded_by_counts(tmp_path):
+    spice.run(DIVIDER, tmp_path, ("ratio",))
+    text = (tmp_path / "bench.sp").read_text()
+    assert f"itl1={spice.ITL1} itl2={spice.ITL2} itl4={spice.ITL4}" in text
+    assert f"stop after {spice.POINTS}" in text
+    assert "set num_threads = 1" in text
+
+
+def test_points_just_under_the_limit_pass_and_at_it_fail(tmp_path):
+    points = int(spice.run(STEP, tmp_path / "free", ("points",))["points"][0])
+    assert 50 < points < spice.POINTS
+    assert spice.run(STEP, tmp_path / "under", ("points",), points=points + 1)["points"] == [points]
+    with pytest.raises(SpiceError, match=f"limit of {points} points in one analysis"):
+        spice.run(STEP, tmp_path / "at", ("points",), points=points)
+
+
+def test_operating_point_past_its_iterations_fails(tmp_path):
+    with pytest.raises(SpiceError, match=rf"operating-point limits \(itl1 = {spice.ITL1}"):
+        spice.run(NO_OPERATING_POINT, tmp_path, ("done",))
+
+
+def test_transient_past_its_iterations_fails(tmp_path):
+    with pytest.raises(SpiceError, match=f"least time step, with itl4 = {spice.ITL4} iterations"):
+        spice.run(NO_SOLUTION_IN_TIME, tmp_path, ("done",))
+
+
+@pytest.mark.parametrize("log, limit", [
+    ("1 : condition met: stop  after 40\ntran simulation interrupted\n", "limit of 40 points"),
+    ("Error: The operating point could not be simulated successfully.\nop simulation(s) aborted\n", "itl1"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 2e-06\ntran simulation(s) aborted\n", "itl4"),
+])
+def test_limit_read_from_the_log(log, limit):
+    assert limit in spice.limit_reached(log)
+
+
+@pytest.mark.parametrize("log", ["", "Warning: Dynamic gmin stepping failed\nNote: gmin stepping completed\n",
+                                 "doAnalyses: TRAN:  Timestep too small\n"])
+def test_no_limit_in_a_clean_log(log):
+    assert spice.limit_reached(log) is None

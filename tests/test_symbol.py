@@ -95,7 +95,7 @@ def netlist(run, symbol):
         "-o", str(out), "-N", "symbol_place.spice", str(SCHEMATIC),
     ]
     done = subprocess.run(command, cwd=run, env=dict(os.environ, HOME=str(home)), capture_output=True,
-                          text=True, timeout=120, stdin=subprocess.DEVNULL)
+                          text=True, stdin=subprocess.DEVNULL)
     log = f"{' '.join(command)}\nexit {done.returncode}\n{done.stdout}{done.stderr}"
     (run / "xschem.log").write_text(log)
 
