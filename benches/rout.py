@@ -8,8 +8,7 @@ from pathlib import Path
 # Run from a clean clone too, where the package is not installed
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from stimlayout import driver_bench, rout_study, spice
-from stimlayout.driver_bench import BenchError
+from stimlayout import driver_bench, rout_study
 
 
 def report(figures):
@@ -17,19 +16,7 @@ def report(figures):
 
 
 def main():
-    try:
-        netlist, header, folder, vdd = driver_bench.signoff_environment("rout")
-    except BenchError as error:
-        print(error, file=sys.stderr)
-        return 2
-
-    try:
-        figures = rout_study.bench(netlist, header, folder, vdd)
-    except (BenchError, spice.SpiceError, OSError) as error:
-        print(f"rout: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(figures)))
-    return 0
+    return driver_bench.command_main("rout", rout_study.bench, report)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from stimlayout import driver_bench, spice
-from stimlayout.analysis import AnalysisError, phase_margin, worst
+from stimlayout.analysis import phase_margin, worst
 from stimlayout.driver_bench import (CELL, DRAIN, GATE, OTA, OTA_OUT, BenchError, instance_nodes, kit_terminals,
                                      logical_lines, read_ac)
 
@@ -232,19 +232,7 @@ def report(results):
 
 
 def main():
-    try:
-        netlist, header, folder, vdd = driver_bench.signoff_environment("stability")
-    except BenchError as error:
-        print(error, file=sys.stderr)
-        return 2
-
-    try:
-        results = run_corner(netlist, header, folder, vdd)
-    except (ProbeError, AnalysisError, spice.SpiceError, OSError) as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(results)))
-    return 0
+    return driver_bench.command_main("stability", run_corner, report)
 
 
 if __name__ == "__main__":

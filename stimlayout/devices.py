@@ -54,6 +54,8 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "nom"
+    cap: str = "nom"
 
     @property
     def thermal_voltage(self):
@@ -61,13 +63,14 @@ class Corner:
 
 
 def corners(limits=LIMITS):
-    """The corners of the driver's specification, in the order it gives them."""
+    """The corners of the driver's specification with their passive corners, in the order it gives them."""
     try:
         with open(limits, "rb") as handle:
             data = tomllib.load(handle)
-        found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                        entry.get("res", "nom"), entry.get("cap", "nom"))
                  for entry in data["corner"]]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+    except (OSError, tomllib.TOMLDecodeError, AttributeError, KeyError, TypeError, ValueError) as error:
         raise SimulationError(f"no corners in {limits}: {error}") from None
     if not found:
         raise SimulationError(f"no corners in {limits}")

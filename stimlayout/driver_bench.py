@@ -4,7 +4,11 @@
 
 import os
 import re
+import sys
 from pathlib import Path
+
+from .analysis import AnalysisError
+from .spice import SpiceError
 
 CELL     = "driver"
 OTA      = "x1"
@@ -249,3 +253,25 @@ def signoff_environment(bench):
     except ValueError:
         raise BenchError(f"{bench}: SIGNOFF_VDD is not a number") from None
     return netlist, header, folder, vdd
+
+
+def command_main(bench, measure, report):
+    """Run a command bench as signoff does and print its figures.
+
+    measure(netlist, header, folder, vdd) gives the results and report(results)
+    the printed lines. The exit status is 2 outside signoff and 1 when a run
+    fails or its results cannot be read.
+    """
+    try:
+        netlist, header, folder, vdd = signoff_environment(bench)
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return 2
+
+    try:
+        lines = report(measure(netlist, header, folder, vdd))
+    except (BenchError, AnalysisError, SpiceError, OSError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

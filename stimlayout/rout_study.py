@@ -4,14 +4,13 @@
 
 import argparse
 import cmath
-import dataclasses
 import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-from . import driver_bench, spice
+from . import devices, driver_bench, spice
 from .analysis import AnalysisError, fit_line, worst
 from .driver_bench import DRAIN, GATE, OTA, OTA_OUT, BenchError
 
@@ -46,16 +45,6 @@ class StudyError(BenchError):
 # Corners and the row
 # ----------------------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "nom"
-    cap: str = "nom"
-
-
 def load_limits(limits=LIMITS):
     try:
         with open(limits, "rb") as handle:
@@ -67,14 +56,9 @@ def load_limits(limits=LIMITS):
 def corners(limits=LIMITS):
     """The corners of the driver's specification, with their passive corners."""
     try:
-        found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                        entry.get("res", "nom"), entry.get("cap", "nom"))
-                 for entry in load_limits(limits)["corner"]]
-    except (KeyError, TypeError, ValueError) as error:
-        raise StudyError(f"a corner of {limits} is incomplete: {error}") from None
-    if not found:
-        raise StudyError(f"no corners in {limits}")
-    return found
+        return devices.corners(limits)
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
 
 
 def rout_limit(limits=LIMITS):

@@ -3,18 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import re
-from pathlib import Path
 
 import pytest
 
+from benchutil import CASES, ERROR, ROOT, RatioBench, ratio_error_pct
 from stimlayout import ParameterError, library, magic, spice
 from stimlayout.__main__ import main
 from stimlayout.mim_array import MimArray, palindrome
-from stimlayout.spice import SpiceError as BenchError, kit_models, with_models
+from stimlayout.spice import kit_models, with_models
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mim.sp"
-CASES = Path(__file__).resolve().parent / "cases"
 GROUPS = CASES / "mim_groups.sp"
 
 # tag: (cell, first group, second group)
@@ -26,19 +24,8 @@ COMPARISONS = {
     "m4": ("mim_array_w11_l11_g16x48_r8_c8", "A", "B"),
 }
 COPIES = ("ta", "tb", "ba", "bb")
-ERROR = "ratio_error_pct"
 
 INSTANCE = re.compile(r"(?m)^x(m\d[bc]?)(t[ab]|b[ab])((?:[ \t]+\S+)+?)[ \t]+(mim_array_\w+)[ \t]*$")
-
-
-def ratio_error_pct(first, second, drawn):
-    return 100 * abs(first / second / drawn - 1)
-
-
-def drawn_ratio(tag):
-    cell, first, second = COMPARISONS[tag]
-    array = MimArray.from_name(cell)
-    return array.groups[array.letters.index(first)] / array.groups[array.letters.index(second)]
 
 
 # ----------------------------------------------------------------------------
@@ -148,165 +135,90 @@ def test_netlist_counts_units_and_dummy_ring():
 
 
 # ----------------------------------------------------------------------------
-# Runner
+# Testbench, with group capacitors in place of the arrays
 # ----------------------------------------------------------------------------
 
-def run_deck(text, folder, required=(ERROR,)):
-    return spice.run(text, folder, required, name="mim.sp")
+class TestBench(RatioBench):
+    # m1 places its larger group first and m4 second
+    deck    = DECK
+    groups  = GROUPS
+    garbled = CASES / "mim_garbled.sp"
+    probe   = ("i(v{$tag}_tb)", "i(v{$tag}_absent)")
+    unit    = 100
+    zero    = 1e-3
+    rel     = 1e-3
+    orders  = ("m1", "m4")
 
+    def tags(self):
+        return list(COMPARISONS)
 
-
-# ----------------------------------------------------------------------------
-# Deck with group capacitors in place of the arrays
-# ----------------------------------------------------------------------------
-
-def stand_in_deck(values, include=GROUPS):
-    """The testbench with every array replaced by group capacitors.
-
-    values[tag] = (C first, C second, top parasitic, bottom parasitic) in fF.
-    The parasitics are put on the second group, so its top and bottom
-    readings differ from each other.
-    """
-    def replace(match):
-        tag, _, nodes, cell = match.groups()
+    def counts(self, tag):
+        cell, first, second = COMPARISONS[tag]
         array = MimArray.from_name(cell)
-        first, second, top, bottom = values[tag]
-        _, one, two = COMPARISONS[tag]
-        sizes = {letter.lower(): 1000.0 for letter in array.letters}
-        sizes[one.lower()] = first
-        sizes[two.lower()] = second
-        parameters = [f"c{letter}={size}f" for letter, size in sizes.items()]
-        parameters += [f"pt{letter}=1e-6f pb{letter}=1e-6f" for letter in sizes]
-        parameters += [f"pt{two.lower()}={top}f pb{two.lower()}={bottom}f"]
-        return f"{match[0].split()[0]}{nodes}  mim_groups_{len(array.letters)}  {' '.join(parameters)}"
+        return array.groups[array.letters.index(first)], array.groups[array.letters.index(second)]
 
-    body, count = INSTANCE.subn(replace, DECK.read_text())
-    assert count == len(COPIES) * len(COMPARISONS), f"{DECK.name} places {count} arrays"
-    return with_models(body, include)
+    def values(self, first, second, top=1e-6, bottom=1e-6):
+        return first, second, top, bottom
 
+    def stand_in_deck(self, values, include=None):
+        """The testbench with every array replaced by group capacitors.
 
-def off_by(fraction, top=1e-6, bottom=1e-6):
-    """First group off its drawn share by fraction, against a 100 fF second group."""
-    return {tag: (100 * drawn_ratio(tag) * (1 + fraction), 100, top, bottom) for tag in COMPARISONS}
+        values[tag] = (C first, C second, top parasitic, bottom parasitic) in fF.
+        The parasitics are put on the second group, so its top and bottom
+        readings differ from each other.
+        """
+        def replace(match):
+            tag, _, nodes, cell = match.groups()
+            array = MimArray.from_name(cell)
+            first, second, top, bottom = values[tag]
+            _, one, two = COMPARISONS[tag]
+            sizes = {letter.lower(): 1000.0 for letter in array.letters}
+            sizes[one.lower()] = first
+            sizes[two.lower()] = second
+            parameters = [f"c{letter}={size}f" for letter, size in sizes.items()]
+            parameters += [f"pt{letter}=1e-6f pb{letter}=1e-6f" for letter in sizes]
+            parameters += [f"pt{two.lower()}={top}f pb{two.lower()}={bottom}f"]
+            return f"{match[0].split()[0]}{nodes}  mim_groups_{len(array.letters)}  {' '.join(parameters)}"
 
+        body, count = INSTANCE.subn(replace, DECK.read_text())
+        assert count == len(COPIES) * len(COMPARISONS), f"{DECK.name} places {count} arrays"
+        return with_models(body, include or GROUPS)
 
-# ----------------------------------------------------------------------------
-# Deck structure
-# ----------------------------------------------------------------------------
+    def test_deck_drives_each_plate_of_both_groups(self):
+        placed = INSTANCE.findall(DECK.read_text())
+        for tag, (cell, first, second) in COMPARISONS.items():
+            ports = MimArray.from_name(cell).ports
+            copies = {copy: nodes.split() for found, copy, nodes, name in placed if found == tag and name == cell}
+            assert sorted(copies) == sorted(COPIES), f"{tag} places {sorted(copies)}"
+            for copy, nodes in copies.items():
+                assert len(nodes) == len(ports), f"{tag}{copy} takes {len(ports)} ports"
+                plate = "T" if copy[0] == "t" else "B"
+                letter = first if copy[1] == "a" else second
+                driven = [port for port, node in zip(ports, nodes) if node != "mid"]
+                assert driven == [f"{plate}{letter}"], f"{tag}{copy} drives {driven}"
+                assert nodes[ports.index(f"{plate}{letter}")] == f"{tag}_{copy}"
 
-def test_deck_drives_each_plate_of_both_groups():
-    placed = INSTANCE.findall(DECK.read_text())
-    for tag, (cell, first, second) in COMPARISONS.items():
-        ports = MimArray.from_name(cell).ports
-        copies = {copy: nodes.split() for found, copy, nodes, name in placed if found == tag and name == cell}
-        assert sorted(copies) == sorted(COPIES), f"{tag} places {sorted(copies)}"
-        for copy, nodes in copies.items():
-            assert len(nodes) == len(ports), f"{tag}{copy} takes {len(ports)} ports"
-            plate = "T" if copy[0] == "t" else "B"
-            letter = first if copy[1] == "a" else second
-            driven = [port for port, node in zip(ports, nodes) if node != "mid"]
-            assert driven == [f"{plate}{letter}"], f"{tag}{copy} drives {driven}"
-            assert nodes[ports.index(f"{plate}{letter}")] == f"{tag}_{copy}"
+    @pytest.mark.parametrize("top, bottom", [(0.3, 0.1), (0.1, 0.3)], ids=["top_worse", "bottom_worse"])
+    def test_larger_plate_error_is_picked(self, tmp_path, top, bottom):
+        values = {tag: self.values(100 * self.drawn_ratio(tag), 100, top, bottom) for tag in COMPARISONS}
+        figures = self.run_deck(self.stand_in_deck(values), tmp_path)
+        worse = ratio_error_pct(100, 100 + max(top, bottom), 1)
+        assert figures[ERROR] == [pytest.approx(worse, rel=1e-3)] * len(COMPARISONS)
 
-
-def test_deck_counts_match_the_cells():
-    text = DECK.read_text()
-    for tag, (cell, first, second) in COMPARISONS.items():
-        array = MimArray.from_name(cell)
-        na = int(re.search(rf"(?m)^let na_{tag} = (\d+)$", text)[1])
-        nb = int(re.search(rf"(?m)^let nb_{tag} = (\d+)$", text)[1])
-        assert (na, nb) == (array.groups[array.letters.index(first)], array.groups[array.letters.index(second)])
-
-
-def test_deck_leaves_models_and_temperature_to_signoff():
-    text = DECK.read_text().lower()
-    assert not re.search(r"(?m)^\s*\.(lib|temp|include|inc)\b", text)
-    assert not re.search(r"(?m)^\s*\.subckt\b", text)
-
-
-# ----------------------------------------------------------------------------
-# Measurement
-# ----------------------------------------------------------------------------
-
-def test_drawn_ratio_reads_zero(tmp_path):
-    figures = run_deck(stand_in_deck(off_by(0)), tmp_path)
-    assert len(figures[ERROR]) == len(COMPARISONS)
-    assert all(value < 1e-3 for value in figures[ERROR])
-
-
-@pytest.mark.parametrize("fraction, over", [(0.0051, True), (0.0049, False), (-0.0051, True), (-0.0049, False)])
-def test_limit(tmp_path, fraction, over):
-    figures = run_deck(stand_in_deck(off_by(fraction)), tmp_path)
-    assert len(figures[ERROR]) == len(COMPARISONS)
-    assert all((value > 0.5) == over for value in figures[ERROR])
-
-
-def test_ratio_above_and_below_read_alike(tmp_path):
-    above = run_deck(stand_in_deck(off_by(0.003)), tmp_path / "above")
-    below = run_deck(stand_in_deck(off_by(-0.003)), tmp_path / "below")
-    assert above[ERROR] == [pytest.approx(0.3, rel=1e-3)] * len(COMPARISONS)
-    assert below[ERROR] == [pytest.approx(0.3, rel=1e-3)] * len(COMPARISONS)
-
-
-def test_groups_compared_in_both_orders(tmp_path):
-    # m1 holds its larger group first and m4 second; the same excess on the
-    # first group, or the same shortfall on the second, reads the same
-    excess = {tag: (100 * drawn_ratio(tag) * 1.004, 100, 1e-6, 1e-6) for tag in COMPARISONS}
-    shortfall = {tag: (100 * drawn_ratio(tag), 100 / 1.004, 1e-6, 1e-6) for tag in COMPARISONS}
-    for values, folder in ((excess, "excess"), (shortfall, "shortfall")):
-        figures = run_deck(stand_in_deck(values), tmp_path / folder)
-        assert figures[ERROR] == [pytest.approx(0.4, rel=1e-3)] * len(COMPARISONS)
-    assert drawn_ratio("m1") > 1 > drawn_ratio("m4")
-
-
-@pytest.mark.parametrize("top, bottom", [(0.3, 0.1), (0.1, 0.3)], ids=["top_worse", "bottom_worse"])
-def test_larger_plate_error_is_picked(tmp_path, top, bottom):
-    figures = run_deck(stand_in_deck(off_by(0, top=top, bottom=bottom)), tmp_path)
-    worse = ratio_error_pct(100, 100 + max(top, bottom), 1)
-    assert figures[ERROR] == [pytest.approx(worse, rel=1e-3)] * len(COMPARISONS)
-
-
-def test_each_comparison_reports_its_own_values(tmp_path):
-    values = {"m1": (800, 200, 1e-6, 1e-6), "m2": (1608, 100, 1e-6, 1e-6), "m3b": (50, 50.1, 1e-6, 1e-6),
-              "m3c": (50, 50, 0.2, 1e-6), "m4": (100, 301, 1e-6, 0.5)}
-    names = [f"c_{plate}_{group}_ff_{tag}" for tag in COMPARISONS for plate in ("top", "bottom") for group in "ab"]
-    figures = run_deck(stand_in_deck(values), tmp_path, (ERROR, *names))
-    expected = []
-    for tag, (first, second, top, bottom) in values.items():
-        assert figures[f"c_top_a_ff_{tag}"] == [pytest.approx(first, rel=1e-3)]
-        assert figures[f"c_top_b_ff_{tag}"] == [pytest.approx(second + top, rel=1e-3)]
-        assert figures[f"c_bottom_b_ff_{tag}"] == [pytest.approx(second + bottom, rel=1e-3)]
-        errors = [ratio_error_pct(first, second + parasitic, drawn_ratio(tag)) for parasitic in (top, bottom)]
-        expected.append(pytest.approx(max(errors), rel=1e-3, abs=1e-6))
-    assert figures[ERROR] == expected
-
-
-# ----------------------------------------------------------------------------
-# Broken netlists
-# ----------------------------------------------------------------------------
-
-def test_missing_netlist_fails(tmp_path):
-    deck = stand_in_deck(off_by(0), include=tmp_path / "absent" / "mim_groups.sp")
-    with pytest.raises(BenchError, match="ngspice"):
-        run_deck(deck, tmp_path)
-
-
-def test_garbled_netlist_fails(tmp_path):
-    deck = stand_in_deck(off_by(0), include=CASES / "mim_garbled.sp")
-    with pytest.raises(BenchError, match="ngspice"):
-        run_deck(deck, tmp_path)
-
-
-def test_runner_rejects_errors_after_clean_exit(tmp_path):
-    deck = stand_in_deck(off_by(0)).replace("i(v{$tag}_tb)", "i(v{$tag}_absent)")
-    with pytest.raises(BenchError, match="reported"):
-        run_deck(deck, tmp_path)
-
-
-def test_runner_rejects_missing_figure(tmp_path):
-    deck = stand_in_deck(off_by(0)).replace(f'"{ERROR} =', '"error =')
-    with pytest.raises(BenchError, match="no figure"):
-        run_deck(deck, tmp_path)
+    def test_each_comparison_reports_its_own_values(self, tmp_path):
+        values = {"m1": (800, 200, 1e-6, 1e-6), "m2": (1608, 100, 1e-6, 1e-6), "m3b": (50, 50.1, 1e-6, 1e-6),
+                  "m3c": (50, 50, 0.2, 1e-6), "m4": (100, 301, 1e-6, 0.5)}
+        names = [f"c_{plate}_{group}_ff_{tag}" for tag in COMPARISONS for plate in ("top", "bottom") for group in "ab"]
+        figures = self.run_deck(self.stand_in_deck(values), tmp_path, (ERROR, *names))
+        expected = []
+        for tag, (first, second, top, bottom) in values.items():
+            assert figures[f"c_top_a_ff_{tag}"] == [pytest.approx(first, rel=1e-3)]
+            assert figures[f"c_top_b_ff_{tag}"] == [pytest.approx(second + top, rel=1e-3)]
+            assert figures[f"c_bottom_b_ff_{tag}"] == [pytest.approx(second + bottom, rel=1e-3)]
+            drawn = self.drawn_ratio(tag)
+            errors = [ratio_error_pct(first, second + parasitic, drawn) for parasitic in (top, bottom)]
+            expected.append(pytest.approx(max(errors), rel=1e-3, abs=1e-6))
+        assert figures[ERROR] == expected
 
 
 # ----------------------------------------------------------------------------
@@ -324,7 +236,7 @@ def test_group_capacitance_matches_area_and_fringe(tmp_path):
     netlist = tmp_path / "arrays.spice"
     cells = sorted({cell for cell, _, _ in COMPARISONS.values()})
     netlist.write_text("\n".join(MimArray.from_name(cell).netlist() for cell in cells))
-    figures = run_deck(with_models(DECK.read_text(), netlist), tmp_path / "bench", (ERROR, "c_top_a_ff_m1"))
+    figures = spice.run(with_models(DECK.read_text(), netlist), tmp_path / "bench", (ERROR, "c_top_a_ff_m1"), DECK.name)
 
     lin = kit_models().parent / "rescap" / "res_typical__cap_typical__lin.spice"
     area_f_um2 = kit_parameter(lin, "camimc")

@@ -3,18 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import re
-from pathlib import Path
 
 import pytest
 
+from benchutil import CASES, ERROR, ROOT, RatioBench, ratio_error_pct
 from stimlayout import ParameterError, library, magic, spice
 from stimlayout.__main__ import main
 from stimlayout.resistor_array import ResistorArray
-from stimlayout.spice import SpiceError as BenchError, kit_models, with_models
+from stimlayout.spice import kit_models, with_models
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "resarray.sp"
-CASES = Path(__file__).resolve().parent / "cases"
 GROUPS = CASES / "resarray_groups.sp"
 
 ARRAYS = {
@@ -22,18 +20,8 @@ ARRAYS = {
     "r2": "resistor_array_xhigh_po_w0p69_l4_g2x4_d1",
     "r3": "resistor_array_generic_po_w1_l8_g3x2_d2",
 }
-ERROR = "ratio_error_pct"
 
 INSTANCE = re.compile(r"(?m)^x(r\d)((?:[ \t]+\S+){5})[ \t]+(resistor_array_\w+)[ \t]*$")
-
-
-def ratio_error_pct(first, second, drawn):
-    return 100 * abs(first / second / drawn - 1)
-
-
-def drawn_ratio(tag):
-    groups = ResistorArray.from_name(ARRAYS[tag]).groups
-    return groups[0] / groups[1]
 
 
 # ----------------------------------------------------------------------------
@@ -140,144 +128,65 @@ def test_generic_unit_has_no_body():
 
 
 # ----------------------------------------------------------------------------
-# Runner
+# Testbench, with group resistors in place of the arrays
 # ----------------------------------------------------------------------------
 
-def run_deck(text, folder, required=(ERROR,)):
-    return spice.run(text, folder, required, name="resarray.sp")
+class TestBench(RatioBench):
+    # r1 places its larger group first and r2 second
+    deck    = DECK
+    groups  = GROUPS
+    garbled = CASES / "resarray_garbled.sp"
+    probe   = ("v({$tag}_b)", "v({$tag}_absent)")
+    unit    = 1000
+    zero    = 1e-6
+    rel     = 1e-4
+    orders  = ("r1", "r2")
 
+    def tags(self):
+        return list(ARRAYS)
 
+    def counts(self, tag):
+        return ResistorArray.from_name(ARRAYS[tag]).groups
 
-# ----------------------------------------------------------------------------
-# Deck with group resistors in place of the arrays
-# ----------------------------------------------------------------------------
+    def values(self, first, second):
+        return first, second
 
-def stand_in_deck(values, include=GROUPS):
-    """The testbench with every array replaced by two resistors, values[tag] = (Ra, Rb) in ohm."""
-    def replace(match):
-        tag, nodes, _ = match.groups()
-        first, second = values[tag]
-        return f"x{tag}{nodes}  resarray_groups  ra={first} rb={second}"
+    def stand_in_deck(self, values, include=None):
+        """The testbench with every array replaced by two resistors, values[tag] = (Ra, Rb) in ohm."""
+        def replace(match):
+            tag, nodes, _ = match.groups()
+            first, second = values[tag]
+            return f"x{tag}{nodes}  resarray_groups  ra={first} rb={second}"
 
-    body, count = INSTANCE.subn(replace, DECK.read_text())
-    assert count == len(ARRAYS), f"{DECK.name} places {count} arrays, expected {len(ARRAYS)}"
-    return with_models(body, include)
+        body, count = INSTANCE.subn(replace, DECK.read_text())
+        assert count == len(ARRAYS), f"{DECK.name} places {count} arrays, expected {len(ARRAYS)}"
+        return with_models(body, include or GROUPS)
 
+    def test_deck_places_every_array_once(self):
+        placed = INSTANCE.findall(DECK.read_text())
+        assert sorted(tag for tag, _, _ in placed) == sorted(ARRAYS)
+        for tag, nodes, cell in placed:
+            assert cell == ARRAYS[tag]
+            assert nodes.split() == [f"{tag}_a", "0", f"{tag}_b", "0", "0"]
 
-def off_by(fraction):
-    """First group off its drawn share by fraction, against a 1 kOhm second group."""
-    return {tag: (1000 * drawn_ratio(tag) * (1 + fraction), 1000) for tag in ARRAYS}
+    def test_deck_forces_the_current_it_divides_by(self):
+        text = DECK.read_text()
+        for tag in ARRAYS:
+            source = re.search(rf"(?m)^\.param i_{tag} = (\d+)u$", text)
+            divisor = re.search(rf"(?m)^let i_{tag} = (\d+)e-6$", text)
+            assert source and divisor and source[1] == divisor[1], f"{tag} forces one current and divides by another"
+            assert re.search(rf"(?m)^ir{tag[1:]}_a\s+vdd\s+{tag}_a\s+{{i_{tag}}}$", text)
+            assert re.search(rf"(?m)^ir{tag[1:]}_b\s+vdd\s+{tag}_b\s+{{i_{tag}}}$", text)
 
-
-# ----------------------------------------------------------------------------
-# Deck structure
-# ----------------------------------------------------------------------------
-
-def test_deck_places_every_array_once():
-    placed = INSTANCE.findall(DECK.read_text())
-    assert sorted(tag for tag, _, _ in placed) == sorted(ARRAYS)
-    for tag, nodes, cell in placed:
-        assert cell == ARRAYS[tag]
-        assert nodes.split() == [f"{tag}_a", "0", f"{tag}_b", "0", "0"]
-
-
-def test_deck_counts_match_the_cells():
-    text = DECK.read_text()
-    for tag, cell in ARRAYS.items():
-        groups = ResistorArray.from_name(cell).groups
-        na = int(re.search(rf"(?m)^let na_{tag} = (\d+)$", text)[1])
-        nb = int(re.search(rf"(?m)^let nb_{tag} = (\d+)$", text)[1])
-        assert (na, nb) == groups
-
-
-def test_deck_forces_the_current_it_divides_by():
-    text = DECK.read_text()
-    for tag in ARRAYS:
-        source = re.search(rf"(?m)^\.param i_{tag} = (\d+)u$", text)
-        divisor = re.search(rf"(?m)^let i_{tag} = (\d+)e-6$", text)
-        assert source and divisor and source[1] == divisor[1], f"{tag} forces one current and divides by another"
-        assert re.search(rf"(?m)^ir{tag[1:]}_a\s+vdd\s+{tag}_a\s+{{i_{tag}}}$", text)
-        assert re.search(rf"(?m)^ir{tag[1:]}_b\s+vdd\s+{tag}_b\s+{{i_{tag}}}$", text)
-
-
-def test_deck_leaves_models_and_temperature_to_signoff():
-    text = DECK.read_text().lower()
-    assert not re.search(r"(?m)^\s*\.(lib|temp|include|inc)\b", text)
-    assert not re.search(r"(?m)^\s*\.subckt\b", text)
-
-
-# ----------------------------------------------------------------------------
-# Measurement
-# ----------------------------------------------------------------------------
-
-def test_drawn_ratio_reads_zero(tmp_path):
-    figures = run_deck(stand_in_deck(off_by(0)), tmp_path)
-    assert len(figures[ERROR]) == len(ARRAYS)
-    assert all(value < 1e-6 for value in figures[ERROR])
-
-
-@pytest.mark.parametrize("fraction, over", [(0.0051, True), (0.0049, False), (-0.0051, True), (-0.0049, False)])
-def test_limit(tmp_path, fraction, over):
-    figures = run_deck(stand_in_deck(off_by(fraction)), tmp_path)
-    assert len(figures[ERROR]) == len(ARRAYS)
-    assert all((value > 0.5) == over for value in figures[ERROR])
-
-
-def test_ratio_above_and_below_read_alike(tmp_path):
-    above = run_deck(stand_in_deck(off_by(0.003)), tmp_path / "above")
-    below = run_deck(stand_in_deck(off_by(-0.003)), tmp_path / "below")
-    assert above[ERROR] == [pytest.approx(0.3, rel=1e-4)] * len(ARRAYS)
-    assert below[ERROR] == [pytest.approx(0.3, rel=1e-4)] * len(ARRAYS)
-
-
-def test_groups_compared_in_both_orders(tmp_path):
-    # r1 holds its larger group first and r2 second; the same excess on the
-    # first group, or the same shortfall on the second, reads the same
-    excess = {tag: (1000 * drawn_ratio(tag) * 1.004, 1000) for tag in ARRAYS}
-    shortfall = {tag: (1000 * drawn_ratio(tag), 1000 / 1.004) for tag in ARRAYS}
-    for values, folder in ((excess, "excess"), (shortfall, "shortfall")):
-        figures = run_deck(stand_in_deck(values), tmp_path / folder)
-        assert figures[ERROR] == [pytest.approx(0.4, rel=1e-4)] * len(ARRAYS)
-    assert drawn_ratio("r1") > 1 > drawn_ratio("r2")
-
-
-def test_each_array_reports_its_own_values(tmp_path):
-    values = {"r1": (3012, 1500), "r2": (25000, 50000), "r3": (2400, 1590)}
-    names = [f"r_{group}_ohm_{tag}" for tag in ARRAYS for group in "ab"]
-    figures = run_deck(stand_in_deck(values), tmp_path, (ERROR, *names))
-    for tag, (first, second) in values.items():
-        assert figures[f"r_a_ohm_{tag}"] == [pytest.approx(first, rel=1e-6)]
-        assert figures[f"r_b_ohm_{tag}"] == [pytest.approx(second, rel=1e-6)]
-    expected = [pytest.approx(ratio_error_pct(*values[tag], drawn_ratio(tag)), rel=1e-4) for tag in ARRAYS]
-    assert figures[ERROR] == expected
-
-
-# ----------------------------------------------------------------------------
-# Broken netlists
-# ----------------------------------------------------------------------------
-
-def test_missing_netlist_fails(tmp_path):
-    deck = stand_in_deck(off_by(0), include=tmp_path / "absent" / "resarray_groups.sp")
-    with pytest.raises(BenchError, match="ngspice"):
-        run_deck(deck, tmp_path)
-
-
-def test_garbled_netlist_fails(tmp_path):
-    deck = stand_in_deck(off_by(0), include=CASES / "resarray_garbled.sp")
-    with pytest.raises(BenchError, match="ngspice"):
-        run_deck(deck, tmp_path)
-
-
-def test_runner_rejects_errors_after_clean_exit(tmp_path):
-    deck = stand_in_deck(off_by(0)).replace("v({$tag}_b)", "v({$tag}_absent)")
-    with pytest.raises(BenchError, match="reported"):
-        run_deck(deck, tmp_path)
-
-
-def test_runner_rejects_missing_figure(tmp_path):
-    deck = stand_in_deck(off_by(0)).replace(f'"{ERROR} =', '"error =')
-    with pytest.raises(BenchError, match="no figure"):
-        run_deck(deck, tmp_path)
+    def test_each_array_reports_its_own_values(self, tmp_path):
+        values = {"r1": (3012, 1500), "r2": (25000, 50000), "r3": (2400, 1590)}
+        names = [f"r_{group}_ohm_{tag}" for tag in ARRAYS for group in "ab"]
+        figures = self.run_deck(self.stand_in_deck(values), tmp_path, (ERROR, *names))
+        for tag, (first, second) in values.items():
+            assert figures[f"r_a_ohm_{tag}"] == [pytest.approx(first, rel=1e-6)]
+            assert figures[f"r_b_ohm_{tag}"] == [pytest.approx(second, rel=1e-6)]
+        expected = [pytest.approx(ratio_error_pct(*values[tag], self.drawn_ratio(tag)), rel=1e-4) for tag in ARRAYS]
+        assert figures[ERROR] == expected
 
 
 # ----------------------------------------------------------------------------
@@ -294,7 +203,7 @@ def test_group_resistance_matches_sheet_and_contact(tmp_path):
     """Group A of r1 on its schematic, against the kit's res_high_po parameters at tt."""
     netlist = tmp_path / "arrays.spice"
     netlist.write_text("\n".join(ResistorArray.from_name(cell).netlist() for cell in ARRAYS.values()))
-    figures = run_deck(with_models(DECK.read_text(), netlist), tmp_path / "bench", (ERROR, "r_a_ohm_r1"))
+    figures = spice.run(with_models(DECK.read_text(), netlist), tmp_path / "bench", (ERROR, "r_a_ohm_r1"), DECK.name)
 
     continuous = kit_models().parent / "continuous"
     nominal = continuous / "parameters_res_nom.spice"

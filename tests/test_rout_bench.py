@@ -2,38 +2,19 @@
 # test_rout_bench.py    .ac impedance of the rout bench and its row
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
-import re
-from pathlib import Path
 
 import pytest
 
+from benchutil import CASES, IDEAL, ideal_copy, load_bench, printed
 from stimlayout import rout_study, spice
 from stimlayout.driver_bench import BenchError
 from stimlayout.rout_study import StudyError
 
-ROOT  = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-IDEAL = CASES / "rout_ideal.spice"
 RECORDED = CASES / "rout_impedance_tt.txt"
-
-_spec = importlib.util.spec_from_file_location("rout", ROOT / "benches" / "rout.py")
-rout = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(rout)
-
 GATE_V = 0.1
 
-
-def ideal_copy(folder, coupling=0.0, **parameters):
-    """The ideal stand-in with its parameters overridden and its nets exposed."""
-    overrides = "".join(f".param {name} = {value}\n" for name, value in parameters.items())
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / "ideal.spice"
-    copy.write_text(rout_study.rout_netlist(IDEAL.read_text() + overrides, coupling))
-    header = folder / "header.spice"
-    header.write_text("* no models\n")
-    return {"header": header, "netlist": copy}
+rout = load_bench("rout")
 
 
 def ideal_impedance(folder, coupling=0.0, held=False, **parameters):
@@ -139,11 +120,6 @@ def test_garbled_file_fails(tmp_path, edit, message):
 # Whole command
 # ----------------------------------------------------------------------------
 
-def printed(lines):
-    return {name: float(value) for name, value in (re.fullmatch(r"(\w+) = (\S+)", line).groups()
-                                                   for line in lines)}
-
-
 def test_stand_in_driver(tmp_path):
     # The stand-in OTA gives 0.5 uA tanh(8 v) into 16 GOhm to each rail,
     # 4 uS into 8 GOhm, a gain of 32000 (90.10 dB). Its switches are plain
@@ -157,24 +133,6 @@ def test_stand_in_driver(tmp_path):
     # 1 fS across the stand-in's open Cmem switch lets amp pull the gate,
     # which sets its output resistance near 150 MOhm
     assert 100 < figures["rout_mohm"] < 200
-
-
-def test_command_outside_signoff_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    assert rout.main() == 2
-    assert "not set" in capsys.readouterr().err
-
-
-def test_command_with_missing_netlist_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    assert rout.main() == 1
-    captured = capsys.readouterr()
-    assert "absent.spice" in captured.err
-    assert "rout_mohm" not in captured.out
 
 
 def test_netlist_without_the_gate_fails(tmp_path):

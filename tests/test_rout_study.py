@@ -3,28 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from stimlayout import rout_study, spice
+from benchutil import CASES, IDEAL, ROOT, ideal_copy
+from stimlayout import devices, rout_study, spice
 from stimlayout.driver_bench import BenchError
 from stimlayout.rout_study import StudyError
 
-ROOT  = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-IDEAL = CASES / "rout_ideal.spice"
 RECORDED = CASES / "rout_sweep_tt.txt"
-
-
-def ideal_paths(folder, coupling=0.0, **parameters):
-    overrides = "".join(f".param {name} = {value}\n" for name, value in parameters.items())
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / "ideal.spice"
-    copy.write_text(rout_study.rout_netlist(IDEAL.read_text() + overrides, coupling))
-    header = folder / "header.spice"
-    header.write_text("* no models\n")
-    return {"header": header, "netlist": copy}
 
 
 # ----------------------------------------------------------------------------
@@ -94,7 +81,7 @@ def test_estimate_needs_the_schematic():
 
 def test_sweep_of_the_ideal_driver(tmp_path):
     # The inductor is a short at DC, so coupling onto the gate is not seen.
-    paths = ideal_paths(tmp_path, 100e-18, rdev="50meg")
+    paths = ideal_copy(tmp_path, 100e-18, rdev="50meg")
     assert rout_study.run_sweep(paths, 3.3, 0.1, tmp_path / "run") == pytest.approx(50.000001, rel=1e-6)
 
 
@@ -146,7 +133,7 @@ def test_coupling_budget_of_the_ideal_driver(tmp_path):
     exact_af = cmem * d / (gm1 - d) * 1e18
     assert 30.0 < exact_af < 30.1
 
-    paths = ideal_paths(tmp_path, rdev="50meg")
+    paths = ideal_copy(tmp_path, rdev="50meg")
     text = (IDEAL.read_text() + ".param rdev = 50meg\n")
     found = rout_study.run_coupling(text, paths["header"], 3.3, 0.1, tmp_path / "coupling", 20)
     assert found["cx_budget_af"] == pytest.approx(30.0)
@@ -219,6 +206,16 @@ def test_least_corner_in_both_orders(order):
 # Corner models
 # ----------------------------------------------------------------------------
 
+def test_study_and_device_tables_read_the_same_corners(tmp_path):
+    assert rout_study.corners() == devices.corners()
+    passives = {at.name: (at.res, at.cap) for at in rout_study.corners()}
+    assert passives == {"tt": ("nom", "nom"), "ss_hot": ("high", "high"), "ff_cold": ("low", "low")}
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "high"\ntemp = 27\n')
+    with pytest.raises(StudyError, match="no corners"):
+        rout_study.corners(garbled)
+
+
 def test_header_of_each_corner():
     by_name = {at.name: at for at in rout_study.corners()}
     hot = rout_study.header_text(by_name["ss_hot"])
@@ -235,7 +232,7 @@ def test_header_without_the_kit_fails(tmp_path, monkeypatch):
         rout_study.header_text(rout_study.corners()[0])
     monkeypatch.undo()
     with pytest.raises(StudyError, match="passive corner"):
-        rout_study.header_text(rout_study.Corner("odd", "tt", 3.3, 27, res="mid"))
+        rout_study.header_text(devices.Corner("odd", "tt", 3.3, 27, res="mid"))
 
 
 # ----------------------------------------------------------------------------

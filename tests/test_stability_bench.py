@@ -3,22 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import cmath
-import importlib.util
 import math
-import re
-from pathlib import Path
 
 import pytest
 
+from benchutil import CASES, load_bench, printed
 from stimlayout import spice
 from stimlayout.analysis import AnalysisError
 
-ROOT  = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-
-_spec = importlib.util.spec_from_file_location("stability", ROOT / "benches" / "stability.py")
-stability = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(stability)
+stability = load_bench("stability")
 
 
 def subckt_line(text, cell="driver"):
@@ -215,10 +208,6 @@ def results(setup, active):
     }
 
 
-def printed(lines):
-    return dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in lines)
-
-
 @pytest.mark.parametrize("setup, active", [((52.0, 71.0), (66.0, 47.5)), ((71.0, 52.0), (47.5, 66.0))],
                          ids=["low_current_worse", "high_current_worse"])
 def test_worse_current_is_printed_in_both_orders(setup, active):
@@ -253,21 +242,3 @@ def test_stand_in_driver_probe_agrees_with_closed_loop(tmp_path, monkeypatch):
         assert float(figures[f"probe_{phase}_10ua_db"]) > 60
         assert 45 < float(figures[f"pm_{phase}_deg"]) < 90
     assert float(figures["iout_active_10ua_ua"]) == pytest.approx(10, rel=0.02)
-
-
-def test_command_outside_signoff_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    assert stability.main() != 0
-    assert "not set" in capsys.readouterr().err
-
-
-def test_command_with_missing_netlist_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    assert stability.main() == 1
-    captured = capsys.readouterr()
-    assert "absent.spice" in captured.err
-    assert "pm_setup_deg" not in captured.out

@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# benchutil.py    helpers and tests shared by the bench tests
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from stimlayout import rout_study, spice
+from stimlayout.spice import SpiceError
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+IDEAL = CASES / "rout_ideal.spice"
+ERROR = "ratio_error_pct"
+
+
+# ----------------------------------------------------------------------------
+# Command benches
+# ----------------------------------------------------------------------------
+
+def load_bench(name):
+    """A command bench of benches/ as a module, as signoff would run it."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def printed(lines):
+    """{figure: value} of the lines a command bench prints."""
+    return {name: float(value) for name, value in (re.fullmatch(r"(\w+) = (\S+)", line).groups()
+                                                   for line in lines)}
+
+
+def ideal_copy(folder, coupling=0.0, **parameters):
+    """The ideal stand-in driver with its parameters overridden and its nets exposed."""
+    overrides = "".join(f".param {name} = {value}\n" for name, value in parameters.items())
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "ideal.spice"
+    copy.write_text(rout_study.rout_netlist(IDEAL.read_text() + overrides, coupling))
+    header = folder / "header.spice"
+    header.write_text("* no models\n")
+    return {"header": header, "netlist": copy}
+
+
+# ----------------------------------------------------------------------------
+# Ratio benches
+# ----------------------------------------------------------------------------
+
+def ratio_error_pct(first, second, drawn):
+    return 100 * abs(first / second / drawn - 1)
+
+
+class RatioBench:
+    """Tests of a bench that reads the ratio error of two groups in every array it places.
+
+    A subclass names the deck and gives its stand-in deck, in which every
+    array is replaced by group elements of set values.
+    """
+
+    deck    = None   # the bench
+    groups  = None   # netlist of the stand-in group elements
+    garbled = None   # a stand-in netlist that ngspice cannot read
+    probe   = None   # (text, replacement) that makes the deck read an absent vector
+    unit    = None   # value of the second group
+    zero    = None   # the most error read at the drawn ratio
+    rel     = None   # tolerance of a read error
+    orders  = None   # a tag that places its larger group first, and one that places it second
+
+    def tags(self):
+        """Tags of the comparisons, in the order the deck prints them."""
+        raise NotImplementedError
+
+    def counts(self, tag):
+        """Unit counts of the two groups of one comparison."""
+        raise NotImplementedError
+
+    def values(self, first, second):
+        """Stand-in values of one comparison with the given groups."""
+        raise NotImplementedError
+
+    def stand_in_deck(self, values, include=None):
+        raise NotImplementedError
+
+    def drawn_ratio(self, tag):
+        first, second = self.counts(tag)
+        return first / second
+
+    def off_by(self, fraction):
+        """First group off its drawn share by fraction, against the unit second group."""
+        return {tag: self.values(self.unit * self.drawn_ratio(tag) * (1 + fraction), self.unit)
+                for tag in self.tags()}
+
+    def run_deck(self, text, folder, required=(ERROR,)):
+        return spice.run(text, folder, required, name=self.deck.name)
+
+    # deck structure
+
+    def test_deck_counts_match_the_cells(self):
+        text = self.deck.read_text()
+        for tag in self.tags():
+            na = int(re.search(rf"(?m)^let na_{tag} = (\d+)$", text)[1])
+            nb = int(re.search(rf"(?m)^let nb_{tag} = (\d+)$", text)[1])
+            assert (na, nb) == tuple(self.counts(tag))
+
+    def test_deck_leaves_models_and_temperature_to_signoff(self):
+        text = self.deck.read_text().lower()
+        assert not re.search(r"(?m)^\s*\.(lib|temp|include|inc)\b", text)
+        assert not re.search(r"(?m)^\s*\.subckt\b", text)
+
+    # measurement
+
+    def test_drawn_ratio_reads_zero(self, tmp_path):
+        figures = self.run_deck(self.stand_in_deck(self.off_by(0)), tmp_path)
+        assert len(figures[ERROR]) == len(self.tags())
+        assert all(value < self.zero for value in figures[ERROR])
+
+    @pytest.mark.parametrize("fraction, over", [(0.0051, True), (0.0049, False), (-0.0051, True), (-0.0049, False)])
+    def test_limit(self, tmp_path, fraction, over):
+        figures = self.run_deck(self.stand_in_deck(self.off_by(fraction)), tmp_path)
+        assert len(figures[ERROR]) == len(self.tags())
+        assert all((value > 0.5) == over for value in figures[ERROR])
+
+    def test_ratio_above_and_below_read_alike(self, tmp_path):
+        above = self.run_deck(self.stand_in_deck(self.off_by(0.003)), tmp_path / "above")
+        below = self.run_deck(self.stand_in_deck(self.off_by(-0.003)), tmp_path / "below")
+        assert above[ERROR] == [pytest.approx(0.3, rel=self.rel)] * len(self.tags())
+        assert below[ERROR] == [pytest.approx(0.3, rel=self.rel)] * len(self.tags())
+
+    def test_groups_compared_in_both_orders(self, tmp_path):
+        # The same excess on the first group, or the same shortfall on the
+        # second, reads the same whichever group is the larger
+        excess = {tag: self.values(self.unit * self.drawn_ratio(tag) * 1.004, self.unit) for tag in self.tags()}
+        shortfall = {tag: self.values(self.unit * self.drawn_ratio(tag), self.unit / 1.004) for tag in self.tags()}
+        for values, folder in ((excess, "excess"), (shortfall, "shortfall")):
+            figures = self.run_deck(self.stand_in_deck(values), tmp_path / folder)
+            assert figures[ERROR] == [pytest.approx(0.4, rel=self.rel)] * len(self.tags())
+        larger_first, larger_second = self.orders
+        assert self.drawn_ratio(larger_first) > 1 > self.drawn_ratio(larger_second)
+
+    # broken netlists
+
+    def test_missing_netlist_fails(self, tmp_path):
+        deck = self.stand_in_deck(self.off_by(0), include=tmp_path / "absent" / self.groups.name)
+        with pytest.raises(SpiceError, match="ngspice"):
+            self.run_deck(deck, tmp_path)
+
+    def test_garbled_netlist_fails(self, tmp_path):
+        deck = self.stand_in_deck(self.off_by(0), include=self.garbled)
+        with pytest.raises(SpiceError, match="ngspice"):
+            self.run_deck(deck, tmp_path)
+
+    def test_runner_rejects_errors_after_clean_exit(self, tmp_path):
+        deck = self.stand_in_deck(self.off_by(0)).replace(*self.probe)
+        with pytest.raises(SpiceError, match="reported"):
+            self.run_deck(deck, tmp_path)
+
+    def test_runner_rejects_missing_figure(self, tmp_path):
+        deck = self.stand_in_deck(self.off_by(0)).replace(f'"{ERROR} =', '"error =')
+        with pytest.raises(SpiceError, match="no figure"):
+            self.run_deck(deck, tmp_path)
