@@ -29,7 +29,6 @@ PEAK_FLOOR_A = 1e-10
 VGS_START, VGS_STOP, VGS_STEP = 0.2, 5.0, 0.01
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
-TIMEOUT_S = 300
 
 COLUMNS = ("device", "corner", "l_um", "vds_v", "ic", "gm_id", "gm_ro", "density_a", "vdsat_v", "vt_v", "vgs_v")
 
@@ -55,6 +54,8 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "nom"
+    cap: str = "nom"
 
     @property
     def thermal_voltage(self):
@@ -62,13 +63,14 @@ class Corner:
 
 
 def corners(limits=LIMITS):
-    """The corners of the driver's specification, in the order it gives them."""
+    """The corners of the driver's specification with their passive corners, in the order it gives them."""
     try:
         with open(limits, "rb") as handle:
             data = tomllib.load(handle)
-        found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                        entry.get("res", "nom"), entry.get("cap", "nom"))
                  for entry in data["corner"]]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+    except (OSError, tomllib.TOMLDecodeError, AttributeError, KeyError, TypeError, ValueError) as error:
         raise SimulationError(f"no corners in {limits}: {error}") from None
     if not found:
         raise SimulationError(f"no corners in {limits}")
@@ -102,7 +104,7 @@ def header(title, at):
 def run_deck(text, folder, name="run", required=()):
     """Run a deck in its own folder and return {figure: [[numbers], ...]} in printed order."""
     try:
-        log = spice.run_log(text, folder, f"{name}.sp", TIMEOUT_S)
+        log = spice.run_log(text, folder, f"{name}.sp")
     except SpiceError as error:
         raise SimulationError(str(error)) from None
     return parse_figures(log, required, source=str(Path(folder) / f"{name}.sp"))
