@@ -35,6 +35,21 @@ def printed(lines):
                                                    for line in lines)}
 
 
+def recorded(path):
+    """Simulator output kept in tests/cases, without its first line, which names the run that made it."""
+    provenance, output = Path(path).read_text().split("\n", 1)
+    if not provenance.startswith("# Recorded: ") or "commit" not in provenance:
+        raise ValueError(f"{path} does not name the run and commit that made it")
+    return output
+
+
+def recorded_copy(path, folder):
+    """A copy of recorded simulator output as the simulator wrote it."""
+    copy = Path(folder) / Path(path).name
+    copy.write_text(recorded(path))
+    return copy
+
+
 def ideal_copy(folder, coupling=0.0, **parameters):
     """The ideal stand-in driver with its parameters overridden and its nets exposed."""
     overrides = "".join(f".param {name} = {value}\n" for name, value in parameters.items())

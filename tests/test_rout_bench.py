@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from benchutil import CASES, IDEAL, ideal_copy, load_bench, printed
+from benchutil import CASES, IDEAL, ideal_copy, load_bench, printed, recorded, recorded_copy
 from stimlayout import rout_study, spice
 from stimlayout.driver_bench import BenchError
 from stimlayout.rout_study import StudyError
@@ -77,11 +77,11 @@ def test_limit_that_cannot_be_read_fails(tmp_path, edit):
 # Result file
 # ----------------------------------------------------------------------------
 
-def test_recorded_file_of_the_driver_at_tt():
+def test_recorded_file_of_the_driver_at_tt(tmp_path):
     # columns of the file: v(out) and i(vload) at 1 Hz
     out = complex(-9.999982213150e-01, 3.518133403861e-07)
     current = complex(-1.778685041051e-10, -3.518133403861e-11)
-    found = rout_study.impedance_figures(RECORDED)
+    found = rout_study.impedance_figures(recorded_copy(RECORDED, tmp_path))
     assert found["rout_mohm"] == pytest.approx(abs(out / current) / 1e6, rel=1e-9)
     assert found["rout_mohm"] == pytest.approx(5515.3, abs=0.1)
     assert found["phase_deg"] == pytest.approx(-11.19, abs=0.01)
@@ -89,7 +89,7 @@ def test_recorded_file_of_the_driver_at_tt():
 
 def write_recorded(tmp_path, edit):
     path = tmp_path / "impedance.txt"
-    path.write_text(edit(RECORDED.read_text()))
+    path.write_text(edit(recorded(RECORDED)))
     return path
 
 

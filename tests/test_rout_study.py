@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from benchutil import CASES, IDEAL, ROOT, ideal_copy
+from benchutil import CASES, IDEAL, ROOT, ideal_copy, recorded, recorded_copy
 from stimlayout import devices, rout_study, spice
 from stimlayout.driver_bench import BenchError
 from stimlayout.rout_study import StudyError
@@ -85,11 +85,11 @@ def test_sweep_of_the_ideal_driver(tmp_path):
     assert rout_study.run_sweep(paths, 3.3, 0.1, tmp_path / "run") == pytest.approx(50.000001, rel=1e-6)
 
 
-def test_recorded_sweep_of_the_driver_at_tt():
-    rows = [line.split() for line in RECORDED.read_text().splitlines()[1:]]
+def test_recorded_sweep_of_the_driver_at_tt(tmp_path):
+    rows = [line.split() for line in recorded(RECORDED).splitlines()[1:]]
     first, last = [float(value) for value in rows[0]], [float(value) for value in rows[-1]]
     chord = (first[1] - last[1]) / (first[2] - last[2]) / 1e6
-    found = rout_study.sweep_rout(RECORDED)
+    found = rout_study.sweep_rout(recorded_copy(RECORDED, tmp_path))
     assert found == pytest.approx(chord, rel=0.01)
     assert found == pytest.approx(6094, abs=1)
 
@@ -109,7 +109,7 @@ def test_missing_sweep_fails(tmp_path):
 ], ids=["number", "not_dc", "column_missing", "two_points", "short_row", "sign"])
 def test_garbled_sweep_fails(tmp_path, edit, message):
     path = tmp_path / "sweep.txt"
-    path.write_text("\n".join(edit(RECORDED.read_text().splitlines())) + "\n")
+    path.write_text("\n".join(edit(recorded(RECORDED).splitlines())) + "\n")
     with pytest.raises(BenchError, match=message):
         rout_study.sweep_rout(path)
 
@@ -303,3 +303,12 @@ def test_driver_estimate_within_its_factor(driver_results, name):
     found = driver_results(name)
     assert rout_study.agreement(found)["estimate_agrees"]
     assert rout_study.row_met(found["ac_mohm"], rout_study.rout_limit())
+
+
+def test_recorded_output_names_its_run(tmp_path):
+    for name in ("rout_sweep_tt.txt", "rout_impedance_tt.txt"):
+        assert "commit f91e7a7" in (CASES / name).read_text().splitlines()[0]
+    bare = tmp_path / "sweep.txt"
+    bare.write_text(recorded(RECORDED))
+    with pytest.raises(ValueError, match="does not name the run"):
+        recorded(bare)
