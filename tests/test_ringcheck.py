@@ -504,28 +504,36 @@ HIERARCHY = {
 }
 
 
+# The layouts are drawn afresh by the generator, because GDS is never
+# committed. Each description in tests/cases names the generator.
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ring_cases")
+    for name in cases.CASES:
+        cases.write(name, folder)
+    return folder
+
+
 @pytest.mark.parametrize("name", HIERARCHY)
-def test_hierarchical_case(name):
-    gds, description = cases.paths(name, CASES)
+def test_hierarchical_case(drawn, name):
+    gds, _ = cases.paths(name, drawn)
+    _, description = cases.paths(name, CASES)
     assert [result.line for result in ringcheck.check(gds, description)] == [HIERARCHY[name]]
 
 
 def test_every_case_is_listed():
     assert set(HIERARCHY) == set(cases.CASES)
-    written = {path.name for path in CASES.glob("ring_*.*") if path.suffix in (".gds", ".json")}
-    assert written == {path.name for name in cases.CASES for path in cases.paths(name, CASES)}
+    described = {path.name for path in CASES.glob("ring_*.json")}
+    assert described == {cases.paths(name, CASES)[1].name for name in cases.CASES}
 
 
 @pytest.mark.parametrize("name", sorted(cases.CASES))
-def test_case_is_what_its_generator_writes(tmp_path, name):
-    cases.write(name, tmp_path)
-    fresh, committed = cases.paths(name, tmp_path), cases.paths(name, CASES)
+def test_description_is_what_its_generator_writes(drawn, name):
+    fresh, committed = cases.paths(name, drawn), cases.paths(name, CASES)
     assert json.loads(fresh[1].read_text()) == json.loads(committed[1].read_text())
+    assert json.loads(committed[1].read_text())["generator"] == cases.GENERATOR
 
-    layouts = []
-    for path in (fresh[0], committed[0]):
-        layout = db.Layout()
-        layout.read(str(path))
-        layouts.append(layout)
-    assert layouts[1].meta_info_value("libname") == cases.GENERATOR
-    assert db.LayoutDiff().compare(*layouts, db.LayoutDiff.Silent)
+    layout = db.Layout()
+    layout.read(str(fresh[0]))
+    assert layout.meta_info_value("libname") == cases.GENERATOR
+    assert layout.cell(json.loads(committed[1].read_text())["cell"]) is not None

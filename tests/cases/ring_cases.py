@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 """Writes ring_NAME.gds and ring_NAME.json for every case below into this folder,
-or into the folder given as the only argument."""
+or into the folder given as the only argument. Only the descriptions are
+committed; the tests draw the layouts again into a folder of their own."""
 
 import json
 import pathlib
