@@ -215,11 +215,21 @@ def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="lead", lead
     sheet.inverter("E1", 1200, 700, "EN", "en_b", wn=0.84, wp=1.68)
     sheet.inverter("E2", 1400, 700, "en_b", "en_a", wn=0.84, wp=1.68)
 
+    # Hold clamp. With WR and EN low the OTA would pull amp to VSS, and the
+    # Cmem switch would leak from the gate in subthreshold. The clamp holds
+    # amp at VIN instead, so that switch stays reverse-biased. It is driven
+    # from wr_mem, so it closes only after the Cmem switch has opened.
+    sheet.mos("MHP1", 0, 1100, "hold_p", "wr_mem", "VDD", 1.68, 0.5, pmos=True)
+    sheet.mos("MHP2", 0, 1250, "hold", "EN", "hold_p", 1.68, 0.5, pmos=True)
+    sheet.mos("MHN1", 200, 1100, "hold", "wr_mem", "VSS", 0.42, 0.5)
+    sheet.mos("MHN2", 200, 1250, "hold", "EN", "VSS", 0.42, 0.5)
+    sheet.mos("MSHOLD", 400, 1100, "amp", "hold", "VIN", 0.84, 0.5)
+
     # titles
     for words, x, y in (("OTA", -60, -80), ("M1, M2", 380, 20), ("Cmem switch and dummy", 760, 20),
                         ("DAC switch", 960, 20), ("input swap", -40, 230), ("M2 gate switches", 960, 230),
                         ("WR controls: Cmem switch first, DAC switch after the delay", -40, 620),
-                        ("EN controls", 1160, 620), ("Cmem", 1580, 20)):
+                        ("EN controls", 1160, 620), ("Hold clamp of amp to VIN", -40, 1020), ("Cmem", 1580, 20)):
         sheet.text(words, x, y)
     if compensation == "miller":
         sheet.text("Cc (Miller, VD to OTA output)", 1580, 420)

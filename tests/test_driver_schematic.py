@@ -146,6 +146,32 @@ def test_input_swap(netlist):
     assert elements(netlist)["X1"][1] == ["VDD", "VSS", "inp", "inn", "amp", "IBIAS"]
 
 
+def test_hold_clamp_is_a_nor_of_wr_mem_and_en(netlist):
+    # amp is clamped to VIN only while the Cmem switch gate and EN are both
+    # low, so the clamp never fights the OTA in setup or in the active phase.
+    found = elements(netlist)
+    model, nodes, parameters = found["XMSHOLD"]
+    assert model == KIT + "nfet_g5v0d10v5"
+    assert sorted([nodes[0], nodes[2]]) == ["VIN", "amp"]
+    clamp = nodes[1]
+
+    def drivers(kind):
+        return {name: value[1] for name, value in found.items()
+                if value[0] == KIT + kind and clamp in (value[1][0], value[1][2])}
+
+    pull_down = drivers("nfet_g5v0d10v5")
+    pull_down.pop("XMSHOLD", None)
+    assert sorted(nodes[1] for nodes in pull_down.values()) == ["EN", "wr_mem"]
+    assert all({nodes[0], nodes[2]} == {clamp, "VSS"} for nodes in pull_down.values())
+
+    # two PMOS in series from VDD, one gated by each input
+    (lower,) = drivers("pfet_g5v0d10v5").values()
+    middle = lower[2] if lower[0] == clamp else lower[0]
+    (upper,) = [nodes for model, nodes, _ in found.values()
+                if model == KIT + "pfet_g5v0d10v5" and {nodes[0], nodes[2]} == {middle, "VDD"}]
+    assert sorted([upper[1], lower[1]]) == ["EN", "wr_mem"]
+
+
 # ----------------------------------------------------------------------------
 # Switch order at the end of a write
 # ----------------------------------------------------------------------------
