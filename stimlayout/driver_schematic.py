@@ -188,11 +188,13 @@ def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="lead", lead
     # DAC switch
     sheet.mos("MSIIN", 1000, 100, "IIN", "wr_iin", "vd", 4, 0.5)
 
-    # input swap, VD to INP in setup and to INN while active
-    sheet.mos("MSSP", 0, 300, "vd", "en_b", "inp", 0.84, 0.5)
-    sheet.mos("MSSN", 0, 450, "VIN", "en_b", "inn", 0.84, 0.5)
-    sheet.mos("MSAP", 200, 300, "VIN", "en_a", "inp", 0.84, 0.5)
-    sheet.mos("MSAN", 200, 450, "vd", "en_a", "inn", 0.84, 0.5)
+    # Input swap, VD to INP while writing and to INN otherwise. Outside a
+    # write the OTA pulls amp up against the hold clamp, which keeps it near
+    # M2's gate voltage for the next EN.
+    sheet.mos("MSSP", 0, 300, "vd", "wr_mem", "inp", 0.84, 0.5)
+    sheet.mos("MSSN", 0, 450, "VIN", "wr_mem", "inn", 0.84, 0.5)
+    sheet.mos("MSAP", 200, 300, "VIN", "wr_act", "inp", 0.84, 0.5)
+    sheet.mos("MSAN", 200, 450, "vd", "wr_act", "inn", 0.84, 0.5)
 
     # phase switches on M2's gate
     sheet.mos("MSACN", 1000, 300, "amp", "en_a", "casc", 0.84, 0.5)
@@ -215,21 +217,29 @@ def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="lead", lead
     sheet.inverter("E1", 1200, 700, "EN", "en_b", wn=0.84, wp=1.68)
     sheet.inverter("E2", 1400, 700, "en_b", "en_a", wn=0.84, wp=1.68)
 
-    # Hold clamp. With WR and EN low the OTA would pull amp to VSS, and the
-    # Cmem switch would leak from the gate in subthreshold. The clamp holds
-    # amp at VIN instead, so that switch stays reverse-biased. It is driven
-    # from wr_mem, so it closes only after the Cmem switch has opened.
+    # Hold clamp. With WR and EN low the OTA pulls amp up, and MCLAMP, made
+    # a diode by MSHOLD, catches it below M2's gate voltage. The Cmem switch
+    # then stays reverse-biased, and the next EN starts near its final value.
+    # Left to the OTA, amp would reach the rail and M2 would overshoot at EN.
+    # The clamp follows wr_mem, so it closes only after the Cmem switch opens.
+    sheet.inverter("S1", 1600, 700, "wr_mem", "wr_act")
     sheet.mos("MHP1", 0, 1100, "hold_p", "wr_mem", "VDD", 1.68, 0.5, pmos=True)
     sheet.mos("MHP2", 0, 1250, "hold", "EN", "hold_p", 1.68, 0.5, pmos=True)
     sheet.mos("MHN1", 200, 1100, "hold", "wr_mem", "VSS", 0.42, 0.5)
     sheet.mos("MHN2", 200, 1250, "hold", "EN", "VSS", 0.42, 0.5)
-    sheet.mos("MSHOLD", 400, 1100, "amp", "hold", "VIN", 0.84, 0.5)
+    sheet.mos("MSHOLD", 400, 1100, "amp", "hold", "clamp", 0.84, 0.5)
+    sheet.mos("MCLAMP", 600, 1100, "amp", "clamp", "VSS", 0.42, 4)
+
+    # Outside the hold the clamp gate is pulled to VSS rather than left
+    # floating, which would upset the DC operating point at gmin 1e-15.
+    sheet.mos("MCLW", 400, 1250, "clamp", "wr_mem", "VSS", 0.42, 0.5)
+    sheet.mos("MCLE", 600, 1250, "clamp", "EN", "VSS", 0.42, 0.5)
 
     # titles
     for words, x, y in (("OTA", -60, -80), ("M1, M2", 380, 20), ("Cmem switch and dummy", 760, 20),
                         ("DAC switch", 960, 20), ("input swap", -40, 230), ("M2 gate switches", 960, 230),
                         ("WR controls: Cmem switch first, DAC switch after the delay", -40, 620),
-                        ("EN controls", 1160, 620), ("Hold clamp of amp to VIN", -40, 1020), ("Cmem", 1580, 20)):
+                        ("EN controls", 1160, 620), ("Hold clamp of amp", -40, 1020), ("Cmem", 1580, 20)):
         sheet.text(words, x, y)
     if compensation == "miller":
         sheet.text("Cc (Miller, VD to OTA output)", 1580, 420)

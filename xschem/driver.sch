@@ -196,22 +196,22 @@ C {devices/lab_pin.sym} 1020 130 0 1 {name=l127 sig_type=std_logic lab=vd}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l128 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MSSP W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l129 sig_type=std_logic lab=vd}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l130 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l130 sig_type=std_logic lab=wr_mem}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l131 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 450 0 0 {name=MSSN W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l133 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} -20 450 0 0 {name=l134 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l134 sig_type=std_logic lab=wr_mem}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l135 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 300 0 0 {name=MSAP W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l137 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l138 sig_type=std_logic lab=en_a}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l138 sig_type=std_logic lab=wr_act}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l139 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 450 0 0 {name=MSAN W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 420 0 1 {name=l141 sig_type=std_logic lab=vd}
-C {devices/lab_pin.sym} 180 450 0 0 {name=l142 sig_type=std_logic lab=en_a}
+C {devices/lab_pin.sym} 180 450 0 0 {name=l142 sig_type=std_logic lab=wr_act}
 C {devices/lab_pin.sym} 220 480 0 1 {name=l143 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 300 0 0 {name=MSACN W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -319,31 +319,56 @@ C {devices/lab_pin.sym} 1420 770 0 1 {name=l225 sig_type=std_logic lab=en_a}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l226 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l227 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 700 0 0 {name=MS1P W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 730 0 1 {name=l229 sig_type=std_logic lab=wr_act}
+C {devices/lab_pin.sym} 1580 700 0 0 {name=l230 sig_type=std_logic lab=wr_mem}
+C {devices/lab_pin.sym} 1620 670 0 1 {name=l231 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 700 0 1 {name=l232 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 800 0 0 {name=MS1N W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=l233 sig_type=std_logic lab=wr_act}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l234 sig_type=std_logic lab=wr_mem}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=l235 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=l236 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=MHP1 W=1.68 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l229 sig_type=std_logic lab=hold_p}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l230 sig_type=std_logic lab=wr_mem}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l231 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l232 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l237 sig_type=std_logic lab=hold_p}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l238 sig_type=std_logic lab=wr_mem}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l239 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l240 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1250 0 0 {name=MHP2 W=1.68 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1280 0 1 {name=l233 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} -20 1250 0 0 {name=l234 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 20 1220 0 1 {name=l235 sig_type=std_logic lab=hold_p}
-C {devices/lab_pin.sym} 20 1250 0 1 {name=l236 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 1280 0 1 {name=l241 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} -20 1250 0 0 {name=l242 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 20 1220 0 1 {name=l243 sig_type=std_logic lab=hold_p}
+C {devices/lab_pin.sym} 20 1250 0 1 {name=l244 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1100 0 0 {name=MHN1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1070 0 1 {name=l237 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l238 sig_type=std_logic lab=wr_mem}
-C {devices/lab_pin.sym} 220 1130 0 1 {name=l239 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 1100 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1070 0 1 {name=l245 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l246 sig_type=std_logic lab=wr_mem}
+C {devices/lab_pin.sym} 220 1130 0 1 {name=l247 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1100 0 1 {name=l248 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1250 0 0 {name=MHN2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1220 0 1 {name=l241 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 180 1250 0 0 {name=l242 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 220 1280 0 1 {name=l243 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 1250 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1220 0 1 {name=l249 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 180 1250 0 0 {name=l250 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 220 1280 0 1 {name=l251 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1250 0 1 {name=l252 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1100 0 0 {name=MSHOLD W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1070 0 1 {name=l245 sig_type=std_logic lab=amp}
-C {devices/lab_pin.sym} 380 1100 0 0 {name=l246 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 420 1130 0 1 {name=l247 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 420 1100 0 1 {name=l248 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1070 0 1 {name=l253 sig_type=std_logic lab=amp}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l254 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=l255 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 420 1100 0 1 {name=l256 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1100 0 0 {name=MCLAMP W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1070 0 1 {name=l257 sig_type=std_logic lab=amp}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l258 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 620 1130 0 1 {name=l259 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 1100 0 1 {name=l260 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1250 0 0 {name=MCLW W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1220 0 1 {name=l261 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 380 1250 0 0 {name=l262 sig_type=std_logic lab=wr_mem}
+C {devices/lab_pin.sym} 420 1280 0 1 {name=l263 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1250 0 1 {name=l264 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1250 0 0 {name=MCLE W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1220 0 1 {name=l265 sig_type=std_logic lab=clamp}
+C {devices/lab_pin.sym} 580 1250 0 0 {name=l266 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 620 1280 0 1 {name=l267 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 1250 0 1 {name=l268 sig_type=std_logic lab=VSS}
 T {OTA} -60 -80 0 0 0.4 0.4 {}
 T {M1, M2} 380 20 0 0 0.4 0.4 {}
 T {Cmem switch and dummy} 760 20 0 0 0.4 0.4 {}
@@ -352,6 +377,6 @@ T {input swap} -40 230 0 0 0.4 0.4 {}
 T {M2 gate switches} 960 230 0 0 0.4 0.4 {}
 T {WR controls: Cmem switch first, DAC switch after the delay} -40 620 0 0 0.4 0.4 {}
 T {EN controls} 1160 620 0 0 0.4 0.4 {}
-T {Hold clamp of amp to VIN} -40 1020 0 0 0.4 0.4 {}
+T {Hold clamp of amp} -40 1020 0 0 0.4 0.4 {}
 T {Cmem} 1580 20 0 0 0.4 0.4 {}
 T {Generated by python -m stimlayout.driver_schematic from sizing/sizes.toml. Edit the generator, not this file.} -600 -480 0 0 0.3 0.3 {}
