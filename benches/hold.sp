@@ -80,6 +80,13 @@ xhigh_long        vdd 0 iin_high_long vin ibias_high_long wr en_long out_high_lo
 * Analysis
 * ----------------------------------------------------------------------------
 
+* Before the first write the stored nets float, so they start from 0 V
+* rather than from whatever the operating point search leaves on them.
+.ic v(xlow_short.gate)=0  v(xlow_short.mem)=0  v(xlow_short.cact)=0
+.ic v(xlow_long.gate)=0   v(xlow_long.mem)=0   v(xlow_long.cact)=0
+.ic v(xhigh_short.gate)=0 v(xhigh_short.mem)=0 v(xhigh_short.cact)=0
+.ic v(xhigh_long.gate)=0  v(xhigh_long.mem)=0  v(xhigh_long.cact)=0
+
 * The step is capped at 2 us, so the long flat phases take few points.
 .tran 100n {t_stop} 0 2u
 

@@ -138,7 +138,7 @@ def test_input_swap(netlist):
     # switch nodes as an unordered pair, with the control net
     pairs = {(frozenset([nodes[0], nodes[2]]), nodes[1]) for model, nodes, _ in elements(netlist).values()
              if model == KIT + "nfet_g5v0d10v5"}
-    setup, active = "en_b", "en_a"
+    setup, active = "wr_mem", "wr_act"
     assert (frozenset(["vd", "inp"]), setup) in pairs
     assert (frozenset(["VIN", "inn"]), setup) in pairs
     assert (frozenset(["VIN", "inp"]), active) in pairs
@@ -147,29 +147,48 @@ def test_input_swap(netlist):
 
 
 def test_hold_clamp_is_a_nor_of_wr_mem_and_en(netlist):
-    # amp is clamped to VIN only while the Cmem switch gate and EN are both
-    # low, so the clamp never fights the OTA in setup or in the active phase.
+    # amp is clamped only while the Cmem switch gate and EN are both low, so
+    # the clamp never fights the OTA in setup or in the active phase.
     found = elements(netlist)
-    model, nodes, parameters = found["XMSHOLD"]
+    model, nodes, _ = found["XMSHOLD"]
     assert model == KIT + "nfet_g5v0d10v5"
-    assert sorted([nodes[0], nodes[2]]) == ["VIN", "amp"]
-    clamp = nodes[1]
+    assert sorted([nodes[0], nodes[2]]) == ["amp", "clamp"]
+    hold = nodes[1]
 
-    def drivers(kind):
+    def touching(kind, net):
         return {name: value[1] for name, value in found.items()
-                if value[0] == KIT + kind and clamp in (value[1][0], value[1][2])}
+                if value[0] == KIT + kind and net in (value[1][0], value[1][2])}
 
-    pull_down = drivers("nfet_g5v0d10v5")
-    pull_down.pop("XMSHOLD", None)
+    pull_down = touching("nfet_g5v0d10v5", hold)
     assert sorted(nodes[1] for nodes in pull_down.values()) == ["EN", "wr_mem"]
-    assert all({nodes[0], nodes[2]} == {clamp, "VSS"} for nodes in pull_down.values())
+    assert all({nodes[0], nodes[2]} == {hold, "VSS"} for nodes in pull_down.values())
 
     # two PMOS in series from VDD, one gated by each input
-    (lower,) = drivers("pfet_g5v0d10v5").values()
-    middle = lower[2] if lower[0] == clamp else lower[0]
+    (lower,) = touching("pfet_g5v0d10v5", hold).values()
+    middle = lower[2] if lower[0] == hold else lower[0]
     (upper,) = [nodes for model, nodes, _ in found.values()
                 if model == KIT + "pfet_g5v0d10v5" and {nodes[0], nodes[2]} == {middle, "VDD"}]
     assert sorted([upper[1], lower[1]]) == ["EN", "wr_mem"]
+
+
+def test_clamp_is_a_diode_only_in_the_hold(netlist):
+    found = elements(netlist)
+    model, nodes, parameters = found["XMCLAMP"]
+    assert model == KIT + "nfet_g5v0d10v5"
+    assert nodes[:3] == ["amp", "clamp", "VSS"]
+
+    # its gate is pulled to VSS by WR (through wr_mem) or EN, never left floating
+    pull_down = {name: nodes for name, (model, nodes, _) in found.items()
+                 if model == KIT + "nfet_g5v0d10v5" and name != "XMSHOLD" and "clamp" in (nodes[0], nodes[2])}
+    assert sorted(nodes[1] for nodes in pull_down.values()) == ["EN", "wr_mem"]
+    assert all({nodes[0], nodes[2]} == {"clamp", "VSS"} for nodes in pull_down.values())
+
+
+def test_active_polarity_is_the_inverse_of_wr_mem(netlist):
+    found = elements(netlist)
+    inverter = {model: nodes for model, nodes, _ in found.values() if nodes[0] == "wr_act"}
+    assert inverter[KIT + "nfet_g5v0d10v5"][1:3] == ["wr_mem", "VSS"]
+    assert inverter[KIT + "pfet_g5v0d10v5"][1:3] == ["wr_mem", "VDD"]
 
 
 # ----------------------------------------------------------------------------
