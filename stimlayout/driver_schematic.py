@@ -228,7 +228,7 @@ def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="lead", lead
     sheet.mos("MHN1", 200, 1100, "hold", "wr_mem", "VSS", 0.42, 0.5)
     sheet.mos("MHN2", 200, 1250, "hold", "EN", "VSS", 0.42, 0.5)
     sheet.mos("MSHOLD", 400, 1100, "amp", "hold", "clamp", 0.84, 0.5)
-    sheet.mos("MCLAMP", 600, 1100, "amp", "clamp", "VSS", 0.42, 4)
+    sheet.mos("MCLAMP", 600, 1100, "amp", "clamp", "VSS", 4, 0.5)
 
     # Outside the hold the clamp gate is pulled to VSS rather than left
     # floating, which would upset the DC operating point at gmin 1e-15.

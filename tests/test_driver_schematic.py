@@ -251,6 +251,75 @@ def test_cmem_switch_opens_before_the_dac_switch(netlist, tmp_path, process, vdd
         assert iin_off - mem_off > 2e-9, tag
 
 
+# ----------------------------------------------------------------------------
+# Start of the active phase after a long hold
+# ----------------------------------------------------------------------------
+
+EDGE = """driver EN edge after a hold
+.lib "{models}" {process}
+.include "{netlist}"
+.temp {temp}
+.option gmin=1e-15 reltol=1e-5
+vsupply  vdd  0    {vdd}
+vref     vin  0    0.3
+vwr      wr   0    pwl(0 0 1u 0 1.002u {vdd} 21.002u {vdd} 21.004u 0)
+ven      en   0    pwl(0 0 {enable} 0 {enable_high} {vdd})
+{instances}
+.tran 10n {stop} 0 100n
+.control
+set num_threads = 1
+run
+{measures}
+.endc
+.end
+"""
+
+EDGE_INSTANCE = """ibias_{tag}  vdd  ibias_{tag}  100n
+idac_{tag}   0    iin_{tag}    pwl(0 0 1u 0 1.002u {current} 21.002u {current} 21.004u 0)
+cline_{tag}  iin_{tag}  0      0.5p
+vload_{tag}  vdd  load_{tag}   0
+rload_{tag}  load_{tag}  out_{tag}  10k
+x{tag}  vdd 0 iin_{tag} vin ibias_{tag} wr en out_{tag}  driver
+.ic v(x{tag}.gate)=0 v(x{tag}.mem)=0 v(x{tag}.cact)=0
+"""
+
+EDGE_MEASURES = """meas tran final_{tag} find i(vload_{tag}) at={stop}
+meas tran peak_{tag} max i(vload_{tag}) from={enable} to={stop}
+let error_{tag} = abs(i(vload_{tag}) / final_{tag} - 1)
+meas tran settled_{tag} when error_{tag} = 0.01 cross=last from={enable}
+let overshoot_{tag} = (peak_{tag} / final_{tag} - 1) * 100
+let settle_{tag} = (settled_{tag} - {enable}) * 1e6
+echo "overshoot_{tag}_pct = $&overshoot_{tag}"
+echo "settle_{tag}_us = $&settle_{tag}"
+"""
+
+HOLD_US = 50
+READ_US = 5
+OVERSHOOT_PCT = 5
+
+
+@pytest.mark.parametrize("process, vdd, temp", [("tt", 3.3, 27), ("ss", 3.135, 85), ("ff", 3.465, -40)],
+                         ids=["tt", "ss_hot", "ff_cold"])
+def test_active_phase_starts_cleanly_after_a_hold(netlist, tmp_path, process, vdd, temp):
+    # After the hold amp rests on the clamp, so EN must neither kick M2 on
+    # hard nor leave it slewing past the 5 us at which the rows read Iout.
+    enable = (21.004 + HOLD_US) * 1e-6
+    stop = enable + 30e-6
+    currents = {"i10": 10e-6, "i250": 250e-6}
+    instances = "".join(EDGE_INSTANCE.format(tag=tag, current=current) for tag, current in currents.items())
+    measures = "".join(EDGE_MEASURES.format(tag=tag, enable=enable, stop=stop) for tag in currents)
+    deck = EDGE.format(models=spice.kit_models(), process=process, netlist=netlist, temp=temp, vdd=vdd,
+                       enable=enable, enable_high=enable + 2e-9, stop=stop, instances=instances, measures=measures)
+    names = [f"{figure}_{tag}_{unit}" for tag in currents for figure, unit in (("overshoot", "pct"), ("settle", "us"))]
+    found = spice.run(deck, tmp_path, names, "edge.sp")
+
+    for tag in currents:
+        overshoot, settle = found[f"overshoot_{tag}_pct"][0], found[f"settle_{tag}_us"][0]
+        print(f"{process} {tag}: overshoot {overshoot:.2f} %, within 1 % of the final current from {settle:.2f} us after EN")
+        assert overshoot < OVERSHOOT_PCT, tag
+        assert 0 < settle < READ_US, tag
+
+
 def test_schematic_is_drawn_from_the_sizes_file():
     assert driver_schematic.SCHEMATIC.read_text() == driver_schematic.schematic_text()
 
