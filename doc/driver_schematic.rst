@@ -7,7 +7,9 @@ erdstimlayout current driver schematic
 
 The driver is a current copier that shares one OTA between two loops. In the setup phase (WR high) the DAC current on IIN flows into the drain of M1 (net ``vd``), and the OTA drives M1's gate (net ``gate``) through the Cmem switch until ``vd`` equals VIN. The gate voltage is then held on Cmem. In the active phase (EN high) the OTA drives the gate of M2 (net ``casc``), so that M2 holds ``vd`` at VIN as a regulated cascode while M1 sinks the stored current from OUT. With WR and EN both low the value is held and M2 is off.
 
-M1 inverts from gate to ``vd`` while M2 follows, so the OTA inputs are swapped between the phases. While EN is low, ``vd`` drives the non-inverting input (``inp``) and VIN the inverting one (``inn``). While EN is high the two are exchanged. The swap is driven from EN alone, so the OTA inputs are never left open in the hold phase.
+M1 inverts from gate to ``vd`` while M2 follows, so the OTA inputs are swapped between the phases. While the Cmem switch is closed (net ``wr_mem`` high), ``vd`` drives the non-inverting input (``inp``) and VIN the inverting one (``inn``). Otherwise the two are exchanged, so the OTA has its active polarity in the hold phase too. The swap follows ``wr_mem`` and its inverse ``wr_act``, so the OTA inputs are never left open.
+
+In the hold phase M1 pulls ``vd`` to VSS, and the OTA pulls ``amp`` up. A hold clamp catches ``amp`` at the gate voltage of MCLAMP, 0.67 V at ss_hot to 0.74 V at ff_cold, which keeps the NMOS Cmem switch reverse-biased from M1's gate and leaves ``amp`` near the subthreshold edge of M2 for the next EN, where it shares its charge with ``casc``. The clamp is closed by a NOR of ``wr_mem`` and EN, so it closes only after the Cmem switch has opened and opens as EN rises. Without it the OTA kept its setup polarity through the hold, ``amp`` sat at VSS, and the Cmem switch leaked from the gate in subthreshold (6.4 % lost in 1 ms at ss_hot and 10 uA). A clamp to VIN kept the value but left the OTA slewing ``amp`` up for more than 5 us at 250 uA, and a narrow clamp device (0.42/4 um) left ``amp`` high enough for M2 to pass a spike of 45 to 77 uA for about 5 ns at EN with 10 uA stored (section 6.6).
 
 Cc is a Miller capacitor from ``vd`` to the OTA output (net ``amp``), placed ahead of the phase switches. In setup it splits the poles of M1's gate and ``vd``. In the active phase it lies across M2's gate and source. Cmem sits on its own net ``mem``, which a lead resistor of 588 kOhm joins to M1's gate. The resistor adds a zero to the setup loop, and it keeps Cmem from following a fall of ``vd`` that Cc couples onto ``amp`` and ``gate`` in the last nanoseconds of a write, when the DAC may already have stopped (section 6.4). A capacitor of 0.5 pF is switched onto ``amp`` in the active phase only, which holds the active loop's margin. The choice among the variants that were tried is given in section 6.5.
 
@@ -58,11 +60,31 @@ The devices outside the OTA are listed below.
    * - MSSP, MSSN
      - nfet_g5v0d10v5
      - 0.84/0.5
-     - input swap while EN is low: ``vd`` to ``inp``, VIN to ``inn``
+     - input swap while ``wr_mem`` is high: ``vd`` to ``inp``, VIN to ``inn``
    * - MSAP, MSAN
      - nfet_g5v0d10v5
      - 0.84/0.5
-     - input swap while EN is high: VIN to ``inp``, ``vd`` to ``inn``
+     - input swap while ``wr_mem`` is low: VIN to ``inp``, ``vd`` to ``inn``
+   * - MS1P, MS1N
+     - pfet and nfet_g5v0d10v5
+     - 0.84/0.5, 0.42/0.5
+     - inverter from ``wr_mem`` to ``wr_act``
+   * - MHP1, MHP2, MHN1, MHN2
+     - pfet and nfet_g5v0d10v5
+     - 1.68/0.5, 0.42/0.5
+     - NOR of ``wr_mem`` and EN, net ``hold``
+   * - MSHOLD
+     - nfet_g5v0d10v5
+     - 0.84/0.5
+     - closes the clamp in the hold phase, ``amp`` to ``clamp``
+   * - MCLAMP
+     - nfet_g5v0d10v5
+     - 4/0.5
+     - hold clamp, ``amp`` to VSS, a diode while MSHOLD is closed
+   * - MCLW, MCLE
+     - nfet_g5v0d10v5
+     - 0.42/0.5
+     - hold ``clamp`` at VSS while ``wr_mem`` or EN is high
    * - MSACN, MSACP
      - nfet and pfet_g5v0d10v5
      - 0.84/0.5, 1.68/0.5
@@ -151,11 +173,15 @@ The state of each switch in the three phases is given below.
    * - ``vd`` to ``inp``, VIN to ``inn``
      - closed
      - open
-     - closed
+     - open
    * - VIN to ``inp``, ``vd`` to ``inn``
      - open
      - closed
+     - closed
+   * - hold clamp (MSHOLD)
      - open
+     - open
+     - closed
    * - ``amp`` to ``casc``
      - open
      - closed
@@ -171,7 +197,7 @@ The state of each switch in the three phases is given below.
 
 At the end of a write the Cmem switch opens first, the dummy turns on after it, and the DAC switch opens after a delay, so that the DAC current keeps flowing into ``vd`` until Cmem is isolated. WR is sensed by an inverter with a high threshold (MW1, PMOS 8/0.5 against NMOS 0.42/2), followed by a strong pull-down (MW2) on the Cmem switch gate, so the Cmem switch opens while WR is still high in its fall. The DAC switch gate follows through two long-channel inverters (MD1, MD2, L of 4 um) loaded by the MOS capacitors MDC1 and MDC2.
 
-The order is given below, in ns after WR starts to fall, for WR falling in 1 ns and in 20 ns. It was printed by ``python -m pytest -s tests/test_driver_schematic.py -k opens_before`` on the tree of commit a1cf097, which asserts the order at each corner.
+The order is given below, in ns after WR starts to fall, for WR falling in 1 ns and in 20 ns. It was printed by ``python -m pytest -s tests/test_driver_schematic.py -k opens_before`` on the tree of commit ac6c20e, which asserts the order at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -184,34 +210,34 @@ The order is given below, in ns after WR starts to fall, for WR falling in 1 ns 
      - DAC switch off
    * - tt
      - 1 ns
-     - 0.59
-     - 0.63
-     - 7.65
+     - 0.61
+     - 0.66
+     - 7.66
    * - ss_hot
      - 1 ns
-     - 0.63
-     - 0.68
-     - 10.83
+     - 0.66
+     - 0.72
+     - 10.85
    * - ff_cold
      - 1 ns
-     - 0.55
-     - 0.59
+     - 0.57
+     - 0.61
      - 5.18
    * - tt
      - 20 ns
-     - 7.52
      - 7.59
-     - 15.09
+     - 7.67
+     - 15.13
    * - ss_hot
      - 20 ns
-     - 7.66
      - 7.74
-     - 18.36
+     - 7.83
+     - 18.43
    * - ff_cold
      - 20 ns
-     - 7.47
      - 7.53
-     - 12.59
+     - 7.60
+     - 12.61
 
 Each switch is taken to switch where its gate crosses VDD/2.
 
