@@ -116,3 +116,39 @@ The state of both cases is given below.
      - ring check
      - fixed
      - none. The planted fault ring_unstrapped of signoff/primitives.toml covers it.
+
+4. Review of the lead-resistor schematic
+========================================
+
+The move from Miller-only compensation to a lead resistor between M1's gate and a separate Cmem net, with a capacitor switched onto the OTA output in the active phase, changed the architecture, so the schematic was reviewed once more by working concrete cases through it and its benches. The cases were run again on the schematic netlist at ss_hot with reltol 1e-5 and one thread. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In the hold phase (WR and EN low) M1 pulls ``vd`` to VSS, and the OTA, still in its setup polarity, drives ``amp`` to VSS. The NMOS Cmem switch then has 0 V on its gate and on its ``amp`` side and M1's gate (about 0.74 V at 10 uA) on the other, so it leaks in subthreshold. With 10 uA written at ss_hot, 1 ms of hold before EN left 9.355 uA 5 us after EN against 10.000 uA after 200 ns, a loss of 6.4 %. The drift row watches the active phase only, so nothing caught it.
+     - major
+     - The OTA inputs follow ``wr_mem``, so the OTA has its active polarity outside a write and pulls ``amp`` up, and a hold clamp (MCLAMP, 4/0.5 um, made a diode by MSHOLD while WR and EN are low) catches ``amp`` at 0.67 to 0.74 V. The Cmem switch stays off with its gate 0.67 V or more under both of its terminals. A clamp to VIN kept the value too, but the OTA then needed more than 5 us to slew ``amp`` up at 250 uA, and a narrow clamp device let M2 pass a 45 to 77 uA spike at EN.
+     - The project's row hold_drift (at most 1 %), met on the schematic at every corner, and ``test_active_phase_starts_cleanly_after_a_hold`` of tests/test_driver_schematic.py for the EN edge. Pending ``driver:spec:hold_drift`` until the extracted driver is run.
+   * - S2
+     - The active-phase drift at ss_hot and 10 uA read -1.55 % over 1 ms in a deck that left ngspice's gmin at 1e-12 S. That gmin puts about 0.74 pA across every junction at 0.74 V, which is what the deck measured. With gmin at 1e-15 the same deck gave -0.18 %.
+     - measurement
+     - None in the circuit. The hold bench (benches/hold.sp) sets gmin to 1e-15 and reltol to 1e-5, and its stored nets start from 0 V.
+     - tests/test_hold_bench.py holds the deck to its options. Pending ``driver:spec:drift`` until the extracted driver is run.
+   * - S3
+     - With the DAC stopping 10 ns before WR starts to fall, the stored current falls by 4 to 9 %, because Cc kicks M1's gate while the Cmem switch is still closed and the lead resistor shares that charge with Cmem once the switch opens (-7.04 % at tt with a 20 ns WR fall).
+     - major
+     - None yet. The row is kept as it is, and the IIN timing that a channel needs (the DAC current on until the Cmem switch is open) is stated in the driver's datasheet. The analysis and the attempts at the circuit are still to be made.
+     - The project's row gain_error_dac_skew, pending as ``driver:spec:gain_error_dac_skew/schematic``.
+   * - S4
+     - The planted quarter-Cmem case. With 5 of the 20 Cmem units at ss_hot, 1 ms of active phase gave -0.69 % at 10 uA and +0.08 % at 250 uA on the schematic, inside the 1 % drift row, because the leakage on the stored net (about 0.3 pA) is half the budget that the first review assumed.
+     - fault coverage
+     - None in the circuit, because a design is never made weaker so that a fault gets caught. The case is run once on the extracted driver before it is entered, and listed as not caught if the row still holds there.
+     - Pending ``faults:driver:cmem_quarter``.
+
