@@ -12,6 +12,10 @@ driver hold and drift
 * default gmin of 1e-12 S would put more current on the stored node than its
 * junctions leak, so gmin and reltol are set here and a test holds the deck
 * to them.
+*
+* A driver that reads under half its written current at the first read
+* stops the run with an error. Its three reads could all be near zero, and
+* their ratios would then show no drift at all.
 
 .option gmin=1e-15 reltol=1e-5
 
@@ -93,6 +97,8 @@ xhigh_long        vdd 0 iin_high_long vin ibias_high_long wr en_long out_high_lo
 .csparam t_read_short  = {t_en_short + t_read}
 .csparam t_drift_short = {t_en_short + t_read + t_drive}
 .csparam t_read_long  = {t_en_long + t_read}
+.csparam i_low  = {iin_low}
+.csparam i_high = {iin_high}
 
 .control
 set num_threads = 1
@@ -100,6 +106,10 @@ run
 meas tran first_low find i(vload_low_short) at=$&t_read_short
 meas tran last_low find i(vload_low_short) at=$&t_drift_short
 meas tran held_low find i(vload_low_long) at=$&t_read_long
+if abs(first_low) < i_low / 2
+  echo "hold: 10 uA reads $&first_low A 5 us after EN, too little to judge a drift"
+  quit 1
+end
 let iout_low = first_low * 1e6
 let drift_low = (last_low / first_low - 1) * 100
 let hold_low = (held_low / first_low - 1) * 100
@@ -114,6 +124,10 @@ echo "hold_drift_pct = $&hold_abs_low"
 meas tran first_high find i(vload_high_short) at=$&t_read_short
 meas tran last_high find i(vload_high_short) at=$&t_drift_short
 meas tran held_high find i(vload_high_long) at=$&t_read_long
+if abs(first_high) < i_high / 2
+  echo "hold: 250 uA reads $&first_high A 5 us after EN, too little to judge a drift"
+  quit 1
+end
 let iout_high = first_high * 1e6
 let drift_high = (last_high / first_high - 1) * 100
 let hold_high = (held_high / first_high - 1) * 100

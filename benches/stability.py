@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -12,63 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from stimlayout import driver_bench, spice
 from stimlayout.analysis import phase_margin, worst
-from stimlayout.driver_bench import (CELL, DRAIN, GATE, OTA, OTA_OUT, BenchError, instance_nodes, kit_terminals,
-                                     logical_lines, read_ac)
+from stimlayout.driver_bench import PROBE, PROBE_PORTS, BenchError, loop_gain, probe_netlist, read_ac
 
 CURRENTS = {"10ua": 10e-6, "250ua": 250e-6}
-EXPOSED  = ("probe_o", "probe_r", GATE, DRAIN)
 
 ProbeError = BenchError
-
-
-# ----------------------------------------------------------------------------
-# Netlist with the loop broken
-# ----------------------------------------------------------------------------
-
-def probe_netlist(text, cell=CELL, ota=OTA, net=OTA_OUT, exposed=(GATE, DRAIN)):
-    """The netlist with net split at the OTA output into probe_o (OTA side) and net,
-    and with probe_o, net and the exposed nets added to the ports of cell."""
-    lines = logical_lines(text)
-    start, end = driver_bench.subckt_span(lines, cell)
-    defined = {line.split()[1].lower() for line in lines if re.match(r"(?i)\s*\.subckt\s+\S", line)}
-    body = lines[start + 1:end]
-    missing = driver_bench.missing_nets(body, (net, *exposed))
-
-    split = 0
-    for index, line in enumerate(body):
-        words = line.split()
-        if not words or words[0][0] in "*.":
-            continue
-        nodes, model = instance_nodes(words)
-
-        if words[0].lower() == ota.lower() and model.lower() in defined:
-            on_ota = True
-        elif words[0][0] in "xX" and ota.lower() + "_" in " ".join(nodes).lower():
-            count = kit_terminals(model.lower())
-            if count is None:
-                raise ProbeError(f"{words[0]} calls {model}, whose terminals are not known")
-            nodes = words[1:1 + count]
-            on_ota = any(node.lower().startswith(ota.lower() + "_") for node in nodes)
-        else:
-            on_ota = False
-        if not on_ota:
-            continue
-
-        places = [position for position, node in enumerate(nodes, start=1) if node.lower() == net.lower()]
-        if len(places) > 1:
-            raise ProbeError(f"{words[0]} meets {net} at more than one terminal")
-        for position in places:
-            words[position] = "probe_o"
-            split += 1
-        body[index] = " ".join(words)
-
-    if missing:
-        raise ProbeError(f"the subcircuit {cell} has no net {', '.join(missing)}")
-    if split == 0:
-        raise ProbeError(f"no terminal of the OTA {ota} lies on {net}")
-
-    header = driver_bench.with_ports(lines[start], ["probe_o", net, *exposed], cell)
-    return "\n".join([*lines[:start], header, *body, *lines[end:]]) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -109,7 +56,7 @@ def setup_deck(paths, vdd, current):
     """Setup phase: the closed loop sets the gate, and nothing is held."""
     return "\n".join([
         f"setup loop at {current * 1e6:g} uA",
-        driver_bench.testbench(paths, vdd, EXPOSED),
+        driver_bench.testbench(paths, vdd, PROBE_PORTS),
         f"vwr      wr     0      {vdd}",
         "ven      en     0      0",
         f"idac     0      iin    {current}",
@@ -120,41 +67,17 @@ def setup_deck(paths, vdd, current):
 
 def write_deck(paths, vdd, current):
     """One write with the probe shorted, for the stored gate voltage."""
-    return driver_bench.write_deck(paths, vdd, current, EXPOSED, ["vprobe   probe_o  probe_r  0"])
+    return driver_bench.probe_write_deck(paths, vdd, current)
 
 
 def active_deck(paths, vdd, current, gate):
     """Active phase with the gate held at its written value through a large inductor."""
-    return "\n".join([
-        f"active loop at {current * 1e6:g} uA",
-        driver_bench.testbench(paths, vdd, EXPOSED),
-        *driver_bench.active_phase(vdd),
-        *driver_bench.gate_hold(gate),
-        PROBE,
-        AC,
-    ])
+    return driver_bench.probe_active_deck(paths, vdd, current, gate, AC)
 
 
 # ----------------------------------------------------------------------------
 # Loop gain
 # ----------------------------------------------------------------------------
-
-def loop_gain(voltage, current):
-    """Return ratio from the two injections (Middlebrook's formula).
-
-    voltage holds v(probe_o) and v(probe_r) with 1 V in series, current holds
-    i(vprobe) with 1 A pushed into probe_o. The result is positive at low
-    frequency for negative feedback.
-    """
-    gains = []
-    for v_ota, v_load, i_load in zip(voltage["v(probe_o)"], voltage["v(probe_r)"], current["i(vprobe)"]):
-        if v_load == 0 or i_load == 0:
-            raise ProbeError("a probe reading is exactly zero, so the loop is open")
-        tv = -v_ota / v_load
-        ti = (1 - i_load) / i_load
-        gains.append((tv * ti - 1) / (2 + tv + ti))
-    return gains
-
 
 def closed_loop_gain(closed):
     """Loop gain implied by the closed-loop transfer A from VIN to VD, A / (1 - A)."""

@@ -185,6 +185,99 @@ def write_deck(paths, vdd, current, extra_ports, added=()):
 
 
 # ----------------------------------------------------------------------------
+# Loop-gain probe
+# ----------------------------------------------------------------------------
+
+# probe_o is the OTA side of the broken net and probe_r the load side
+PROBE_PORTS = ("probe_o", "probe_r", GATE, DRAIN)
+
+PROBE = """\
+vprobe   probe_o  probe_r  dc 0 ac 1
+iprobe   0        probe_o  dc 0 ac 0
+"""
+
+
+def probe_netlist(text, cell=CELL, ota=OTA, net=OTA_OUT, exposed=(GATE, DRAIN)):
+    """The netlist with net split at the OTA output into probe_o (OTA side) and net,
+    and with probe_o, net and the exposed nets added to the ports of cell."""
+    lines = logical_lines(text)
+    start, end = subckt_span(lines, cell)
+    defined = {line.split()[1].lower() for line in lines if re.match(r"(?i)\s*\.subckt\s+\S", line)}
+    body = lines[start + 1:end]
+    missing = missing_nets(body, (net, *exposed))
+
+    split = 0
+    for index, line in enumerate(body):
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        nodes, model = instance_nodes(words)
+
+        if words[0].lower() == ota.lower() and model.lower() in defined:
+            on_ota = True
+        elif words[0][0] in "xX" and ota.lower() + "_" in " ".join(nodes).lower():
+            count = kit_terminals(model.lower())
+            if count is None:
+                raise BenchError(f"{words[0]} calls {model}, whose terminals are not known")
+            nodes = words[1:1 + count]
+            on_ota = any(node.lower().startswith(ota.lower() + "_") for node in nodes)
+        else:
+            on_ota = False
+        if not on_ota:
+            continue
+
+        places = [position for position, node in enumerate(nodes, start=1) if node.lower() == net.lower()]
+        if len(places) > 1:
+            raise BenchError(f"{words[0]} meets {net} at more than one terminal")
+        for position in places:
+            words[position] = "probe_o"
+            split += 1
+        body[index] = " ".join(words)
+
+    if missing:
+        raise BenchError(f"the subcircuit {cell} has no net {', '.join(missing)}")
+    if split == 0:
+        raise BenchError(f"no terminal of the OTA {ota} lies on {net}")
+
+    header = with_ports(lines[start], ["probe_o", net, *exposed], cell)
+    return "\n".join([*lines[:start], header, *body, *lines[end:]]) + "\n"
+
+
+def probe_write_deck(paths, vdd, current):
+    """One write on the probed netlist with the probe shorted, for the stored gate voltage."""
+    return write_deck(paths, vdd, current, PROBE_PORTS, ["vprobe   probe_o  probe_r  0"])
+
+
+def probe_active_deck(paths, vdd, current, gate, control):
+    """Active phase on the probed netlist with the gate held at its written value, and a control block."""
+    return "\n".join([
+        f"active loop at {current * 1e6:g} uA",
+        testbench(paths, vdd, PROBE_PORTS),
+        *active_phase(vdd),
+        *gate_hold(gate),
+        PROBE,
+        control,
+    ])
+
+
+def loop_gain(voltage, current):
+    """Loop gain at each frequency from the two injections (Middlebrook's formula).
+
+    voltage holds v(probe_o) and v(probe_r) with 1 V in series, current holds
+    i(vprobe) with 1 A pushed into probe_o. The result is positive at low
+    frequency for negative feedback.
+    """
+    gains = []
+    for v_ota, v_load, i_load in zip(voltage["v(probe_o)"], voltage["v(probe_r)"], current["i(vprobe)"]):
+        if v_load == 0 or i_load == 0:
+            raise BenchError("a probe reading is exactly zero, so the loop is open")
+        tv = -v_ota / v_load
+        ti = (1 - i_load) / i_load
+        gains.append((tv * ti - 1) / (2 + tv + ti))
+    return gains
+
+
+# ----------------------------------------------------------------------------
 # Result files
 # ----------------------------------------------------------------------------
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from stimlayout import rout_study, spice
+from stimlayout import devices, driver_bench, driver_schematic, rout_study, sizing, spice
 from stimlayout.spice import SpiceError
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -50,6 +50,19 @@ def recorded_copy(path, folder):
     return copy
 
 
+def driver_netlist(folder):
+    """The driver schematic netlisted by xschem, the OTA below it."""
+    return sizing.netlist(driver_schematic.SCHEMATIC, folder)
+
+
+def corner_header(folder, name):
+    """Models of one corner of the driver, laid out as signoff lays them out."""
+    header = Path(folder) / f"header_{name}.spice"
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text(rout_study.header_text(devices.corner(name)))
+    return header
+
+
 def ideal_copy(folder, coupling=0.0, **parameters):
     """The ideal stand-in driver with its parameters overridden and its nets exposed."""
     overrides = "".join(f".param {name} = {value}\n" for name, value in parameters.items())
@@ -59,6 +72,32 @@ def ideal_copy(folder, coupling=0.0, **parameters):
     header = folder / "header.spice"
     header.write_text("* no models\n")
     return {"header": header, "netlist": copy}
+
+
+# ----------------------------------------------------------------------------
+# Ideal loop
+# ----------------------------------------------------------------------------
+
+TWO_POLE = """two-pole loop with the loop-gain probe of the driver benches
+vref     vin      0        dc 0 ac 0
+e1       n1       0        vin  vd  {gain1}
+r1       n1       pole1    1k
+c1       pole1    0        {c1}
+e2       n2       0        pole1 0  {gain2}
+ro       n2       probe_o  {ro}
+rl       probe_r  vd       1m
+rload    vd       0        {rl}
+c2       vd       0        {c2}
+"""
+
+
+def two_pole_deck(control, **values):
+    """The ideal two-pole loop, broken by the probe of the driver benches, with a bench's control block.
+
+    Its DC loop gain is gain1 gain2 rl / (rl + ro), and its poles lie at the RC
+    of 1 kOhm with c1 and at the RC of ro || rl with c2.
+    """
+    return "\n".join([TWO_POLE.format(**values), driver_bench.PROBE, control])
 
 
 # ----------------------------------------------------------------------------

@@ -7,8 +7,8 @@ import math
 
 import pytest
 
-from benchutil import CASES, load_bench, printed
-from stimlayout import spice
+from benchutil import CASES, load_bench, printed, two_pole_deck
+from stimlayout import driver_bench, spice
 from stimlayout.analysis import AnalysisError
 
 stability = load_bench("stability")
@@ -19,7 +19,7 @@ def subckt_line(text, cell="driver"):
 
 
 def instance(text, name):
-    lines = stability.logical_lines(text)
+    lines = driver_bench.logical_lines(text)
     return next(line for line in lines if line.split() and line.split()[0] == name)
 
 
@@ -89,23 +89,9 @@ def test_open_probe_is_an_error():
         stability.loop_gain({"v(probe_o)": [1.0], "v(probe_r)": [0.0]}, {"i(vprobe)": [0.5]})
 
 
-TWO_POLE = """two-pole loop with the probe of the stability bench
-vref     vin      0        dc 0 ac 0
-e1       n1       0        vin  vd  {gain1}
-r1       n1       pole1    1k
-c1       pole1    0        {c1}
-e2       n2       0        pole1 0  {gain2}
-ro       n2       probe_o  {ro}
-rl       probe_r  vd       1m
-rload    vd       0        {rl}
-c2       vd       0        {c2}
-"""
-
-
 def test_two_pole_loop_against_closed_form(tmp_path):
     gain1, gain2, ro, rl, c1, c2 = 100.0, 20.0, 1e3, 3e3, 1.59155e-9, 1.0e-12
-    deck = "\n".join([TWO_POLE.format(gain1=gain1, gain2=gain2, ro=ro, rl=rl, c1=c1, c2=c2),
-                      stability.PROBE, stability.AC])
+    deck = two_pole_deck(stability.AC, gain1=gain1, gain2=gain2, ro=ro, rl=rl, c1=c1, c2=c2)
     spice.run(deck, tmp_path, ("done",), "loop.sp")
     result = stability.figures(tmp_path)
 
