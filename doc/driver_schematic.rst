@@ -239,6 +239,12 @@ Each testbench feeds the DAC from a testbench current source that is gated by WR
    * - rout
      - rout_mohm
      - benches/rout.py writes 250 uA, holds ``gate`` at the written value through a 1e15 H inductor and reads the impedance at OUT at 1 Hz, with the 10 kOhm load from VDD in place. The study behind it is the output-resistance study of the driver.
+   * - loopgain
+     - gain_db
+     - benches/loopgain.py breaks ``amp`` with the probe of the stability bench, writes 10 uA and then 250 uA, holds ``gate`` at each written value through a 1e15 H inductor and reads the active loop's gain at 1 Hz from a voltage and a current injection, with VIN at 300 mV and gmin at 1e-15 S. gain_db is printed once for each current, so the row judges the lower.
+   * - hold
+     - drift_pct, hold_drift_pct
+     - benches/hold.sp writes 10 and 250 uA into two drivers each. One enters the active phase 200 ns after WR falls and is read 5 us after EN and again 1 ms later (drift). The other is held for 1 ms before its EN and is read 5 us after EN against the first (hold drift). gmin is 1e-15 S and reltol 1e-5, and each figure is printed for both currents as a magnitude. A first read under half the written current stops the run with an error.
 
 The stability bench also reads the loop gain a second way, from a closed-loop .ac from VIN to ``vd`` as A/(1 - A), and prints the difference from the probe's loop gain at 1 Hz as probe_check_setup_db and probe_check_active_db (section 6.3).
 
@@ -630,7 +636,54 @@ The parts that each variant adds are compared below as the bounding boxes of arr
      - Cmem, setup C and active C (5 pF setup variant)
      - 36611
 
-The lead variant adds about 2200 um2 and two switches to the driver. The output resistance of the chosen variant is given in section 6.1. The hold drift, compliance and pattern rows have no bench yet, so the effect of the resistor on them has not been measured.
+The lead variant adds about 2200 um2 and two switches to the driver. The output resistance of the chosen variant is given in section 6.1. The compliance and pattern rows have no bench yet, and the hold bench was not run on the variants, so the effect of the resistor on those rows has not been measured.
+
+6.6 Loop gain and drift
+-----------------------
+
+The loop gain of the active loop and the drift of the stored current are given below for each current. The figures were made on the tree of commit e3ca74c with signoff 1.6c by
+
+.. code-block:: sh
+
+   signoff sim signoff/driver.toml loopgain --corner C --out build/signoff/sim_loopgain_C
+   signoff sim signoff/driver.toml hold --corner C --out build/signoff/sim_hold_C
+
+for each corner C. Drift is the change of Iout, a negative value being a fall.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Loop gain at 10 uA (dB)
+     - 91.58
+     - 89.19
+     - 93.92
+   * - Loop gain at 250 uA (dB)
+     - 92.85
+     - 90.44
+     - 94.63
+   * - Drift at 10 uA (%)
+     - -0.002
+     - -0.188
+     - -0.031
+   * - Drift at 250 uA (%)
+     - 0.001
+     - 0.032
+     - -0.018
+   * - Hold drift at 10 uA (%)
+     - -0.002
+     - -0.193
+     - -0.031
+   * - Hold drift at 250 uA (%)
+     - 0.001
+     - 0.018
+     - -0.018
+
+The gain row (at least 80 dB), the drift row and the project's hold_drift row (each at most 1 %) are met at every corner. The loop gain at tt and 10 uA (91.6 dB) agrees within 0.2 dB with the OTA's own gain times M2's gain as a source follower into ``vd``. The OTA alone of benches/ota.sp, with its output held at the 1.042 V of ``amp``, gives 94.1 dB, and the operating point gives gm2 / (gm2 + gmbs2 + gds2 + gds1 (1 + gds2 RL)) = 0.763 (-2.4 dB). At ss_hot and 10 uA the held net draws 0.30 pA with ``gate`` on a source at its written value. Over 1 ms that current moves Cmem and M1's gate (2.42 pF at the high capacitor corner) by 126 uV, and gm/Id of M1 (15.7 /V) turns this into -0.197 %, against -0.188 % from the bench. tests/test_loopgain_bench.py and tests/test_hold_bench.py make both comparisons.
 
 7. Open items
 =============
