@@ -134,7 +134,7 @@ The move from Miller-only compensation to a lead resistor between M1's gate and 
    * - S1
      - In the hold phase (WR and EN low) M1 pulls ``vd`` to VSS, and the OTA, still in its setup polarity, drives ``amp`` to VSS. The NMOS Cmem switch then has 0 V on its gate and on its ``amp`` side and M1's gate (about 0.74 V at 10 uA) on the other, so it leaks in subthreshold. With 10 uA written at ss_hot, 1 ms of hold before EN left 9.355 uA 5 us after EN against 10.000 uA after 200 ns, a loss of 6.4 %. The drift row watches the active phase only, so nothing caught it.
      - major
-     - The OTA inputs follow ``wr_mem``, so the OTA has its active polarity outside a write and pulls ``amp`` up, and a hold clamp (MCLAMP, 4/0.5 um, made a diode by MSHOLD while WR and EN are low) catches ``amp`` at 0.67 to 0.74 V. The Cmem switch stays off with its gate 0.67 V or more under both of its terminals. A clamp to VIN kept the value too, but the OTA then needed more than 5 us to slew ``amp`` up at 250 uA, and a narrow clamp device let M2 pass a 45 to 77 uA spike at EN.
+     - The OTA inputs follow ``wr_mem``, so the OTA has its active polarity outside a write and pulls ``amp`` up, and a hold clamp (the diode MCLAMP, 4/0.5 um, behind the switch MSHOLD, closed while WR and EN are low) catches ``amp`` at 0.67 to 0.74 V. The Cmem switch stays off with its gate 0.67 V or more under both of its terminals. A clamp to VIN kept the value too, but the OTA then needed more than 5 us to slew ``amp`` up at 250 uA, and a narrow clamp device let M2 pass a 45 to 77 uA spike at EN.
      - The project's row hold_drift (at most 1 %), met on the schematic at every corner, and ``test_active_phase_starts_cleanly_after_a_hold`` of tests/test_driver_schematic.py for the EN edge. Pending ``driver:spec:hold_drift`` until the extracted driver is run.
    * - S2
      - The active-phase drift at ss_hot and 10 uA read -1.55 % over 1 ms in a deck that left ngspice's gmin at 1e-12 S. That gmin puts about 0.74 pA across every junction at 0.74 V, which is what the deck measured. With gmin at 1e-15 the same deck gave -0.18 %.

@@ -217,20 +217,21 @@ def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="lead", lead
     sheet.inverter("E1", 1200, 700, "EN", "en_b", wn=0.84, wp=1.68)
     sheet.inverter("E2", 1400, 700, "en_b", "en_a", wn=0.84, wp=1.68)
 
-    # Hold clamp. With WR and EN low the OTA pulls amp up, and MCLAMP, made
-    # a diode by MSHOLD, catches it below M2's gate voltage. The Cmem switch
-    # then stays reverse-biased, and the next EN starts near its final value.
-    # Left to the OTA, amp would reach the rail and M2 would overshoot at EN.
-    # The clamp follows wr_mem, so it closes only after the Cmem switch opens.
+    # Hold clamp. With WR and EN low the OTA pulls amp up, and the diode
+    # MCLAMP catches it through MSHOLD below M2's gate voltage. The Cmem
+    # switch then stays reverse-biased, and the next EN starts near its final
+    # value. Left to the OTA, amp would reach the rail and M2 would overshoot
+    # at EN. The clamp follows wr_mem, so it closes only after the Cmem switch
+    # opens. MSHOLD is long, because its leakage loads the OTA output at 85 C.
     sheet.inverter("S1", 1600, 700, "wr_mem", "wr_act")
     sheet.mos("MHP1", 0, 1100, "hold_p", "wr_mem", "VDD", 1.68, 0.5, pmos=True)
     sheet.mos("MHP2", 0, 1250, "hold", "EN", "hold_p", 1.68, 0.5, pmos=True)
     sheet.mos("MHN1", 200, 1100, "hold", "wr_mem", "VSS", 0.42, 0.5)
     sheet.mos("MHN2", 200, 1250, "hold", "EN", "VSS", 0.42, 0.5)
-    sheet.mos("MSHOLD", 400, 1100, "amp", "hold", "clamp", 0.84, 0.5)
-    sheet.mos("MCLAMP", 600, 1100, "amp", "clamp", "VSS", 4, 0.5)
+    sheet.mos("MSHOLD", 400, 1100, "amp", "hold", "clamp", 0.84, 2)
+    sheet.mos("MCLAMP", 600, 1100, "clamp", "clamp", "VSS", 4, 0.5)
 
-    # Outside the hold the clamp gate is pulled to VSS rather than left
+    # Outside the hold the clamp node is pulled to VSS rather than left
     # floating, which would upset the DC operating point at gmin 1e-15.
     sheet.mos("MCLW", 400, 1250, "clamp", "wr_mem", "VSS", 0.42, 0.5)
     sheet.mos("MCLE", 600, 1250, "clamp", "EN", "VSS", 0.42, 0.5)

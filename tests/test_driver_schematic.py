@@ -175,11 +175,15 @@ def test_clamp_is_a_diode_only_in_the_hold(netlist):
     found = elements(netlist)
     model, nodes, parameters = found["XMCLAMP"]
     assert model == KIT + "nfet_g5v0d10v5"
-    assert nodes[:3] == ["amp", "clamp", "VSS"]
+    assert nodes[:3] == ["clamp", "clamp", "VSS"]
 
-    # its gate is pulled to VSS by WR (through wr_mem) or EN, never left floating
+    # The clamp node is pulled to VSS by WR (through wr_mem) or EN, never left
+    # floating, and MSHOLD alone joins it to amp.
+    assert [name for name, (_, nodes, _) in found.items() if "amp" in nodes[:3:2] and "clamp" in nodes[:3:2]] == \
+        ["XMSHOLD"]
     pull_down = {name: nodes for name, (model, nodes, _) in found.items()
-                 if model == KIT + "nfet_g5v0d10v5" and name != "XMSHOLD" and "clamp" in (nodes[0], nodes[2])}
+                 if model == KIT + "nfet_g5v0d10v5" and name not in ("XMSHOLD", "XMCLAMP")
+                 and "clamp" in (nodes[0], nodes[2])}
     assert sorted(nodes[1] for nodes in pull_down.values()) == ["EN", "wr_mem"]
     assert all({nodes[0], nodes[2]} == {"clamp", "VSS"} for nodes in pull_down.values())
 

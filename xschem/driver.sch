@@ -349,13 +349,13 @@ C {devices/lab_pin.sym} 220 1220 0 1 {name=l249 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 180 1250 0 0 {name=l250 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 220 1280 0 1 {name=l251 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 1250 0 1 {name=l252 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1100 0 0 {name=MSHOLD W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1100 0 0 {name=MSHOLD W=0.84 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1070 0 1 {name=l253 sig_type=std_logic lab=amp}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l254 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=l255 sig_type=std_logic lab=clamp}
 C {devices/lab_pin.sym} 420 1100 0 1 {name=l256 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1100 0 0 {name=MCLAMP W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1070 0 1 {name=l257 sig_type=std_logic lab=amp}
+C {devices/lab_pin.sym} 620 1070 0 1 {name=l257 sig_type=std_logic lab=clamp}
 C {devices/lab_pin.sym} 580 1100 0 0 {name=l258 sig_type=std_logic lab=clamp}
 C {devices/lab_pin.sym} 620 1130 0 1 {name=l259 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 1100 0 1 {name=l260 sig_type=std_logic lab=VSS}
