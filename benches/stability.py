@@ -52,6 +52,9 @@ echo "done = 1"
 """
 
 
+GATE_GUESS = 0.9
+
+
 def setup_deck(paths, vdd, current):
     """Setup phase: the closed loop sets the gate, and nothing is held."""
     return "\n".join([
@@ -60,6 +63,12 @@ def setup_deck(paths, vdd, current):
         f"vwr      wr     0      {vdd}",
         "ven      en     0      0",
         f"idac     0      iin    {current}",
+        # The DAC source has no path but M1, so the operating point search can
+        # also settle with M1 off and vd far above VDD. The hint starts it
+        # near the loop's own solution, with M1's gate between its values at
+        # 10 and 250 uA. The other one leaves the loop open, with no
+        # unity crossing, so it fails the run rather than passing unseen.
+        f".nodeset v(vd)={driver_bench.VIN} v(gate)={GATE_GUESS} v(probe_o)={GATE_GUESS} v(probe_r)={GATE_GUESS}",
         PROBE,
         AC,
     ])

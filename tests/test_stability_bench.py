@@ -228,3 +228,12 @@ def test_stand_in_driver_probe_agrees_with_closed_loop(tmp_path, monkeypatch):
         assert float(figures[f"probe_{phase}_10ua_db"]) > 60
         assert 45 < float(figures[f"pm_{phase}_deg"]) < 90
     assert float(figures["iout_active_10ua_ua"]) == pytest.approx(10, rel=0.02)
+
+
+def test_setup_deck_starts_the_search_at_the_loop_solution():
+    # Without the hint the search at tt settled with M1 off and vd near 20 V.
+    deck = stability.setup_deck({"header": "header.spice", "netlist": "probed.spice"}, 3.3, 10e-6)
+    hints = dict(word.split("=") for line in deck.splitlines() if line.startswith(".nodeset") for word in line.split()[1:])
+    assert float(hints["v(vd)"]) == driver_bench.VIN
+    assert 0.7 < float(hints["v(gate)"]) < 1.1
+    assert hints["v(probe_o)"] == hints["v(probe_r)"] == hints["v(gate)"]
