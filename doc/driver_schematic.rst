@@ -271,19 +271,25 @@ Each testbench feeds the DAC from a testbench current source that is gated by WR
    * - hold
      - drift_pct, hold_drift_pct
      - benches/hold.sp writes 10 and 250 uA into two drivers each. One enters the active phase 200 ns after WR falls and is read 5 us after EN and again 1 ms later (drift). The other is held for 1 ms before its EN and is read 5 us after EN against the first (hold drift). gmin is 1e-15 S and reltol 1e-5, and each figure is printed for both currents as a magnitude. A first read under half the written current stops the run with an error.
+   * - compliance
+     - error_pct
+     - benches/compliance.sp writes 10 and 250 uA into two drivers, holds each with OUT on a source at VDD 20 us into the active phase, and then lowers OUT at 10 V/ms to 1.0 V and at 1 V/ms to 0.2 V. error_pct is the largest change of Iout from the held value down to 1.0 V, and out_min_v the lowest OUT at which Iout is still within 1 %. gmin is 1e-15 S and reltol 1e-5.
+   * - pattern
+     - errors
+     - benches/pattern.sp writes 250, 10, 130 and 60 uA in turn into four drivers on one IIN line of 0.5 pF, 20 us each with 100 ns from one WR falling to the next rising, and drives all four together. Each is read 5 us after EN against a twin written alone on its own line, and errors counts the channels more than 1 % off.
 
 The stability bench also reads the loop gain a second way, from a closed-loop .ac from VIN to ``vd`` as A/(1 - A), and prints the difference from the probe's loop gain at 1 Hz as probe_check_setup_db and probe_check_active_db (section 6.3).
 
 5. Running
 ==========
 
-The netlist is written by xschem from xschem/driver.sch into build/spice/driver.spice (``make netlists``, part of ``make``). xschem/driver.sch itself is generated from sizing/sizes.toml by ``python -m stimlayout.driver_schematic``. The figures of sections 6.1 to 6.4 were made on the tree of commit a153f79 with signoff 1.6c by
+The netlist is written by xschem from xschem/driver.sch into build/spice/driver.spice (``make netlists``, part of ``make``). xschem/driver.sch itself is generated from sizing/sizes.toml by ``python -m stimlayout.driver_schematic``. The figures of sections 6.1, 6.2, 6.6 and 6.7 were made on the tree of commit 1d3936a, which holds the hold clamp, with signoff 1.6c by
 
 .. code-block:: sh
 
    signoff run signoff/driver.toml
 
-which judges every row on the schematic netlist while the driver has no layout, and prints each bench's figures into build/signoff/driver/. The mismatch rows run 30 samples of the transfer bench at tt.
+which judges every row on the schematic netlist while the driver has no layout, and prints each bench's figures into build/signoff/driver/. The mismatch rows run 30 samples of the transfer bench at tt. The figures of sections 6.3 and 6.4 were made the same way on the tree of commit a153f79, before the hold clamp. The run of commit 1d3936a gives the same probe differences to the digits printed in section 6.3 and the same worst gain errors of section 6.4 within 0.02 %.
 
 6. Results
 ==========
@@ -305,15 +311,15 @@ The schematic figures of the rows are given below. Every row is met at every cor
      - Row
    * - inl_ua
      - at most 2.5
-     - 0.168
-     - 0.018
-     - 0.070
+     - 0.038
+     - 0.179
+     - 0.154
      - met
    * - gain_error_pct
      - -3 to 3
-     - -0.67
-     - -0.33
-     - -0.99
+     - -0.58
+     - -0.45
+     - -0.95
      - met
    * - pm_setup_deg
      - at least 45
@@ -329,22 +335,22 @@ The schematic figures of the rows are given below. Every row is met at every cor
      - met
    * - iq_ua
      - at most 2
-     - 1.273
-     - 1.292
-     - 1.256
+     - 1.564
+     - 1.573
+     - 1.539
      - met
    * - rout_mohm
      - at least 20
-     - 5321
-     - 3224
-     - 7362
+     - 5280
+     - 3241
+     - 7331
      - met
 
-In 30 mismatch samples at tt the largest INL is 0.073 uA, so inl_mismatch is met. The gain error of the samples lies between -3.58 % and 1.58 %, and 1 of the 30 samples misses the stretch row gain_error_mismatch. The spread follows the OTA offset, which enters the copy twice because the inputs swap.
+In 30 mismatch samples at tt the largest INL is 0.247 uA, so inl_mismatch is met. The gain error of the samples lies between -3.59 % and 1.58 %, and 1 of the 30 samples misses the stretch row gain_error_mismatch. The spread follows the OTA offset, which enters the copy twice because the inputs swap.
 
-INL figures below about 0.3 uA are at the resolution of the transfer bench. The tt deck, run again by ngspice with ``.tran 2n {t_stop} 0 5n`` in place of ``.tran 20n {t_stop}``, gives an INL of 0.077 uA in place of 0.168 uA, and single points move by up to 0.3 uA.
+INL figures below about 0.3 uA are at the resolution of the transfer bench. On the tree of commit a153f79 the tt deck, run again by ngspice with ``.tran 2n {t_stop} 0 5n`` in place of ``.tran 20n {t_stop}``, gave an INL of 0.077 uA in place of 0.168 uA, and single points moved by up to 0.3 uA.
 
-The largest quiescent current is drawn in the setup phase at 10 uA. The hold phase draws 0.82 to 0.86 uA and the active phase 1.18 to 1.21 uA.
+The largest quiescent current is now drawn in the hold phase (1.54 to 1.57 uA), because the OTA sources its full output current into the hold clamp. The setup phase draws 1.18 to 1.23 uA and the active phase 1.18 to 1.19 uA. Before the hold clamp the hold phase drew 0.82 to 0.86 uA.
 
 6.2 Loops
 ---------
@@ -372,7 +378,7 @@ The margin and unity-gain frequency of each loop at each current are given below
      - 81.3 deg, 0.38 MHz
      - 75.1 deg, 0.77 MHz
    * - active, 250 uA
-     - 79.4 deg, 0.40 MHz
+     - 79.5 deg, 0.40 MHz
      - 82.1 deg, 0.27 MHz
      - 74.9 deg, 0.62 MHz
 
@@ -667,14 +673,7 @@ The lead variant adds about 2200 um2 and two switches to the driver. The output 
 6.6 Loop gain and drift
 -----------------------
 
-The loop gain of the active loop and the drift of the stored current are given below for each current. The figures were made on the tree of commit e3ca74c with signoff 1.6c by
-
-.. code-block:: sh
-
-   signoff sim signoff/driver.toml loopgain --corner C --out build/signoff/sim_loopgain_C
-   signoff sim signoff/driver.toml hold --corner C --out build/signoff/sim_hold_C
-
-for each corner C. Drift is the change of Iout, a negative value being a fall.
+The loop gain of the active loop and the drift of the stored current are given below for each current, from the run of section 5. Drift is the change of Iout, a negative value being a fall.
 
 .. list-table::
    :header-rows: 1
@@ -685,31 +684,104 @@ for each corner C. Drift is the change of Iout, a negative value being a fall.
      - ss_hot
      - ff_cold
    * - Loop gain at 10 uA (dB)
-     - 91.58
-     - 89.19
-     - 93.92
+     - 91.71
+     - 90.03
+     - 93.93
    * - Loop gain at 250 uA (dB)
-     - 92.85
-     - 90.44
+     - 93.01
+     - 91.61
      - 94.63
    * - Drift at 10 uA (%)
      - -0.002
      - -0.188
      - -0.031
    * - Drift at 250 uA (%)
-     - 0.001
-     - 0.032
+     - 0.003
+     - 0.104
      - -0.018
    * - Hold drift at 10 uA (%)
      - -0.002
-     - -0.193
+     - -0.190
      - -0.031
    * - Hold drift at 250 uA (%)
-     - 0.001
-     - 0.018
+     - -0.002
+     - -0.114
      - -0.018
 
-The gain row (at least 80 dB), the drift row and the project's hold_drift row (each at most 1 %) are met at every corner. The loop gain at tt and 10 uA (91.6 dB) agrees within 0.2 dB with the OTA's own gain times M2's gain as a source follower into ``vd``. The OTA alone of benches/ota.sp, with its output held at the 1.042 V of ``amp``, gives 94.1 dB, and the operating point gives gm2 / (gm2 + gmbs2 + gds2 + gds1 (1 + gds2 RL)) = 0.763 (-2.4 dB). At ss_hot and 10 uA the held net draws 0.30 pA with ``gate`` on a source at its written value. Over 1 ms that current moves Cmem and M1's gate (2.42 pF at the high capacitor corner) by 126 uV, and gm/Id of M1 (15.7 /V) turns this into -0.197 %, against -0.188 % from the bench. tests/test_loopgain_bench.py and tests/test_hold_bench.py make both comparisons.
+The gain row (at least 80 dB), the drift row and the project's hold_drift row (each at most 1 %) are met at every corner. At 250 uA and ss_hot the current is still settling 5 us after EN (section 6.7), so both drift figures there carry about 0.1 % of settling. The paper's OTA gives 93 dB (CMOS Current-Copying Neural Stimulator with OTA-Sharing, section IV.A), against 90.0 to 94.6 dB here.
+
+The loop gain was compared with a second figure on the tree of commit e3ca74c, whose hold clamp was a 0.42/4 um device on ``amp`` itself. The loop gain at tt and 10 uA (91.6 dB) agreed within 0.2 dB with the OTA's own gain times M2's gain as a source follower into ``vd``. The OTA alone of benches/ota.sp, with its output held at the 1.042 V of ``amp``, gave 94.1 dB, and the operating point gave gm2 / (gm2 + gmbs2 + gds2 + gds1 (1 + gds2 RL)) = 0.763 (-2.4 dB). At ss_hot and 10 uA the held net drew 0.30 pA with ``gate`` on a source at its written value. Over 1 ms that current moves Cmem and M1's gate (2.42 pF at the high capacitor corner) by 126 uV, and gm/Id of M1 (15.7 /V) turns this into -0.197 %, against -0.188 % from the bench. tests/test_loopgain_bench.py and tests/test_hold_bench.py make both comparisons on every test run, within 1 dB and within a factor of 2.
+
+6.7 Start of the active phase, compliance and pattern
+-----------------------------------------------------
+
+After a hold ``amp`` rests on the clamp, and EN must bring M2 on without a spike and settle before the rows read Iout 5 us after EN. tests/test_driver_schematic.py writes 10 and 250 uA, holds for 50 us and raises EN. The figures below were printed by ``python -m pytest -s tests/test_driver_schematic.py -k starts_cleanly`` on the tree of commit 85a68ce, whose circuit is that of commit 1d3936a. The test requires less than 5 % overshoot and less than 5 us to stay within 1 % of the final current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Overshoot at 10 uA (%)
+     - 0.00
+     - 0.01
+     - 3.68
+   * - Within 1 % from, 10 uA (us after EN)
+     - 2.03
+     - 2.08
+     - 2.49
+   * - Overshoot at 250 uA (%)
+     - 0.00
+     - 0.00
+     - 1.10
+   * - Within 1 % from, 250 uA (us after EN)
+     - 3.46
+     - 3.82
+     - 3.66
+
+The overshoot at ff_cold comes from the active loop itself, and the schematic before the hold clamp showed the same 3.7 % at 10 uA. With the narrow clamp device of commit 131551b, ``amp`` sat high enough at EN for M2 to pass 45 to 77 uA for 4 to 8 ns with 10 uA stored. With a clamp to VIN, Iout at 250 uA and ss_hot was still 1.7 % under its final value 5 us after EN.
+
+The compliance and pattern rows are given below, from the run of section 5. The compliance bench holds the current with OUT at VDD, then lowers OUT at 10 V/ms to 1.0 V and at 1 V/ms below it. The lowest OUT at which Iout stays within 1 % is printed as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Compliance error at 10 uA (%)
+     - 0.090
+     - 0.109
+     - 0.137
+   * - Compliance error at 250 uA (%)
+     - 0.065
+     - 0.068
+     - 0.107
+   * - Lowest OUT within 1 %, 10 uA (V)
+     - 0.298
+     - 0.300
+     - 0.298
+   * - Lowest OUT within 1 %, 250 uA (V)
+     - 0.309
+     - 0.317
+     - 0.305
+   * - Pattern, largest channel error (%)
+     - 0.004
+     - 0.003
+     - 0.004
+   * - Pattern errors (channels)
+     - 0
+     - 0
+     - 0
+
+The compliance row (at most 1 %) and the pattern row (no channel off by more than 1 %) are met at every corner. The paper gives 0.7 V at the electrode, a compliance of 2.6 V from 3.3 V (CMOS Current-Copying Neural Stimulator with OTA-Sharing, section V). Here Iout holds within 1 % down to about 0.3 V, because M1 stays saturated until ``vd`` falls under VIN and M2 is wide. That figure rests on the schematic and must be confirmed on the extracted driver.
+
+The paper's OTA draws a bias of 0.88 uA (section IV.A). The driver here draws at most 1.57 uA from VDD and IBIAS (section 6.1), the OTA included.
 
 7. Open items
 =============
@@ -717,7 +789,7 @@ The gain row (at least 80 dB), the drift row and the project's hold_drift row (e
 The items below are not met on the schematic.
 
 - gain_error_dac_skew at a skew of -10 ns, with a gain error of up to -9.44 % (section 6.4), a row of the project's own.
-- gain_error_mismatch in 1 of 30 samples (-3.58 %), a stretch row.
+- gain_error_mismatch in 1 of 30 samples (-3.59 %), a stretch row.
 - The closed-loop check of the probe at ff_cold (section 6.3), which signoff/driver.toml holds as the project's rows probe_check_setup and probe_check_active, at most 1 dB.
 
 Every row is judged again on the extracted netlist once the layout exists. The stability bench breaks an extracted netlist at every device that joins ``amp`` to a net of the OTA (``x1_*``), which has been tried on a small netlist of that shape only.
