@@ -120,7 +120,7 @@ The state of both cases is given below.
 4. Review of the lead-resistor schematic
 ========================================
 
-The move from Miller-only compensation to a lead resistor between M1's gate and a separate Cmem net, with a capacitor switched onto the OTA output in the active phase, changed the architecture, so the schematic was reviewed once more by working concrete cases through it and its benches. The figures of the cases are those of that review, made on the schematic before the hold clamp at ss_hot with reltol 1e-5 and one thread. S1 was run again here on the netlist of commit a1cf097 with a deck of its own (gmin 1e-15, reltol 1e-5, steps of at most 2 us), which lost 7.4 % in place of 6.4 %. S2 and S4 were not run again. The cases are listed below.
+The move from Miller-only compensation to a lead resistor between M1's gate and a separate Cmem net, with a capacitor switched onto the OTA output in the active phase, changed the architecture, so concrete cases were worked once more through the schematic and its benches. The figures of the cases are those of that second round, made on the schematic before the hold clamp at ss_hot with reltol 1e-5 and one thread. S1 was run again here on the netlist of commit a1cf097 with a deck of its own (gmin 1e-15, reltol 1e-5, steps of at most 2 us), which lost 7.4 % in place of 6.4 %. S2 and S4 were not run again. The cases are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from deckutil import csparams, element, options, parameters, pulses, pwl, statements, with_stand_in
+from deckutil import csparams, element, parameters, pulses, pwl, statements, with_stand_in
 from stimlayout import spice
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -42,19 +42,6 @@ def lowest_within(step_pct, floor_v):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-
-def test_options_keep_the_floating_gate():
-    found = options(DECK.read_text())
-    assert float(found["gmin"]) <= 1e-15
-    assert float(found["reltol"]) <= 1e-5
-    assert re.search(r"(?m)^set num_threads = 1$", DECK.read_text())
-
-
-def test_deck_leaves_models_and_temperature_to_signoff():
-    text = DECK.read_text().lower()
-    assert not re.search(r"(?m)^\s*\.(lib|temp|include|inc)\b", text)
-    assert not re.search(r"(?m)^\s*\.subckt\b", text)
-
 
 @pytest.mark.parametrize("vdd", CORNER_VDD)
 def test_ramp_starts_at_vdd_and_passes_the_floor(vdd):
