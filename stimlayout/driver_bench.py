@@ -248,14 +248,15 @@ def probe_write_deck(paths, vdd, current):
     return write_deck(paths, vdd, current, PROBE_PORTS, ["vprobe   probe_o  probe_r  0"])
 
 
-def probe_active_deck(paths, vdd, current, gate, control):
-    """Active phase on the probed netlist with the gate held at its written value, and a control block."""
+def probe_active_deck(paths, vdd, current, gate, control, probe=PROBE):
+    """Active phase on the probed netlist with the gate held at its written value, the
+    elements that join probe_o to probe_r, and a control block."""
     return "\n".join([
         f"active loop at {current * 1e6:g} uA",
         testbench(paths, vdd, PROBE_PORTS),
         *active_phase(vdd),
         *gate_hold(gate),
-        PROBE,
+        probe,
         control,
     ])
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import math
 import re
 from pathlib import Path
 
@@ -91,13 +92,23 @@ c2       vd       0        {c2}
 """
 
 
-def two_pole_deck(control, **values):
-    """The ideal two-pole loop, broken by the probe of the driver benches, with a bench's control block.
+def two_pole_deck(control, gain, probe=driver_bench.PROBE, gain1=100.0, ro=1e3, rl=3e3, c1=1.59155e-9, c2=1e-12):
+    """The ideal two-pole loop of DC loop gain gain, broken between probe_o and probe_r by the
+    probe of the driver benches or by other elements, with a bench's control block.
 
-    Its DC loop gain is gain1 gain2 rl / (rl + ro), and its poles lie at the RC
-    of 1 kOhm with c1 and at the RC of ro || rl with c2.
+    The DC loop gain gain1 gain2 rl / (rl + ro) sets gain2, and the poles lie at
+    the RC of 1 kOhm with c1 and at the RC of ro || rl with c2.
     """
-    return "\n".join([TWO_POLE.format(**values), driver_bench.PROBE, control])
+    gain2 = gain * (rl + ro) / (rl * gain1)
+    return "\n".join([TWO_POLE.format(gain1=gain1, gain2=gain2, ro=ro, rl=rl, c1=c1, c2=c2), probe, control])
+
+
+def two_pole_gain(gain, frequency, ro=1e3, rl=3e3, c1=1.59155e-9, c2=1e-12):
+    """Loop gain of the two-pole loop at a frequency, in closed form, with the 1 mOhm in series with rl."""
+    s = 2j * math.pi * frequency
+    stage = gain * (rl + ro) / rl / (1 + s * 1e3 * c1)
+    load = 1 / (1 / rl + s * c2)
+    return stage * load / (load + 1e-3 + ro)
 
 
 # ----------------------------------------------------------------------------

@@ -26,10 +26,9 @@ def netlist(tmp_path_factory):
 # Ideal loop
 # ----------------------------------------------------------------------------
 
-def ideal_loop(folder, gain_db, gain2=20.0, ro=1e3, rl=3e3):
+def ideal_loop(folder, gain_db):
     """Run the bench's control block on the two-pole loop with the DC loop gain asked for."""
-    gain1 = 10 ** (gain_db / 20) / gain2 * (rl + ro) / rl
-    deck = two_pole_deck(loopgain.AC, gain1=gain1, gain2=gain2, ro=ro, rl=rl, c1=1.59155e-9, c2=1.0e-12)
+    deck = two_pole_deck(loopgain.AC, 10 ** (gain_db / 20))
     spice.run(deck, folder, ("done", "amp_v"), "loop.sp")
     return loopgain.gain_db(folder)
 

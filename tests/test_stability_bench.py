@@ -4,10 +4,11 @@
 
 import cmath
 import math
+import re
 
 import pytest
 
-from benchutil import CASES, load_bench, printed, two_pole_deck
+from benchutil import CASES, load_bench, printed, two_pole_deck, two_pole_gain
 from stimlayout import driver_bench, spice
 from stimlayout.analysis import AnalysisError
 
@@ -89,26 +90,105 @@ def test_open_probe_is_an_error():
         stability.loop_gain({"v(probe_o)": [1.0], "v(probe_r)": [0.0]}, {"i(vprobe)": [0.5]})
 
 
-def test_two_pole_loop_against_closed_form(tmp_path):
-    gain1, gain2, ro, rl, c1, c2 = 100.0, 20.0, 1e3, 3e3, 1.59155e-9, 1.0e-12
-    deck = two_pole_deck(stability.AC, gain1=gain1, gain2=gain2, ro=ro, rl=rl, c1=c1, c2=c2)
-    spice.run(deck, tmp_path, ("done",), "loop.sp")
-    result = stability.figures(tmp_path)
+def ideal_runs(folder, gain, elements=None, **values):
+    """Probe and opened loop on the two-pole loop, in one folder as the bench runs them."""
+    spice.run(two_pole_deck(stability.AC, gain, **values), folder, ("done",), "loop.sp")
+    opened = two_pole_deck(stability.OPENED_AC, gain, elements or stability.opened(), **values)
+    spice.run(opened, folder, ("done",), "opened.sp")
+    return stability.figures(folder)
 
-    # DC gain A1 A2 RL / (RL + Ro), poles at the RC of stage one and of
-    # Ro || RL with c2
-    dc = gain1 * gain2 * rl / (rl + ro)
+
+def test_two_pole_loop_against_closed_form(tmp_path):
+    gain, ro, rl, c1, c2 = 1500.0, 1e3, 3e3, 1.59155e-9, 1.0e-12
+    result = ideal_runs(tmp_path, gain, ro=ro, rl=rl, c1=c1, c2=c2)
+
+    # Poles at the RC of stage one and of Ro || RL with c2
     pole1 = 1 / (2 * math.pi * 1e3 * c1)
     pole2 = 1 / (2 * math.pi * (ro * rl / (ro + rl)) * c2)
     a = 1 / pole1 ** 2 + 1 / pole2 ** 2
     b = 1 / (pole1 * pole2) ** 2
-    unity = math.sqrt((-a + math.sqrt(a * a + 4 * b * (dc ** 2 - 1))) / (2 * b))
+    unity = math.sqrt((-a + math.sqrt(a * a + 4 * b * (gain ** 2 - 1))) / (2 * b))
     margin = 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
 
-    assert result["probe_db"] == pytest.approx(20 * math.log10(dc), abs=0.01)
-    assert result["closed_db"] == pytest.approx(result["probe_db"], abs=0.01)
+    assert result["probe_db"] == pytest.approx(20 * math.log10(gain), abs=0.01)
+    assert result["opened_db"] == pytest.approx(result["probe_db"], abs=0.01)
     assert result["pm_deg"] == pytest.approx(margin, abs=1.0)
     assert result["unity_mhz"] * 1e6 == pytest.approx(unity, rel=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Opened loop against the probe
+# ----------------------------------------------------------------------------
+
+# The 110 dB loop has its first pole at 100 Hz, so that it crosses unity
+# below 1 GHz.
+LOOPS = {"60db": (1e3, 1.59155e-9), "110db": (10 ** 5.5, 1.59155e-6)}
+
+
+def inductor_error_db(gain, inductance, c1, ro=1e3, rl=3e3, c2=1e-12):
+    """Closed-form error of the opened loop at 1 Hz with the break of the given inductance.
+
+    The break adds y = 1 / (s L) across the two sides, so the OTA side, of
+    admittance a = 1 / ro, returns b / a open and b / d shorted, with d the load
+    side's admittance, each with y added. The two readings then give
+    (b - y) / (a + d + 2 y) in place of b / (a + d).
+    """
+    s = 2j * math.pi
+    load = 1 / (1 / rl + s * c2)
+    forward = gain * (rl + ro) / rl / (1 + s * 1e3 * c1) * load / (load + 1e-3) / ro
+    ota, rest, across = 1 / ro, 1 / (load + 1e-3), 1 / (s * inductance)
+    true = forward / (ota + rest)
+    read = (forward - across) / (ota + rest + 2 * across)
+    return 20 * math.log10(abs(true) / abs(read))
+
+
+@pytest.mark.parametrize("loop", LOOPS)
+def test_opened_loop_and_probe_agree_with_closed_form(tmp_path, loop):
+    gain, c1 = LOOPS[loop]
+    expected = 20 * math.log10(abs(two_pole_gain(gain, 1.0, c1=c1)))
+    result = ideal_runs(tmp_path, gain, c1=c1)
+    assert result["probe_db"] == pytest.approx(expected, abs=1e-3)
+    assert result["opened_db"] == pytest.approx(expected, abs=1e-3)
+    assert abs(result["probe_db"] - result["opened_db"]) < 1e-4
+
+
+@pytest.mark.parametrize("loop", LOOPS)
+def test_single_reading_carries_the_other_side(tmp_path, loop):
+    # With the OTA side open the return is the OTA's unloaded gain, (Ro + RL) / RL
+    # over the loop gain, and with it shorted (Ro + RL) / Ro over, so neither
+    # reading alone meets the 1 dB of the check.
+    gain, c1 = LOOPS[loop]
+    result = ideal_runs(tmp_path, gain, c1=c1)
+    assert result["open_voltage_db"] - result["probe_db"] == pytest.approx(20 * math.log10(4 / 3), abs=1e-3)
+    assert result["short_current_db"] - result["probe_db"] == pytest.approx(20 * math.log10(4), abs=1e-3)
+
+
+def resistive_break(elements):
+    """The opened loop's elements with the inductor replaced by 1 mOhm, which keeps the loop closed at 1 Hz."""
+    return re.sub(r"(?m)^lbreak .*$", "rbreak   probe_o  probe_r  1m", elements)
+
+
+@pytest.mark.parametrize("loop", LOOPS)
+@pytest.mark.parametrize("elements", [stability.opened(1.0), resistive_break(stability.opened())],
+                         ids=["small_inductor", "unbroken"])
+def test_check_fails_without_the_break(tmp_path, loop, elements):
+    gain, c1 = LOOPS[loop]
+    result = ideal_runs(tmp_path, gain, elements, c1=c1)
+    assert abs(result["probe_db"] - result["opened_db"]) > 1
+
+
+@pytest.mark.parametrize("loop", LOOPS)
+@pytest.mark.parametrize("inductance, over", [(460.0, True), (480.0, False)], ids=["just_past", "just_within"])
+def test_check_just_past_and_within_one_db(tmp_path, loop, inductance, over):
+    # About 470 H at 1 Hz (3 kOhm) leaves the opened loop 1 dB under the probe.
+    gain, c1 = LOOPS[loop]
+    result = ideal_runs(tmp_path, gain, stability.opened(inductance), c1=c1)
+    error = inductor_error_db(gain, inductance, c1)
+    assert result["probe_db"] - result["opened_db"] == pytest.approx(error, abs=1e-3)
+    assert 0.95 < error < 1.05
+    figures = printed(stability.report({(phase, "10ua"): result for phase in ("setup", "active")}))
+    assert (figures["probe_check_setup_db"] > 1) is over
+    assert (figures["probe_check_active_db"] > 1) is over
 
 
 # ----------------------------------------------------------------------------
@@ -119,20 +199,24 @@ def write_runs(folder, gains, frequencies=(1.0, 10.0, 100.0), ratio=0.5):
     """Result files whose readings give the loop gains asked for.
 
     The loop is the loaded amplifier of test_formula_on_a_loaded_amplifier,
-    with ratio = Ro / RL and A beta set so that the loop gain comes out.
+    with ratio = Ro / RL and A beta set so that the loop gain comes out. The
+    opened loop returns A beta open and A beta / ratio shorted, at the first
+    frequency.
     """
     rows_v = ["frequency v(probe_o) v(probe_o) v(probe_r) v(probe_r)"]
     rows_i = ["frequency i(vprobe) i(vprobe)"]
-    rows_c = ["frequency v(vin) v(vin) v(vd) v(vd)"]
     for frequency, gain in zip(frequencies, gains):
         forward = gain * (1 + ratio)
         tv, ti = forward + ratio, (forward + 1) / ratio
         v_ota, v_load, i_load = tv / (tv + 1), -1 / (tv + 1), 1 / (1 + ti)
-        closed = gain / (1 + gain)
         rows_v.append(f"{frequency} {v_ota.real} {v_ota.imag} {v_load.real} {v_load.imag}")
         rows_i.append(f"{frequency} {i_load.real} {i_load.imag}")
-        rows_c.append(f"{frequency} 1 0 {closed.real} {closed.imag}")
-    for name, rows in (("voltage", rows_v), ("current", rows_i), ("closed", rows_c)):
+    forward = complex(gains[0]) * (1 + ratio)
+    returned = -forward / ratio
+    rows_s = ["frequency i(vshort) i(vshort)", f"{frequencies[0]} {returned.real} {returned.imag}"]
+    rows_o = ["frequency v(probe_o) v(probe_o) v(probe_r) v(probe_r)",
+              f"{frequencies[0]} {-2 * forward.real} {-2 * forward.imag} 2 0"]
+    for name, rows in (("voltage", rows_v), ("current", rows_i), ("short", rows_s), ("open", rows_o)):
         (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
 
 
@@ -143,7 +227,7 @@ def test_files_give_the_interpolated_crossing(tmp_path):
     result = stability.figures(tmp_path)
     assert result["pm_deg"] == pytest.approx(60.0, abs=1e-3)
     assert result["probe_db"] == pytest.approx(20 * math.log10(4))
-    assert result["closed_db"] == pytest.approx(result["probe_db"])
+    assert result["opened_db"] == pytest.approx(result["probe_db"])
 
 
 def test_loop_that_never_falls_to_unity_is_an_error(tmp_path):
@@ -152,32 +236,81 @@ def test_loop_that_never_falls_to_unity_is_an_error(tmp_path):
         stability.figures(tmp_path)
 
 
-def test_missing_run_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["current", "short", "open"])
+def test_missing_run_file_fails(tmp_path, name):
     write_runs(tmp_path, [4.0, 1.5, 0.25])
-    (tmp_path / "current.txt").unlink()
+    (tmp_path / f"{name}.txt").unlink()
     with pytest.raises(stability.ProbeError, match="cannot read"):
         stability.figures(tmp_path)
 
 
-@pytest.mark.parametrize("garble", [
+GARBLES = [
     lambda text: text.replace("1.0 ", "one ", 1),
     lambda text: "\n".join(line.rsplit(" ", 1)[0] for line in text.splitlines()),
     lambda text: text.splitlines()[0] + "\n",
     lambda text: text.replace("frequency", "time"),
-])
-def test_garbled_run_file_fails(tmp_path, garble):
+]
+
+
+@pytest.mark.parametrize("name", ["voltage", "short", "open"])
+@pytest.mark.parametrize("garble", GARBLES, ids=["word", "short_row", "header_only", "scale"])
+def test_garbled_run_file_fails(tmp_path, name, garble):
     write_runs(tmp_path, [4.0, 1.5, 0.25])
-    path = tmp_path / "voltage.txt"
+    path = tmp_path / f"{name}.txt"
     path.write_text(garble(path.read_text()))
     with pytest.raises(stability.ProbeError):
         stability.figures(tmp_path)
 
 
-def test_runs_of_unequal_frequencies_fail(tmp_path):
+@pytest.mark.parametrize("name, column", [("short", "i(vshort)"), ("open", "v(probe_r)")])
+def test_opened_file_without_its_column_fails(tmp_path, name, column):
     write_runs(tmp_path, [4.0, 1.5, 0.25])
-    path = tmp_path / "closed.txt"
+    path = tmp_path / f"{name}.txt"
+    path.write_text(path.read_text().replace(column, "v(other)"))
+    with pytest.raises(stability.ProbeError, match="no column"):
+        stability.figures(tmp_path)
+
+
+def test_probe_runs_of_unequal_frequencies_fail(tmp_path):
+    write_runs(tmp_path, [4.0, 1.5, 0.25])
+    path = tmp_path / "current.txt"
     path.write_text(path.read_text().replace("100.0", "200.0"))
     with pytest.raises(stability.ProbeError, match="differ in frequency"):
+        stability.figures(tmp_path)
+
+
+@pytest.mark.parametrize("names, message", [(("voltage", "current"), "start at 1.1 Hz"), (("short",), "1 Hz alone"),
+                                             (("open",), "1 Hz alone")], ids=["probe", "short", "open"])
+def test_runs_away_from_one_hertz_fail(tmp_path, names, message):
+    write_runs(tmp_path, [4.0, 1.5, 0.25])
+    for name in names:
+        path = tmp_path / f"{name}.txt"
+        path.write_text(path.read_text().replace("\n1.0 ", "\n1.1 "))
+    with pytest.raises(stability.ProbeError, match=message):
+        stability.figures(tmp_path)
+
+
+def test_opened_file_of_two_frequencies_fails(tmp_path):
+    write_runs(tmp_path, [4.0, 1.5, 0.25])
+    path = tmp_path / "open.txt"
+    path.write_text(path.read_text() + path.read_text().splitlines()[1].replace("1.0 ", "10.0 ", 1) + "\n")
+    with pytest.raises(stability.ProbeError, match="1 Hz alone"):
+        stability.figures(tmp_path)
+
+
+@pytest.mark.parametrize("name, row, message", [
+    ("short", "1.0 0 0", "exactly zero"),
+    ("open", "1.0 0 0 2 0", "exactly zero"),
+    ("open", "1.0 -2 0 2 0", "cancel"),
+], ids=["no_current", "no_voltage", "cancelling"])
+def test_opened_loop_that_returns_nothing_fails(tmp_path, name, row, message):
+    # the short-circuit return is -i(vshort), so 1 A returned open and -1 A shorted cancel
+    write_runs(tmp_path, [4.0, 1.5, 0.25])
+    if message == "cancel":
+        (tmp_path / "short.txt").write_text("frequency i(vshort) i(vshort)\n1.0 1 0\n")
+    path = tmp_path / f"{name}.txt"
+    path.write_text(path.read_text().splitlines()[0] + "\n" + row + "\n")
+    with pytest.raises(stability.ProbeError, match=message):
         stability.figures(tmp_path)
 
 
@@ -187,10 +320,10 @@ def test_runs_of_unequal_frequencies_fail(tmp_path):
 
 def results(setup, active):
     return {
-        ("setup", "10ua"): {"pm_deg": setup[0], "probe_db": 100.0, "closed_db": 100.5},
-        ("active", "10ua"): {"pm_deg": active[0], "probe_db": 85.0, "closed_db": 85.25},
-        ("setup", "250ua"): {"pm_deg": setup[1], "probe_db": 98.0, "closed_db": 96.0},
-        ("active", "250ua"): {"pm_deg": active[1], "probe_db": 87.0, "closed_db": 87.1},
+        ("setup", "10ua"): {"pm_deg": setup[0], "probe_db": 100.0, "opened_db": 100.5},
+        ("active", "10ua"): {"pm_deg": active[0], "probe_db": 85.0, "opened_db": 85.25},
+        ("setup", "250ua"): {"pm_deg": setup[1], "probe_db": 98.0, "opened_db": 96.0},
+        ("active", "250ua"): {"pm_deg": active[1], "probe_db": 87.0, "opened_db": 87.1},
     }
 
 
@@ -214,9 +347,7 @@ def test_probe_check_is_the_larger_gap_of_each_loop():
 # Whole command on the stand-in driver
 # ----------------------------------------------------------------------------
 
-def test_stand_in_driver_probe_agrees_with_closed_loop(tmp_path, monkeypatch):
-    # The stand-in OTA has equal gain from both inputs, so the closed loop
-    # from VIN to VD must give the probe's DC loop gain in both phases.
+def test_stand_in_driver_probe_agrees_with_opened_loop(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(f'.lib "{spice.kit_models()}" tt\n.temp 27\n')
     monkeypatch.setattr(stability, "CURRENTS", {"10ua": 10e-6})
@@ -224,7 +355,7 @@ def test_stand_in_driver_probe_agrees_with_closed_loop(tmp_path, monkeypatch):
     found = stability.run_corner(CASES / "driver_standin.spice", header, tmp_path, 3.3)
     figures = printed(stability.report(found))
     for phase in ("setup", "active"):
-        assert float(figures[f"probe_check_{phase}_db"]) < 1.0
+        assert float(figures[f"probe_check_{phase}_db"]) < 0.01
         assert float(figures[f"probe_{phase}_10ua_db"]) > 60
         assert 45 < float(figures[f"pm_{phase}_deg"]) < 90
     assert float(figures["iout_active_10ua_ua"]) == pytest.approx(10, rel=0.02)
