@@ -258,7 +258,7 @@ Each testbench feeds the DAC from a testbench current source that is gated by WR
      - benches/transfer.sp writes 10, 50, 90, 130, 170, 210 and 250 uA in turn, each for 20 us, and reads Iout 5 us into the active phase that follows. benches/transfer_fit.py reads both currents from the waveform and fits the least-squares line. The DAC stops ``dac_skew_ns`` after WR starts to fall (default 0), and WR falls in ``wr_fall_ns`` (default 2).
    * - stability
      - pm_setup_deg, pm_active_deg
-     - benches/stability.py copies the netlist, breaks ``amp`` at the OTA's output terminal with a Tian probe, and runs a voltage and a current injection from 1 Hz to 1 GHz at 10 and 250 uA. The setup run holds nothing and carries the IIN line. The active run holds ``gate`` at the value that a 20 us write left on it, through a 1e15 H inductor. gmin is 1e-15 S. The lower margin of the two currents is printed for each loop.
+     - benches/stability.py copies the netlist, breaks ``amp`` at the OTA's output terminal with a Middlebrook double-injection probe, and runs a voltage and a current injection from 1 Hz to 1 GHz at 10 and 250 uA. The setup run holds nothing and carries the IIN line. The active run holds ``gate`` at the value that a 20 us write left on it, through a 1e15 H inductor. gmin is 1e-15 S. The lower margin of the two currents is printed for each loop.
    * - quiescent
      - iq_ua
      - benches/quiescent.sp runs setup, active and hold (20 us each) after a write of 10 uA and after one of 250 uA, and averages the current of VDD and IBIAS over each phase from 2 us after its edge.
@@ -278,7 +278,7 @@ Each testbench feeds the DAC from a testbench current source that is gated by WR
      - errors
      - benches/pattern.sp writes 250, 10, 130 and 60 uA in turn into four drivers on one IIN line of 0.5 pF, 20 us each with 100 ns from one WR falling to the next rising, and drives all four together. Each is read 5 us after EN against a twin written alone on its own line, and errors counts the channels more than 1 % off.
 
-The stability bench also reads the loop gain a second way, from a closed-loop .ac from VIN to ``vd`` as A/(1 - A), and prints the difference from the probe's loop gain at 1 Hz as probe_check_setup_db and probe_check_active_db (section 6.3).
+The stability bench also reads the loop gain at 1 Hz in a run of its own, with the two sides of ``amp`` joined by a 1e18 H inductor in place of the probe, so that the operating point is kept and the loop is open at 1 Hz. With 1 A injected into the load side, the OTA side's open-circuit voltage return Toc and its short-circuit current return Tsc (shorted through 1e6 F) give the loop gain T as 1/T = 1/Toc + 1/Tsc, and its difference from the probe's loop gain at 1 Hz is printed as probe_check_setup_db and probe_check_active_db (section 6.3).
 
 5. Running
 ==========
@@ -289,7 +289,7 @@ The netlist is written by xschem from xschem/driver.sch into build/spice/driver.
 
    signoff run signoff/driver.toml
 
-which judges every row on the schematic netlist while the driver has no layout, and prints each bench's figures into build/signoff/driver/. The mismatch rows run 30 samples of the transfer bench at tt. The figures of sections 6.3 and 6.4 were made the same way on the tree of commit a153f79, before the hold clamp. The run of commit 1d3936a gives the same probe differences to the digits printed in section 6.3 and the same worst gain errors of section 6.4 within 0.02 %.
+which judges every row on the schematic netlist while the driver has no layout, and prints each bench's figures into build/signoff/driver/. The mismatch rows run 30 samples of the transfer bench at tt. The figures of section 6.4 were made the same way on the tree of commit a153f79, before the hold clamp. The run of commit 1d3936a gives the same worst gain errors of section 6.4 within 0.02 %.
 
 6. Results
 ==========
@@ -382,10 +382,16 @@ The margin and unity-gain frequency of each loop at each current are given below
      - 82.1 deg, 0.27 MHz
      - 74.9 deg, 0.62 MHz
 
-6.3 Probe against the closed loop
+6.3 Probe against the opened loop
 ---------------------------------
 
-The probe's loop gain at 1 Hz and the loop gain read from the closed loop are compared below, as the larger difference of the two currents.
+The probe's loop gain at 1 Hz is checked against the loop opened at ``amp`` (section 4). The figures were printed by
+
+.. code-block:: sh
+
+   signoff sim signoff/driver.toml stability --corner C --out build/signoff/sim_stability_C
+
+for C of tt, ss_hot and ff_cold, on the tree of commit 8b46a9e with signoff 1.6c. One run takes 15 s at tt. The loop gains read by the probe and by the opened loop are given below, with the larger difference of the two currents.
 
 .. list-table::
    :header-rows: 1
@@ -395,46 +401,63 @@ The probe's loop gain at 1 Hz and the loop gain read from the closed loop are co
      - tt
      - ss_hot
      - ff_cold
-   * - setup, probe at 10 uA
-     - 110.2 dB
-     - 106.8 dB
-     - 113.9 dB
+   * - setup, 10 uA
+     - 110.186 / 110.186 dB
+     - 106.764 / 106.764 dB
+     - 113.936 / 113.936 dB
+   * - setup, 250 uA
+     - 109.761 / 109.761 dB
+     - 106.905 / 106.905 dB
+     - 113.452 / 113.452 dB
    * - setup, difference
-     - 0.34 dB
-     - 0.85 dB
-     - 8.69 dB
-   * - active, probe at 10 uA
-     - 91.7 dB
-     - 90.0 dB
-     - 93.9 dB
+     - 3.3e-7 dB
+     - 3.3e-7 dB
+     - 2.5e-7 dB
+   * - active, 10 uA
+     - 91.706 / 91.706 dB
+     - 90.029 / 90.029 dB
+     - 93.926 / 93.926 dB
+   * - active, 250 uA
+     - 93.013 / 93.013 dB
+     - 91.615 / 91.615 dB
+     - 94.632 / 94.632 dB
    * - active, difference
-     - 0.04 dB
-     - 0.09 dB
-     - 1.31 dB
+     - 2.4e-6 dB
+     - 2.0e-6 dB
+     - 1.2e-6 dB
 
-The two agree within 1 dB at tt and ss_hot, and miss it at ff_cold. signoff/driver.toml holds the check as the project's rows probe_check_setup and probe_check_active, and both stand in signoff/pending. The cause lies in the closed-loop method rather than in the probe. VIN reaches the OTA through one input and ``vd`` through the other, so A/(1 - A) equals the loop gain only when both inputs have equal gain. With input gains Ap and An and a gain g from the OTA output to ``vd``, the closed-loop reading is g An / (1 + g (Ap - An)) while the probe reads g Ap. The OTA alone, biased at the setup operating point at 10 uA on the tree of commit b08241e (the OTA has not changed since), gives the values below.
+Both rows, probe_check_setup and probe_check_active, are met at every corner.
+
+Either return alone would miss the check, because the two sides of ``amp`` are of similar impedance at 1 Hz. The OTA side is 6 to 22 GOhm. In the setup loop the load side is 7 to 12 GOhm and capacitive, with Cc multiplied by the gain of about 11 from ``amp`` to ``vd``, and in the active loop it is 108 to 219 GOhm. Toc is the loop gain over the OTA side's share of the admittance at ``amp``, and Tsc the loop gain over the load side's share. The excess of Toc, the reading of a single injection with the OTA side open, is given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 20 20 12 32
+   :widths: 28 24 24 24
 
-   * - Corner
-     - Gain Ap
-     - Ap - An
-     - g
-     - 20 log(1 + g (Ap - An))
-   * - tt
-     - 28,445
-     - 0.0050
-     - 11.3
-     - 0.48 dB
-   * - ff_cold
-     - 42,503
-     - 0.165
-     - 11.7
-     - 9.3 dB
+   * - Loop
+     - tt
+     - ss_hot
+     - ff_cold
+   * - setup, 10 uA
+     - 3.02 dB
+     - 2.56 dB
+     - 3.18 dB
+   * - setup, 250 uA
+     - 3.59 dB
+     - 4.40 dB
+     - 3.27 dB
+   * - active, 10 uA
+     - 0.15 dB
+     - 0.72 dB
+     - 0.02 dB
+   * - active, 250 uA
+     - 0.22 dB
+     - 1.11 dB
+     - 0.04 dB
 
-These predict the differences seen in the setup loop (0.34 dB and 8.69 dB). In the active loop g is M2's follower gain, near 0.85, and the same term gives about 1.3 dB at ff_cold. On the stand-in driver of tests/cases/driver_standin.spice, whose OTA has equal input gains, both loops agree within 0.001 dB.
+The inductor of 1e18 H is 6e18 Ohm at 1 Hz, so the path that it leaves across the break is about 1e-9 of the admittance at ``amp``. On the ideal two-pole loop of the tests, whose sides are 1 kOhm and 3 kOhm, the two methods agree with the closed form within 0.001 dB at 60 dB and at 110 dB. An inductor of 460 H (2.9 kOhm at 1 Hz) in place of 1e18 H leaves the opened loop 1.04 dB under the probe, and one of 1 H or a short leaves it more than 47 dB under.
+
+The check was first made against a closed-loop .ac from VIN to ``vd``, read as A/(1 - A), and missed at ff_cold (8.69 dB in the setup loop, 1.31 dB in the active loop). That reading holds only when the OTA's two inputs have equal gain, because VIN reaches it through one input and ``vd`` through the other. With input gains Ap and An and a gain g from the OTA output to ``vd``, it gives g An / (1 + g (Ap - An)) in place of g Ap. The OTA alone at the setup operating point gave Ap - An = 0.165 against Ap = 42,503 at ff_cold, and with g = 11.7 this predicts 9.3 dB. At tt (Ap - An = 0.0050) it predicts 0.48 dB against the 0.34 dB read.
 
 6.4 DAC stopping early or late
 ------------------------------
@@ -790,6 +813,5 @@ The items below are not met on the schematic.
 
 - gain_error_dac_skew at a skew of -10 ns, with a gain error of up to -9.44 % (section 6.4), a row of the project's own.
 - gain_error_mismatch in 1 of 30 samples (-3.59 %), a stretch row.
-- The closed-loop check of the probe at ff_cold (section 6.3), which signoff/driver.toml holds as the project's rows probe_check_setup and probe_check_active, at most 1 dB.
 
 Every row is judged again on the extracted netlist once the layout exists. The stability bench breaks an extracted netlist at every device that joins ``amp`` to a net of the OTA (``x1_*``), which has been tried on a small netlist of that shape only.
