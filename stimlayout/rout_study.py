@@ -8,6 +8,7 @@ import math
 import re
 import sys
 import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 from . import devices, driver_bench, spice
@@ -20,6 +21,7 @@ NETLIST = ROOT / "build" / "spice" / "driver.spice"
 
 CURRENT    = 250e-6
 FREQUENCY  = 1.0
+SLOW       = 1e-3
 RELTOL     = 1e-6
 SWEEP_SPAN = 0.05
 SWEEP_STEP = 0.01
@@ -28,6 +30,7 @@ EXPOSED    = (GATE, DRAIN, OTA_OUT)
 AGREEMENT       = 0.10
 ESTIMATE_FACTOR = 1.5
 BUDGET_CORNER   = "ss_hot"
+STUDY_ROW       = "sizing:study:rout_estimate"
 
 # Coupling search: the first step in aF, the most doublings and the resolution
 COUPLING_START_AF = 10.0
@@ -449,7 +452,8 @@ def run_coupling(text, header, vdd, gate, folder, limit_mohm):
 
 def run_corner(netlist, at, folder, limit_mohm, coupling=True):
     """Every figure of the study at one corner."""
-    folder = Path(folder)
+    # ngspice runs inside each run folder, so the decks must name absolute paths
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(header_text(at))
@@ -462,6 +466,7 @@ def run_corner(netlist, at, folder, limit_mohm, coupling=True):
     gate = written["gate_v"]
     floating = run_impedance(paths, at.vdd, gate, folder / "impedance")
     held = run_impedance(paths, at.vdd, gate, folder / "held", held=True)
+    slow = run_impedance(paths, at.vdd, gate, folder / "slow", held=True, frequency=SLOW)
     result = {
         "gate_v": gate,
         "out_v": floating["out_v"],
@@ -473,28 +478,100 @@ def run_corner(netlist, at, folder, limit_mohm, coupling=True):
         "ac_ota_gain": floating["ota_gain"],
         "gate_coupling": floating["gate_coupling"],
         "held_mohm": held["rout_mohm"],
+        "slow_mohm": slow["rout_mohm"],
+        "slow_phase_deg": slow["phase_deg"],
+        "slow_ota_gain": slow["ota_gain"],
     }
     if coupling:
         result |= run_coupling(text, header, at.vdd, gate, folder / "coupling", limit_mohm)
     return result
 
 
-def agreement(result):
-    """Verdicts of the three figures of one corner."""
-    sweep, ac, guess = result["sweep_mohm"], result["ac_mohm"], result["estimate"]["rout_mohm"]
-    return {
-        "ac_over_sweep": ac / sweep,
-        "estimate_over_sweep": guess / sweep,
-        "estimate_over_ac": guess / ac,
-        "simulations_agree": abs(ac / sweep - 1) <= AGREEMENT,
-        "estimate_agrees": all(1 / ESTIMATE_FACTOR <= guess / value <= ESTIMATE_FACTOR for value in (sweep, ac)),
-    }
+# ----------------------------------------------------------------------------
+# Comparisons
+# ----------------------------------------------------------------------------
+
+# Each comparison holds two descriptions of one circuit: value over reference
+Comparison = namedtuple("Comparison", "name value reference bound title")
+
+COMPARISONS = (
+    Comparison("held_gate", "slow_mohm", "sweep_mohm", "simulations",
+               ".ac at 1 mHz with the gate on a source, over the DC sweep"),
+    Comparison("floating_gate", "floating_estimate_mohm", "ac_mohm", "estimate",
+               "A(1 Hz) gm2 ro2 ro1 / (1 + gm1 ro1 v(gate)/v(vd)), over the .ac at 1 Hz with the gate floating"),
+    Comparison("paper", "estimate_mohm", "sweep_mohm", "estimate",
+               "A gm2 ro2 ro1, over the DC sweep"),
+)
+
+
+def number(values, key, where, zero=False):
+    """A figure that must be a finite real number above zero, or at zero when zero is allowed."""
+    if not isinstance(values, dict) or key not in values:
+        raise StudyError(f"the study has no figure {where}{key}")
+    value = values[key]
+    usable = (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+              and (value > 0 or (zero and value == 0)))
+    if not usable:
+        raise StudyError(f"the figure {where}{key} is {value!r}, not a number the study can use")
+    return float(value)
 
 
 def floating_gate_factor(result):
     """Division of ro1 by the gate following vd through its own coupling, 1 + gm1 ro1 v(gate)/v(vd)."""
-    values = result["estimate"]
-    return 1 + values["gm1_ms"] * values["ro1_kohm"] * result["gate_coupling"]
+    values = result.get("estimate")
+    coupling = number(result, "gate_coupling", "", zero=True)
+    return 1 + number(values, "gm1_ms", "estimate.") * number(values, "ro1_kohm", "estimate.") * coupling
+
+
+def floating_estimate(result):
+    """The estimate of the floating-gate .ac: A seen at 1 Hz, and ro1 divided by the gate-drain divider."""
+    values = result.get("estimate")
+    product = (number(result, "ac_ota_gain", "") * number(values, "gm2_ms", "estimate.")
+               * number(values, "ro2_kohm", "estimate.") * number(values, "ro1_kohm", "estimate."))
+    return product / floating_gate_factor(result) / 1e3
+
+
+def compared_figures(result):
+    """The figures of the comparisons in MOhm, each checked."""
+    return {
+        "sweep_mohm": number(result, "sweep_mohm", ""),
+        "slow_mohm": number(result, "slow_mohm", ""),
+        "ac_mohm": number(result, "ac_mohm", ""),
+        "estimate_mohm": number(result.get("estimate"), "rout_mohm", "estimate."),
+        "floating_estimate_mohm": floating_estimate(result),
+    }
+
+
+def within(bound, ratio):
+    if bound == "simulations":
+        return abs(ratio - 1) <= AGREEMENT
+    return 1 / ESTIMATE_FACTOR <= ratio <= ESTIMATE_FACTOR
+
+
+def bound_text(bound):
+    if bound == "simulations":
+        return f"within {AGREEMENT:.0%}"
+    return f"within a factor of {ESTIMATE_FACTOR:g}"
+
+
+def comparisons(result):
+    """{name: (ratio, holds)} of every comparison at one corner."""
+    figures = compared_figures(result)
+    found = {}
+    for comparison in COMPARISONS:
+        ratio = figures[comparison.value] / figures[comparison.reference]
+        found[comparison.name] = (ratio, within(comparison.bound, ratio))
+    return found
+
+
+def study_misses(results, names):
+    """Misses of the study over the corners named, each as text; a corner not run is a miss."""
+    misses = [f"{name} not run" for name in names if name not in results]
+    for name, values in results.items():
+        for comparison, (ratio, holds) in comparisons(values).items():
+            if not holds:
+                misses.append(f"{comparison} at {name} ({ratio:.3f})")
+    return misses
 
 
 def least_rout(results, key="ac_mohm"):
@@ -506,10 +583,11 @@ def least_rout(results, key="ac_mohm"):
 # Report
 # ----------------------------------------------------------------------------
 
-ROWS = (
+FACTORS = (
     ("OTA pair gm (uS)",                    lambda r: r["estimate"]["pair_gm_us"], "{:.3f}"),
     ("OTA output resistance (GOhm)",        lambda r: r["estimate"]["ota_rout_gohm"], "{:.2f}"),
     ("A, OTA gain from the op",             lambda r: r["estimate"]["ota_gain"], "{:.0f}"),
+    ("A seen at 1 mHz",                     lambda r: r["slow_ota_gain"], "{:.0f}"),
     ("A seen at 1 Hz",                      lambda r: r["ac_ota_gain"], "{:.0f}"),
     ("gm2 (mS)",                            lambda r: r["estimate"]["gm2_ms"], "{:.3f}"),
     ("ro2 (kOhm)",                          lambda r: r["estimate"]["ro2_kohm"], "{:.2f}"),
@@ -517,19 +595,27 @@ ROWS = (
     ("gm1 (mS)",                            lambda r: r["estimate"]["gm1_ms"], "{:.3f}"),
     ("M1 gate capacitance cgg (fF)",        lambda r: r["estimate"]["m1_cgg_ff"], "{:.1f}"),
     ("MSOFF gds (pS)",                      lambda r: r["estimate"]["msoff_gds_ps"], "{:.3f}"),
-    ("Estimate A gm2 ro2 ro1 (MOhm)",       lambda r: r["estimate"]["rout_mohm"], "{:.0f}"),
-    ("DC sweep (MOhm)",                     lambda r: r["sweep_mohm"], "{:.0f}"),
-    (".ac at 1 Hz, gate on the inductor (MOhm)", lambda r: r["ac_mohm"], "{:.0f}"),
-    (".ac at 1 Hz, gate on a source (MOhm)", lambda r: r["held_mohm"], "{:.0f}"),
-    (".ac phase (deg)",                     lambda r: r["ac_phase_deg"], "{:.1f}"),
-    (".ac over sweep",                      lambda r: agreement(r)["ac_over_sweep"], "{:.3f}"),
-    ("Estimate over sweep",                 lambda r: agreement(r)["estimate_over_sweep"], "{:.3f}"),
-    ("Estimate over .ac",                   lambda r: agreement(r)["estimate_over_ac"], "{:.3f}"),
     ("v(gate)/v(vd) at 1 Hz",               lambda r: r["gate_coupling"], "{:.5f}"),
     ("1 + gm1 ro1 v(gate)/v(vd)",           lambda r: floating_gate_factor(r), "{:.3f}"),
     ("Gate voltage (V)",                    lambda r: r["gate_v"], "{:.4f}"),
     ("OUT (V)",                             lambda r: r["out_v"], "{:.4f}"),
     ("Iout (uA)",                           lambda r: r["iout_ua"], "{:.2f}"),
+)
+
+# Figures in MOhm with the comparisons each belongs to
+FIGURES = (
+    ("DC sweep, gate held",                              "sweep_mohm",             ("held_gate", "paper")),
+    (".ac at 1 mHz, gate on a source",                   "slow_mohm",              ("held_gate",)),
+    (".ac at 1 Hz, gate floating (rout bench)",          "ac_mohm",                ("floating_gate",)),
+    ("A(1 Hz) gm2 ro2 ro1 / (1 + gm1 ro1 v(gate)/v(vd))", "floating_estimate_mohm", ("floating_gate",)),
+    ("A gm2 ro2 ro1",                                    "estimate_mohm",          ("paper",)),
+)
+
+DIAGNOSTICS = (
+    (".ac at 1 Hz, gate on a source (MOhm)",  lambda r: r["held_mohm"], "{:.0f}"),
+    (".ac at 1 Hz, gate floating, over sweep", lambda r: r["ac_mohm"] / r["sweep_mohm"], "{:.3f}"),
+    (".ac phase at 1 mHz (deg)",              lambda r: r["slow_phase_deg"], "{:.3f}"),
+    (".ac phase at 1 Hz (deg)",               lambda r: r["ac_phase_deg"], "{:.1f}"),
 )
 
 COUPLING_ROWS = (
@@ -539,24 +625,35 @@ COUPLING_ROWS = (
 )
 
 
-def table(results, rows):
+def table(results, rows, title=""):
     names = list(results)
-    width = max(len(text) for text, _, _ in rows)
-    lines = ["  ".join([" " * width, *(f"{name:>10}" for name in names)])]
+    width = max(len(title), *(len(text) for text, _, _ in rows))
+    lines = ["  ".join([f"{title:<{width}}", *(f"{name:>10}" for name in names)])]
     for text, pick, style in rows:
         lines.append("  ".join([f"{text:<{width}}", *(f"{style.format(pick(results[name])):>10}" for name in names)]))
     return lines
 
 
-def report_verdicts(results, limit_mohm):
+def figure_rows():
+    return tuple((f"{text} (MOhm) [{', '.join(names)}]", lambda r, key=key: compared_figures(r)[key], "{:.0f}")
+                 for text, key, names in FIGURES)
+
+
+def comparison_rows():
+    return tuple((f"{comparison.name}, {bound_text(comparison.bound)}",
+                  lambda r, name=comparison.name: comparisons(r)[name][0], "{:.3f}")
+                 for comparison in COMPARISONS)
+
+
+def report_verdicts(results, limit_mohm, names=None):
     lines = []
+    for comparison in COMPARISONS:
+        missed = [name for name, values in results.items() if not comparisons(values)[comparison.name][1]]
+        state = f"missed at {', '.join(missed)}" if missed else f"holds at {', '.join(results)}"
+        lines.append(f"{comparison.name}: {comparison.title}, {bound_text(comparison.bound)}, {state}")
     for name, values in results.items():
-        verdict = agreement(values)
-        simulations = "agree within" if verdict["simulations_agree"] else "differ by more than"
-        guess = "within" if verdict["estimate_agrees"] else "outside"
         row = "met" if row_met(values["ac_mohm"], limit_mohm) else "missed"
-        lines.append(f"{name}: simulations {simulations} {AGREEMENT:.0%}, estimate {guess} a factor of "
-                     f"{ESTIMATE_FACTOR:g}, rout row {row}")
+        lines.append(f"{name}: rout row {row}")
     corner, value = least_rout(results)
     lines.append(f"least .ac output resistance: {value:.0f} MOhm at {corner}")
     if all("cx_budget_af" in values for values in results.values()):
@@ -565,14 +662,25 @@ def report_verdicts(results, limit_mohm):
                          f"holds {limit_mohm:g} MOhm")
         tightest, budget = worst({name: values["cx_budget_af"] for name, values in results.items()}, "least")
         lines.append(f"least coupling budget: {budget:.1f} aF at {tightest}")
+    if names is not None:
+        lines.append(study_verdict(results, names))
     return lines
 
 
-def report(results, limit_mohm):
-    lines = table(results, ROWS)
+def study_verdict(results, names):
+    """The study's line: met only when every comparison holds at every corner named."""
+    misses = study_misses(results, names)
+    if misses:
+        return f"{STUDY_ROW}: missed, {'; '.join(misses)}"
+    return f"{STUDY_ROW}: met, every comparison holds at {', '.join(names)}"
+
+
+def report(results, limit_mohm, names=None):
+    lines = [*table(results, FACTORS), "", *table(results, figure_rows(), "Figure [comparisons]"),
+             "", *table(results, comparison_rows(), "Comparison"), "", *table(results, DIAGNOSTICS, "Not compared")]
     if all("cx_budget_af" in values for values in results.values()):
-        lines += table(results, COUPLING_ROWS)
-    return [*lines, "", *report_verdicts(results, limit_mohm)]
+        lines += ["", *table(results, COUPLING_ROWS)]
+    return [*lines, "", *report_verdicts(results, limit_mohm, names)]
 
 
 def main(argv=None):
@@ -584,17 +692,21 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         limit = rout_limit()
-        chosen = [at for at in corners() if not arguments.corner or at.name in arguments.corner]
+        every = corners()
+        chosen = [at for at in every if not arguments.corner or at.name in arguments.corner]
         if not chosen:
             raise StudyError(f"no corner named {', '.join(arguments.corner)}")
         results = {at.name: run_corner(arguments.netlist, at, Path(arguments.runs) / at.name, limit,
                                        coupling=not arguments.no_coupling)
                    for at in chosen}
+        names = [at.name for at in every]
+        lines = report(results, limit, names)
+        met = not study_misses(results, names)
     except (BenchError, AnalysisError, spice.SpiceError, OSError) as error:
         print(f"rout_study: {error}", file=sys.stderr)
         return 1
-    print("\n".join(report(results, limit)))
-    return 0
+    print("\n".join(lines))
+    return 0 if met else 1
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ from stimlayout.spice import SpiceError
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 IDEAL = CASES / "rout_ideal.spice"
+CASCODE = CASES / "rout_cascode.spice"
 ERROR = "ratio_error_pct"
 
 
@@ -63,12 +64,12 @@ def corner_header(folder, name):
     return header
 
 
-def ideal_copy(folder, coupling=0.0, **parameters):
-    """The ideal stand-in driver with its parameters overridden and its nets exposed."""
+def ideal_copy(folder, coupling=0.0, stand_in=IDEAL, **parameters):
+    """An ideal stand-in driver with its parameters overridden and its nets exposed."""
     overrides = "".join(f".param {name} = {value}\n" for name, value in parameters.items())
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / "ideal.spice"
-    copy.write_text(rout_study.rout_netlist(IDEAL.read_text() + overrides, coupling))
+    copy.write_text(rout_study.rout_netlist(Path(stand_in).read_text() + overrides, coupling))
     header = folder / "header.spice"
     header.write_text("* no models\n")
     return {"header": header, "netlist": copy}

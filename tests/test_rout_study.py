@@ -1,14 +1,16 @@
 # ----------------------------------------------------------------------------
-# test_rout_study.py    estimate, sweep and coupling budget of the rout study
+# test_rout_study.py    estimate, sweep, comparisons and coupling budget
 # ----------------------------------------------------------------------------
 
+import cmath
+import math
 import subprocess
 
 import pytest
 
-from benchutil import CASES, IDEAL, ROOT, ideal_copy, recorded, recorded_copy
+from benchutil import CASCODE, CASES, IDEAL, ROOT, ideal_copy, recorded, recorded_copy
 from stimlayout import devices, rout_study, spice
-from stimlayout.driver_bench import BenchError
+from stimlayout.driver_bench import HOLD, BenchError
 from stimlayout.rout_study import StudyError
 
 RECORDED = CASES / "rout_sweep_tt.txt"
@@ -165,34 +167,202 @@ def test_budget_that_never_ends_fails():
 
 
 # ----------------------------------------------------------------------------
-# Verdicts and the worst corner
+# Comparisons on the regulated-cascode stand-in
 # ----------------------------------------------------------------------------
 
-def result(sweep, ac, guess, budget=40.0):
-    return {"sweep_mohm": sweep, "ac_mohm": ac, "held_mohm": ac, "estimate": {"rout_mohm": guess},
-            "cx_budget_af": budget}
+GM1, RO1, GM2, RO2, GAIN, RPOLE, CGD, CMEM = 2e-3, 5e3, 3e-3, 8e3, 1000, 1e6, 20e-15, 2e-12
 
 
-@pytest.mark.parametrize("ac, agree", [(901, True), (899, False), (1099, True), (1101, False)],
+def cascode(frequency, floating=False, cpole=40e-9):
+    """Output resistance in Ohm, v(gate)/v(vd) and v(amp)/v(vd) of the stand-in.
+
+    vd = i z1, amp = -a vd and i = gm2 (amp - vd) + (vout - vd) / ro2 give
+    Rout = z1 + ro2 + gm2 ro2 z1 (1 + a). The floating gate divides vd by cgd
+    against cmem and the hold inductor, and M1 then adds gm1 v(gate).
+    """
+    if frequency == 0:
+        return RO1 + RO2 + GM2 * RO2 * RO1 * (1 + GAIN), 0, GAIN
+    omega = 2 * math.pi * frequency
+    gain = GAIN / (1 + 1j * omega * RPOLE * cpole)
+    coupling = 0
+    if floating:
+        ground = 1j * omega * CMEM + 1 / (1j * omega * HOLD)
+        coupling = 1j * omega * CGD / (1j * omega * CGD + ground)
+    z1 = 1 / (1 / RO1 + GM1 * coupling + 1j * omega * CGD * (1 - coupling))
+    return z1 + RO2 + GM2 * RO2 * z1 * (1 + gain), coupling, gain
+
+
+def cascode_result(folder, cpole=40e-9):
+    """The study's figures of the stand-in, with its element values as the estimate."""
+    paths = ideal_copy(folder, stand_in=CASCODE, cpole=f"{cpole:g}")
+    floating = rout_study.run_impedance(paths, 3.3, 0.1, folder / "floating")
+    slow = rout_study.run_impedance(paths, 3.3, 0.1, folder / "slow", held=True, frequency=rout_study.SLOW)
+    return {
+        "sweep_mohm": rout_study.run_sweep(paths, 3.3, 0.1, folder / "sweep"),
+        "slow_mohm": slow["rout_mohm"],
+        "ac_mohm": floating["rout_mohm"],
+        "ac_ota_gain": floating["ota_gain"],
+        "gate_coupling": floating["gate_coupling"],
+        "estimate": {"rout_mohm": GAIN * GM2 * RO2 * RO1 / 1e6, "gm1_ms": GM1 * 1e3, "gm2_ms": GM2 * 1e3,
+                     "ro2_kohm": RO2 / 1e3, "ro1_kohm": RO1 / 1e3},
+    }
+
+
+def test_stand_in_figures_in_closed_form(tmp_path):
+    found = cascode_result(tmp_path)
+    dc, _, _ = cascode(0)
+    slow, _, _ = cascode(rout_study.SLOW)
+    floating, coupling, gain = cascode(rout_study.FREQUENCY, floating=True)
+    assert found["sweep_mohm"] * 1e6 == pytest.approx(dc, rel=1e-6)
+    assert found["slow_mohm"] * 1e6 == pytest.approx(abs(slow), rel=1e-6)
+    assert found["ac_mohm"] * 1e6 == pytest.approx(abs(floating), rel=1e-6)
+    assert found["gate_coupling"] == pytest.approx(abs(coupling), rel=1e-6)
+    assert found["ac_ota_gain"] == pytest.approx(abs(gain), rel=1e-6)
+
+
+def test_stand_in_comparisons_in_closed_form(tmp_path):
+    # held      1 mHz is 1e-3 of the pole, so the gain has not fallen
+    # floating  |a(1 Hz)| gm2 ro2 ro1 / (1 + gm1 ro1 |g|) against |Rout(1 Hz)|, 0.1 % apart
+    # paper     A gm2 ro2 ro1 against ro1 + ro2 + gm2 ro2 ro1 (1 + A), 0.1 % apart
+    found = rout_study.comparisons(cascode_result(tmp_path))
+    dc, _, _ = cascode(0)
+    slow, _, _ = cascode(rout_study.SLOW)
+    floating, coupling, gain = cascode(rout_study.FREQUENCY, floating=True)
+    extended = abs(gain) * GM2 * RO2 * RO1 / (1 + GM1 * RO1 * abs(coupling))
+    expected = {"held_gate": abs(slow) / dc, "floating_gate": extended / abs(floating),
+                "paper": GAIN * GM2 * RO2 * RO1 / dc}
+    assert set(found) == set(expected)
+    for name, ratio in expected.items():
+        assert found[name] == (pytest.approx(ratio, rel=1e-5), True)
+    assert expected["floating_gate"] == pytest.approx(0.9989, abs=0.0001)
+    assert expected["paper"] == pytest.approx(0.9989, abs=0.0001)
+
+
+def test_stand_in_with_the_gain_fallen_at_1_mhz_misses(tmp_path):
+    # The pole at 1 mHz, so the .ac at 1 mHz no longer describes the sweep's circuit
+    cpole = 1 / (2 * math.pi * RPOLE * 1e-3)
+    found = rout_study.comparisons(cascode_result(tmp_path, cpole=cpole))
+    slow, _, _ = cascode(rout_study.SLOW, cpole=cpole)
+    assert found["held_gate"] == (pytest.approx(abs(slow) / cascode(0)[0], rel=1e-5), False)
+    assert found["held_gate"][0] == pytest.approx(1 / math.sqrt(2), abs=0.001)
+
+
+# ----------------------------------------------------------------------------
+# Comparison bounds
+# ----------------------------------------------------------------------------
+
+def result(sweep=1000.0, slow=1000.0, ac=1000.0, paper=1000.0, floating=1000.0, budget=40.0):
+    """Made-up figures in MOhm; with no gate coupling the floating estimate is A(1 Hz) / 1000."""
+    return {"sweep_mohm": sweep, "slow_mohm": slow, "ac_mohm": ac, "held_mohm": ac, "gate_coupling": 0.0,
+            "ac_ota_gain": floating * 1e3, "cx_budget_af": budget,
+            "estimate": {"rout_mohm": paper, "gm1_ms": 2.0, "gm2_ms": 1.0, "ro2_kohm": 1.0, "ro1_kohm": 1.0}}
+
+
+@pytest.mark.parametrize("slow, holds", [(900.1, True), (899.9, False), (1099.9, True), (1100.1, False)],
                          ids=["low_inside", "low_past", "high_inside", "high_past"])
-def test_simulations_agree_within_ten_percent(ac, agree):
-    assert rout_study.agreement(result(1000, ac, 1000))["simulations_agree"] is agree
+def test_held_comparison_within_ten_percent(slow, holds):
+    ratio, found = rout_study.comparisons(result(slow=slow))["held_gate"]
+    assert ratio == pytest.approx(slow / 1000)
+    assert found is holds
 
 
-@pytest.mark.parametrize("guess, agree", [(1490, True), (1510, False), (672, True), (662, False)],
-                         ids=["high_inside", "high_past", "low_inside", "low_past"])
-def test_estimate_within_a_factor_of_one_and_a_half(guess, agree):
-    assert rout_study.agreement(result(1000, 1000, guess))["estimate_agrees"] is agree
+FACTORS = [(1.499, True), (1.501, False), (1 / 1.499, True), (1 / 1.501, False)]
+FACTOR_IDS = ["above_inside", "above_past", "below_inside", "below_past"]
 
 
-def test_estimate_must_hold_against_both_simulations():
-    assert rout_study.agreement(result(1000, 1100, 1600))["estimate_agrees"] is False
-    assert rout_study.agreement(result(1100, 1000, 1600))["estimate_agrees"] is False
+@pytest.mark.parametrize("factor, holds", FACTORS, ids=FACTOR_IDS)
+def test_floating_estimate_within_a_factor_of_one_and_a_half(factor, holds):
+    found = rout_study.comparisons(result(floating=1000 * factor))
+    assert found["floating_gate"] == (pytest.approx(factor), holds)
+    assert found["paper"][1] and found["held_gate"][1]
+
+
+@pytest.mark.parametrize("factor, holds", FACTORS, ids=FACTOR_IDS)
+def test_paper_estimate_within_a_factor_of_one_and_a_half(factor, holds):
+    found = rout_study.comparisons(result(paper=1000 * factor))
+    assert found["paper"] == (pytest.approx(factor), holds)
+    assert found["floating_gate"][1] and found["held_gate"][1]
+
+
+def test_each_comparison_reads_its_own_pair():
+    # The floating-gate .ac far from the sweep is no miss: they describe different circuits
+    found = rout_study.comparisons(result(ac=500.0, floating=500.0))
+    assert all(holds for _, holds in found.values())
+    assert rout_study.comparisons(result(sweep=2000.0))["held_gate"][1] is False
+    assert rout_study.comparisons(result(sweep=2000.0, slow=2000.0))["paper"] == (pytest.approx(0.5), False)
+
+
+def test_floating_estimate_divides_ro1():
+    # 1 + 2 mS x 5 kOhm x 0.01 = 1.1
+    values = result() | {"gate_coupling": 0.01, "ac_ota_gain": 1000.0}
+    values["estimate"] |= {"ro1_kohm": 5.0}
+    assert rout_study.floating_gate_factor(values) == pytest.approx(1.1)
+    assert rout_study.floating_estimate(values) == pytest.approx(1000 * 1 * 1 * 5 / 1.1 / 1e3)
+
+
+def without(path):
+    values = result()
+    *parents, key = path
+    (values[parents[0]] if parents else values).pop(key)
+    return values
+
+
+@pytest.mark.parametrize("path", [("sweep_mohm",), ("slow_mohm",), ("ac_mohm",), ("ac_ota_gain",),
+                                  ("gate_coupling",), ("estimate", "rout_mohm"), ("estimate", "gm1_ms"),
+                                  ("estimate", "ro1_kohm"), ("estimate",)])
+def test_missing_figure_fails(path):
+    with pytest.raises(StudyError, match=f"no figure.*{path[-1]}"):
+        rout_study.comparisons(without(path))
+
+
+@pytest.mark.parametrize("key, value", [
+    ("slow_mohm", float("nan")), ("sweep_mohm", float("inf")), ("ac_mohm", -1000.0), ("sweep_mohm", 0.0),
+    ("slow_mohm", "1000"), ("ac_mohm", None), ("ac_ota_gain", True), ("gate_coupling", -0.01),
+], ids=["nan", "inf", "negative", "zero", "text", "none", "bool", "negative_coupling"])
+def test_garbled_figure_fails(key, value):
+    with pytest.raises(StudyError, match=f"{key} is .*not a number"):
+        rout_study.comparisons(result() | {key: value})
+    values = result()
+    values["estimate"] |= {"rout_mohm": value}
+    with pytest.raises(StudyError, match="estimate.rout_mohm is .*not a number"):
+        rout_study.comparisons(values)
+
+
+def test_figures_name_their_comparisons():
+    # Every compared figure is printed with the comparisons it belongs to, and no other
+    expected = {}
+    for comparison in rout_study.COMPARISONS:
+        for key in (comparison.value, comparison.reference):
+            expected.setdefault(key, set()).add(comparison.name)
+    assert {key: set(names) for _, key, names in rout_study.FIGURES} == expected
+    lines = rout_study.table({"tt": result()}, rout_study.figure_rows())
+    assert lines[1].startswith("DC sweep, gate held (MOhm) [held_gate, paper]")
+
+
+# ----------------------------------------------------------------------------
+# Study verdict and the worst corner
+# ----------------------------------------------------------------------------
+
+NAMES = ["tt", "ss_hot", "ff_cold"]
+
+
+def test_study_met_only_when_every_comparison_holds_at_every_corner():
+    every = {name: result() for name in NAMES}
+    assert rout_study.study_misses(every, NAMES) == []
+    assert rout_study.study_verdict(every, NAMES) == \
+        "sizing:study:rout_estimate: met, every comparison holds at tt, ss_hot, ff_cold"
+
+    one_off = every | {"ss_hot": result(paper=1600.0)}
+    assert rout_study.study_misses(one_off, NAMES) == ["paper at ss_hot (1.600)"]
+    assert rout_study.study_verdict(one_off, NAMES).startswith("sizing:study:rout_estimate: missed")
+
+    partial = {"tt": result()}
+    assert rout_study.study_misses(partial, NAMES) == ["ss_hot not run", "ff_cold not run"]
 
 
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
 def test_least_corner_in_both_orders(order):
-    values = {"tt": result(6000, 5500, 6300, 49.5), "ss_hot": result(3800, 3500, 4300, 68.2)}
+    values = {"tt": result(6000, 6000, 5500, 6300, 5500, 49.5), "ss_hot": result(3800, 3800, 3500, 4300, 3500, 68.2)}
     results = {name: values[name] for name in order}
     assert rout_study.least_rout(results) == ("ss_hot", 3500)
     assert rout_study.least_rout(results, "sweep_mohm") == ("ss_hot", 3800)
@@ -200,6 +370,15 @@ def test_least_corner_in_both_orders(order):
     lines = rout_study.report_verdicts(results, 20)
     assert "least .ac output resistance: 3500 MOhm at ss_hot" in lines
     assert "least coupling budget: 49.5 aF at tt" in lines
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_verdict_names_the_corner_that_misses_in_both_orders(order):
+    values = {"tt": result(), "ss_hot": result(slow=1200.0)}
+    lines = rout_study.report_verdicts({name: values[name] for name in order}, 20, list(order))
+    held = next(line for line in lines if line.startswith("held_gate:"))
+    assert held.endswith("missed at ss_hot")
+    assert lines[-1] == "sizing:study:rout_estimate: missed, held_gate at ss_hot (1.200)"
 
 
 # ----------------------------------------------------------------------------
@@ -267,17 +446,14 @@ def driver_results(driver_netlist, tmp_path_factory):
     return get
 
 
-def test_driver_sweep_against_the_held_ac(driver_results, tmp_path):
+def test_driver_sweep_against_the_held_ac(driver_results):
     # At 1 mHz, with the gate on a source, the .ac is the small-signal slope
     # that the sweep measures. At 1 Hz the OTA's gain has started to fall,
     # the more so as the active capacitor loads its output.
     found = driver_results("tt")
-    at = CORNERS["tt"]
-    folder = found["folder"]
-    paths = {"header": folder / "header.spice", "netlist": folder / "rout.spice"}
-    slow = rout_study.run_impedance(paths, at.vdd, found["gate_v"], tmp_path, held=True, frequency=1e-3)
-    assert slow["rout_mohm"] == pytest.approx(found["sweep_mohm"], rel=0.005)
+    assert found["slow_mohm"] == pytest.approx(found["sweep_mohm"], rel=0.005)
     assert found["held_mohm"] / found["sweep_mohm"] == pytest.approx(0.970, abs=0.01)
+    assert found["ac_ota_gain"] / found["slow_ota_gain"] == pytest.approx(0.970, abs=0.01)
 
 
 def test_driver_floating_gate_explains_the_ac(driver_results):
@@ -285,23 +461,11 @@ def test_driver_floating_gate_explains_the_ac(driver_results):
     assert found["held_mohm"] / found["ac_mohm"] == pytest.approx(rout_study.floating_gate_factor(found), rel=0.01)
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param("tt", marks=pytest.mark.xfail(
-        strict=True, reason="the .ac reads 10.6 % under the sweep at tt, because M1's gate floats at 1 Hz "
-                            "and follows vd through M1's gate-drain capacitance, and the OTA's gain has begun to fall")),
-    "ss_hot",
-    pytest.param("ff_cold", marks=pytest.mark.xfail(
-        strict=True, reason="the .ac reads 12.9 % under the sweep at ff_cold, because M1's gate floats at 1 Hz "
-                            "and follows vd through M1's gate-drain capacitance")),
-])
-def test_driver_simulations_agree(driver_results, name):
-    assert rout_study.agreement(driver_results(name))["simulations_agree"]
-
-
 @pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
-def test_driver_estimate_within_its_factor(driver_results, name):
+def test_driver_comparisons_hold(driver_results, name):
     found = driver_results(name)
-    assert rout_study.agreement(found)["estimate_agrees"]
+    assert {key: holds for key, (_, holds) in rout_study.comparisons(found).items()} == \
+        {"held_gate": True, "floating_gate": True, "paper": True}
     assert rout_study.row_met(found["ac_mohm"], rout_study.rout_limit())
 
 
