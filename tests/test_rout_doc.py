@@ -51,8 +51,8 @@ def test_worked_budget_follows_its_inputs():
 
 
 def test_closed_form_at_one_point():
-    # 1.847 pF * (5e-8 S - 1/7362e6 S) / 2.81 mS
-    assert closed_form_af(90.4, 39, 7362, 2.81) == pytest.approx(32.775, abs=0.001)
+    # 1.847 pF * (5e-8 S - 1/7331e6 S) / 2.829 mS
+    assert closed_form_af(90.4, 39, 7331, 2.829) == pytest.approx(32.555, abs=0.001)
 
 
 def test_misprinted_budget_is_seen():

@@ -27,7 +27,7 @@ Two commands are run from the repository root.
 
 `make sizes` runs the sizing study again from the kit's models (device tables, then the OTA and M1/M2 sizes and the OTA schematic), and `make sizing-figures` prints the OTA's figures at the three corners. CI does not run them, because it reads the committed tables and sizes in sizing/, which say which command wrote them.
 
-`make rout-study` runs the output-resistance study of the driver schematic at the three corners (the estimate A gm2 ro2 ro1 against a DC sweep and an .ac impedance) and the budget of the capacitance from OUT to the Cmem net.
+`make rout-study` runs the output-resistance study of the driver schematic at the three corners (the estimate A gm2 ro2 ro1, a DC sweep and .ac impedances, compared only where two describe the same circuit) and the budget of the capacitance from OUT to the Cmem net.
 
 `make check-rings` runs the guard-ring check alone on every built cell that holds a ring. It reads each ring and each guarded cell with every cell below it, and proves each ring closed, at least 0.29 um wide (one contact row), tied through drawn metal to a pin of its net in the top cell, and around the devices it guards, because extraction cannot see a ring.
 
