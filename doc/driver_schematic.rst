@@ -9,7 +9,7 @@ The driver is a current copier that shares one OTA between two loops. In the set
 
 M1 inverts from gate to ``vd`` while M2 follows, so the OTA inputs are swapped between the phases. While the Cmem switch is closed (net ``wr_mem`` high), ``vd`` drives the non-inverting input (``inp``) and VIN the inverting one (``inn``). Otherwise the two are exchanged, so the OTA has its active polarity in the hold phase too. The swap follows ``wr_mem`` and its inverse ``wr_act``, so the OTA inputs are never left open.
 
-In the hold phase M1 pulls ``vd`` to VSS, and the OTA pulls ``amp`` up. A hold clamp (the diode MCLAMP behind the switch MSHOLD) catches ``amp`` at 0.67 V at ss_hot to 0.74 V at ff_cold, which keeps the NMOS Cmem switch reverse-biased from M1's gate and leaves ``amp`` near the subthreshold edge of M2 for the next EN, where it shares its charge with ``casc``. The clamp is closed by a NOR of ``wr_mem`` and EN, so it closes only after the Cmem switch has opened and opens as EN rises. Without it the OTA kept its setup polarity through the hold, ``amp`` sat at VSS, and the Cmem switch leaked from the gate in subthreshold (6.4 % lost in 1 ms at ss_hot and 10 uA). A clamp to VIN kept the value but left the OTA slewing ``amp`` up for more than 5 us at 250 uA, and a narrow clamp device (0.42/4 um) left ``amp`` high enough for M2 to pass a spike of 45 to 77 uA for about 5 ns at EN with 10 uA stored (section 6.7). MSHOLD is 2 um long, because with the clamp device on ``amp`` itself, or behind a switch of 0.5 um, its leakage at 85 C loaded the OTA output and lowered the DC output resistance at ss_hot from 3,527 MOhm to 2,470 and 3,091 MOhm.
+In the hold phase M1 pulls ``vd`` to VSS, and the OTA pulls ``amp`` up. A hold clamp (the diode MCLAMP behind the switch MSHOLD) catches ``amp`` at 0.67 V at ss_hot to 0.74 V at ff_cold, which keeps the NMOS Cmem switch reverse-biased from M1's gate and leaves ``amp`` near the subthreshold edge of M2 for the next EN, where it shares its charge with ``casc``. The clamp is closed by a NOR of ``wr_mem`` and EN, so it closes only after the Cmem switch has opened and opens as EN rises. Without it the OTA kept its setup polarity through the hold, ``amp`` sat at VSS, and the Cmem switch leaked from the gate in subthreshold (6.4 % lost in 1 ms at ss_hot and 10 uA). A clamp to VIN kept the value but left the OTA slewing ``amp`` up for more than 5 us at 250 uA, and a narrow clamp device (0.42/4 um) left ``amp`` high enough for M2 to pass a spike of 45 to 77 uA for about 5 ns at EN with 10 uA stored (section 6.7). MSHOLD is 2 um long, because with the clamp device on ``amp`` itself, or behind a switch of 0.5 um, its leakage at 85 C loaded the OTA output and lowered the DC output resistance at ss_hot to 2,470 and 3,091 MOhm, against 3,547 MOhm as drawn (output-resistance study of the driver, DC sweep).
 
 Cc is a Miller capacitor from ``vd`` to the OTA output (net ``amp``), placed ahead of the phase switches. In setup it splits the poles of M1's gate and ``vd``. In the active phase it lies across M2's gate and source. Cmem sits on its own net ``mem``, which a lead resistor of 588 kOhm joins to M1's gate. The resistor adds a zero to the setup loop, and it keeps Cmem from following a fall of ``vd`` that Cc couples onto ``amp`` and ``gate`` in the last nanoseconds of a write, when the DAC may already have stopped (section 6.4). A capacitor of 0.5 pF is switched onto ``amp`` in the active phase only, which holds the active loop's margin. The choice among the variants that were tried is given in section 6.5.
 

@@ -469,6 +469,22 @@ def test_driver_comparisons_hold(driver_results, name):
     assert rout_study.row_met(found["ac_mohm"], rout_study.rout_limit())
 
 
+# The floating-gate .ac and the sweep describe two circuits, so the study no
+# longer compares them. The case is kept as it was, with its misses listed.
+@pytest.mark.parametrize("name", [
+    pytest.param("tt", marks=pytest.mark.xfail(
+        strict=True, reason="the .ac reads 10.6 % under the sweep at tt, because M1's gate floats at 1 Hz "
+                            "and follows vd through M1's gate-drain capacitance, and the OTA's gain has begun to fall")),
+    "ss_hot",
+    pytest.param("ff_cold", marks=pytest.mark.xfail(
+        strict=True, reason="the .ac reads 12.9 % under the sweep at ff_cold, because M1's gate floats at 1 Hz "
+                            "and follows vd through M1's gate-drain capacitance")),
+])
+def test_driver_floating_gate_ac_against_the_sweep(driver_results, name):
+    found = driver_results(name)
+    assert abs(found["ac_mohm"] / found["sweep_mohm"] - 1) <= 0.10
+
+
 def test_recorded_output_names_its_run(tmp_path):
     for name in ("rout_sweep_tt.txt", "rout_impedance_tt.txt"):
         assert "commit f91e7a7" in (CASES / name).read_text().splitlines()[0]
