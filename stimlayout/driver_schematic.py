@@ -38,7 +38,9 @@ UNIT_PF = 2e-3 * UNIT_UM * UNIT_UM
 
 COMPENSATIONS = ("miller", "lead")
 ACTIVE_NODES  = ("amp", "casc")
+MILLER_NODES  = ("amp", "gate")
 MAX_UNITS     = 80
+MAX_CLAMPS    = 100
 
 
 class DriverSchematicError(ValueError):
@@ -47,19 +49,23 @@ class DriverSchematicError(ValueError):
 
 @dataclass(frozen=True)
 class Lead:
-    """Lead resistor from M1's gate to Cmem, and the capacitors that go with it.
+    """Lead resistor from M1's gate to Cmem, the capacitors that go with it,
+    and the parts tried against a DAC that stops before the Cmem switch opens.
 
     miller_units of None keeps the Cc of the sizes file, and segments of 0
-    leaves the resistor out.
+    leaves the resistor out. miller_node names the net of Cc's top plate.
     """
-    resistor:     str        = "res_xhigh_po_0p35"
-    length_um:    float      = 10.0
-    segments:     int        = 8
-    active_node:  str        = "amp"
-    active_units: int        = 5
-    setup_units:  int        = 0
-    drain_units:  int        = 0
-    miller_units: int | None = None
+    resistor:      str        = "res_xhigh_po_0p35"
+    length_um:     float      = 10.0
+    segments:      int        = 8
+    active_node:   str        = "amp"
+    active_units:  int        = 5
+    setup_units:   int        = 0
+    drain_units:   int        = 0
+    miller_units:  int | None = None
+    miller_node:   str        = "amp"
+    miller_switch: bool       = False
+    drain_clamp:   int        = 0
 
     def check(self):
         if self.resistor not in RESISTORS:
@@ -73,6 +79,12 @@ class Lead:
         for name in ("active_units", "setup_units", "drain_units", "miller_units"):
             if getattr(self, name) is not None and not 0 <= getattr(self, name) <= MAX_UNITS:
                 raise DriverSchematicError(f"{name} of {getattr(self, name)} is outside 0 to {MAX_UNITS}")
+        if self.miller_node not in MILLER_NODES:
+            raise DriverSchematicError(f"Cc node {self.miller_node} is not one of {MILLER_NODES}")
+        if self.miller_switch and self.miller_node != "amp":
+            raise DriverSchematicError("the Cc switch to amp needs Cc on amp")
+        if not 0 <= self.drain_clamp <= MAX_CLAMPS:
+            raise DriverSchematicError(f"drain_clamp of {self.drain_clamp} is outside 0 to {MAX_CLAMPS}")
 
 
 # ----------------------------------------------------------------------------
@@ -223,17 +235,21 @@ def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="lead", lead
     # value. Left to the OTA, amp would reach the rail and M2 would overshoot
     # at EN. The clamp follows wr_mem, so it closes only after the Cmem switch
     # opens. MSHOLD is long, because its leakage loads the OTA output at 85 C.
+    # With Cc on M1's gate, amp alone is too small to share its charge with
+    # the clamp node while the Cmem switch is still closing, so the clamp
+    # then waits for the DAC switch gate.
+    closing = "wr_iin" if compensation == "lead" and lead.miller_node == "gate" else "wr_mem"
     sheet.inverter("S1", 1600, 700, "wr_mem", "wr_act")
-    sheet.mos("MHP1", 0, 1100, "hold_p", "wr_mem", "VDD", 1.68, 0.5, pmos=True)
+    sheet.mos("MHP1", 0, 1100, "hold_p", closing, "VDD", 1.68, 0.5, pmos=True)
     sheet.mos("MHP2", 0, 1250, "hold", "EN", "hold_p", 1.68, 0.5, pmos=True)
-    sheet.mos("MHN1", 200, 1100, "hold", "wr_mem", "VSS", 0.42, 0.5)
+    sheet.mos("MHN1", 200, 1100, "hold", closing, "VSS", 0.42, 0.5)
     sheet.mos("MHN2", 200, 1250, "hold", "EN", "VSS", 0.42, 0.5)
     sheet.mos("MSHOLD", 400, 1100, "amp", "hold", "clamp", 0.84, 2)
     sheet.mos("MCLAMP", 600, 1100, "clamp", "clamp", "VSS", 4, 0.5)
 
     # Outside the hold the clamp node is pulled to VSS rather than left
     # floating, which would upset the DC operating point at gmin 1e-15.
-    sheet.mos("MCLW", 400, 1250, "clamp", "wr_mem", "VSS", 0.42, 0.5)
+    sheet.mos("MCLW", 400, 1250, "clamp", closing, "VSS", 0.42, 0.5)
     sheet.mos("MCLE", 600, 1250, "clamp", "EN", "VSS", 0.42, 0.5)
 
     # titles
@@ -274,18 +290,62 @@ def lead_compensation(sheet, lead, miller_units):
 
     for index in range(lead.drain_units):
         sheet.mim(f"CVD{index + 1}", 2700 + 100 * (index % 10), 100 + 150 * (index // 10), "vd", "VSS")
+    top, bottom = miller_plates(sheet, lead) if miller_units else ("amp", "vd")
     for index in range(miller_units):
-        sheet.mim(f"CC{index + 1}", 3800 + 100 * (index % 10), 100 + 150 * (index // 10), "amp", "vd")
+        sheet.mim(f"CC{index + 1}", 3800 + 100 * (index % 10), 100 + 150 * (index // 10), top, bottom)
+    if lead.drain_clamp:
+        drain_clamp(sheet, lead.drain_clamp)
 
+    miller = {"amp": "Cc (Miller, VD to OTA output)",
+              "gate": "Cc (Miller, M1's gate to ccb, which is VD while writing and VIN after)"}[lead.miller_node]
     for words, x, y, count in (
             (f"Lead resistor, {lead.segments} x {lead.resistor} L={lead.length_um:g}, gate to Cmem", 1580, 420,
              lead.segments),
             (f"Active-loop capacitor on {lead.active_node}", 1580, 1020, lead.active_units),
             ("Setup capacitor on amp", 4880, 20, lead.setup_units),
             ("Capacitor on VD", 2680, 20, lead.drain_units),
-            ("Cc (Miller, VD to OTA output)", 3780, 20, miller_units)):
+            (miller, 3780, 20, miller_units),
+            (f"VD clamp, {lead.drain_clamp} units, while WR is high", -40, 1420, lead.drain_clamp)):
         if count:
             sheet.text(words, x, y)
+
+
+def miller_plates(sheet, lead):
+    """Switches of Cc's plates, and the nets of its top and bottom plate."""
+    if lead.miller_node == "gate":
+        # Cc sits behind the Cmem switch, and its lower plate moves from VD
+        # to VIN once the switch has opened. The charge that a fall of VD
+        # put on M1's gate through Cc is then given back, as VD itself
+        # returns to VIN only at the next EN.
+        sheet.mos("MSCV", 3800, -300, "ccb", "wr_mem", "vd", 0.84, 0.5)
+        sheet.mos("MSCR", 4000, -300, "ccb", "wr_act", "VIN", 0.84, 0.5)
+        sheet.text("Cc plate: VD while writing, VIN after", 3780, -380)
+        return "gate", "ccb"
+    if lead.miller_switch:
+        # Cc leaves amp ahead of the Cmem switch, through an inverter that
+        # drives nothing else, and returns to it once wr_act rises.
+        sheet.inverter("W4", 3800, -500, "wr_b", "wr_cc", wn=4, ln=0.5, wp=0.84, lp=0.5)
+        sheet.mos("MSCCW", 4000, -300, "amp", "wr_cc", "cctop", 0.84, 0.5)
+        sheet.mos("MSCCA", 4200, -300, "amp", "wr_act", "cctop", 0.84, 0.5)
+        sheet.text("Cc switches: open from before the Cmem switch opens until wr_act rises", 3780, -580)
+        return "cctop", "vd"
+    return "amp", "vd"
+
+
+def drain_clamp(sheet, units):
+    """An NMOS from VDD into VD, biased one threshold above VIN while WR is high.
+
+    A replica diode carries 100 nA from an IBIAS mirror into VIN, so that
+    each clamp unit passes about 100 nA with VD at VIN and more as VD falls.
+    """
+    sheet.mos("MVCM", 0, 1500, "vcl_m", "IBIAS", "VSS", 1, 4)
+    sheet.mos("MVCE", 200, 1500, "vcl_p", "wr_mem", "vcl_m", 1, 0.5)
+    sheet.mos("MVCP", 400, 1500, "vcl_p", "vcl_p", "VDD", 1, 4, pmos=True)
+    sheet.mos("MVCQ", 600, 1500, "vcl_b", "vcl_p", "VDD", 1, 4, pmos=True)
+    sheet.mos("MVCB", 800, 1500, "vcl_b", "vcl_b", "VIN", 4, 0.5)
+    sheet.mos("MVCO", 1000, 1500, "vcl_b", "wr_act", "VSS", 0.42, 0.5)
+    sheet.mos("MVCD", 1200, 1500, "vcl_d", "wr_b", "VDD", 4 * units, 0.5, pmos=True)
+    sheet.mos("MVCL", 1400, 1500, "vcl_d", "vcl_b", "vd", 4 * units, 0.5)
 
 
 def main(argv=None):
@@ -300,10 +360,15 @@ def main(argv=None):
     parser.add_argument("--setup-units", type=int, default=Lead.setup_units)
     parser.add_argument("--drain-units", type=int, default=Lead.drain_units)
     parser.add_argument("--miller-units", type=int, default=Lead.miller_units,
-                        help="Cc units from VD to amp (default: the sizes file)")
+                        help="Cc units (default: the sizes file)")
+    parser.add_argument("--miller-node", choices=MILLER_NODES, default=Lead.miller_node,
+                        help="net of Cc's top plate")
+    parser.add_argument("--miller-switch", action="store_true", help="Cc leaves amp before the Cmem switch opens")
+    parser.add_argument("--drain-clamp", type=int, default=Lead.drain_clamp, help="units of the VD clamp")
     arguments = parser.parse_args(argv)
     lead = Lead(arguments.resistor, arguments.length_um, arguments.segments, arguments.active_node,
-                arguments.active_units, arguments.setup_units, arguments.drain_units, arguments.miller_units)
+                arguments.active_units, arguments.setup_units, arguments.drain_units, arguments.miller_units,
+                arguments.miller_node, arguments.miller_switch, arguments.drain_clamp)
     if arguments.compensation == "miller" and lead == Lead():
         lead = None
     try:

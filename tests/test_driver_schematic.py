@@ -373,6 +373,22 @@ def pure_lead(tmp_path_factory):
     return lead_netlist(tmp_path_factory, PURE_LEAD)
 
 
+# Variants tried against a DAC that stops before the Cmem switch opens
+@pytest.fixture(scope="module")
+def gate_cc(tmp_path_factory):
+    return lead_netlist(tmp_path_factory, driver_schematic.Lead(miller_node="gate"))
+
+
+@pytest.fixture(scope="module")
+def switched_cc(tmp_path_factory):
+    return lead_netlist(tmp_path_factory, driver_schematic.Lead(miller_switch=True))
+
+
+@pytest.fixture(scope="module")
+def drain_clamp(tmp_path_factory):
+    return lead_netlist(tmp_path_factory, driver_schematic.Lead(drain_clamp=1))
+
+
 def mim_pf(netlist, nets):
     units = [parameters for model, nodes, parameters in elements(netlist).values()
              if model == KIT + "cap_mim_m3_1" and nodes == nets]
@@ -404,7 +420,7 @@ def test_default_lead_keeps_cc_and_puts_a_resistor_before_cmem(lead):
     assert mim_pf(lead, ["cact", "VSS"]) == pytest.approx(5 * driver_schematic.UNIT_PF, rel=MIM_TOLERANCE)
 
 
-@pytest.mark.parametrize("which", ["lead", "pure_lead"])
+@pytest.mark.parametrize("which", ["lead", "pure_lead", "gate_cc", "switched_cc", "drain_clamp"])
 def test_lead_adds_no_diffusion_on_the_stored_nets(request, which):
     netlist = request.getfixturevalue(which)
     stored = {"gate", "mem"} | {f"lead{index}" for index in range(1, 40)}
@@ -463,6 +479,8 @@ def test_lead_resistance_against_the_sheet_resistance(lead, tmp_path):
     ("active_units", driver_schematic.MAX_UNITS, driver_schematic.MAX_UNITS + 1),
     ("setup_units", 0, -1),
     ("miller_units", 0, -1),
+    ("drain_clamp", driver_schematic.MAX_CLAMPS, driver_schematic.MAX_CLAMPS + 1),
+    ("drain_clamp", 0, -1),
 ])
 def test_lead_limits(field, inside, past):
     driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead(**{field: inside}))
@@ -475,6 +493,8 @@ def test_lead_limits(field, inside, past):
     ("miller", driver_schematic.Lead(), "Miller"),
     ("lead", driver_schematic.Lead(resistor="res_generic_po"), "resistor"),
     ("lead", driver_schematic.Lead(active_node="vd"), "node"),
+    ("lead", driver_schematic.Lead(miller_node="vd"), "Cc node"),
+    ("lead", driver_schematic.Lead(miller_node="gate", miller_switch=True), "Cc switch"),
 ])
 def test_bad_compensation_fails(compensation, lead, match):
     with pytest.raises(driver_schematic.DriverSchematicError, match=match):
@@ -496,3 +516,62 @@ def test_segments_of_zero_put_cmem_on_the_gate():
     text = driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead(segments=0))
     assert "RLEAD" not in text and "lab=mem}" not in text
     assert len(re.findall(r"name=CMEM\d+ ", text)) == 20
+
+
+# ----------------------------------------------------------------------------
+# Variants against an early DAC stop
+# ----------------------------------------------------------------------------
+
+def switches_on(netlist, net):
+    """{(other terminal, gate)} of every transistor whose channel touches net."""
+    return {(nodes[2] if nodes[0] == net else nodes[0], nodes[1]) for model, nodes, _ in elements(netlist).values()
+            if "fet" in model and net in (nodes[0], nodes[2])}
+
+
+def test_gate_cc_moves_its_plate_from_vd_to_vin(gate_cc):
+    assert mim_pf(gate_cc, ["gate", "ccb"]) == pytest.approx(float(sizes()["operating"]["cc_pf"]), rel=MIM_TOLERANCE)
+    assert mim_pf(gate_cc, ["amp", "vd"]) == 0
+    assert switches_on(gate_cc, "ccb") == {("vd", "wr_mem"), ("VIN", "wr_act")}
+
+    # The hold clamp and its pull-down wait for the DAC switch gate.
+    found = elements(gate_cc)
+    assert found["XMHN1"][1][1] == found["XMHP1"][1][1] == found["XMCLW"][1][1] == "wr_iin"
+
+
+def test_switched_cc_leaves_amp_on_its_own_inverter(switched_cc):
+    found = elements(switched_cc)
+    assert mim_pf(switched_cc, ["cctop", "vd"]) == pytest.approx(float(sizes()["operating"]["cc_pf"]),
+                                                                  rel=MIM_TOLERANCE)
+    assert switches_on(switched_cc, "cctop") == {("amp", "wr_cc"), ("amp", "wr_act")}
+    inverter = {model.removeprefix(KIT)[:4]: nodes for model, nodes, _ in found.values()
+                if "fet" in model and nodes[0] == "wr_cc"}
+    assert inverter["nfet"][1:3] == ["wr_b", "VSS"] and inverter["pfet"][1:3] == ["wr_b", "VDD"]
+    assert found["XMHN1"][1][1] == "wr_mem"
+
+
+def test_drain_clamp_feeds_vd_from_vdd_while_writing(drain_clamp):
+    found = elements(drain_clamp)
+    assert found["XMVCL"][1][:3] == ["vcl_d", "vcl_b", "vd"]
+    assert found["XMVCD"][0] == KIT + "pfet_g5v0d10v5" and found["XMVCD"][1][:3] == ["vcl_d", "wr_b", "VDD"]
+    assert found["XMVCB"][1][:3] == ["vcl_b", "vcl_b", "VIN"]
+    assert switches_on(drain_clamp, "vcl_b") >= {("VSS", "wr_act")}
+    assert float(found["XMVCL"][2]["w"]) == float(found["XMVCB"][2]["w"])
+
+
+def test_switched_cc_leaves_amp_before_the_cmem_switch_opens(switched_cc, tmp_path):
+    tags = [f"fall{fall}" for fall in FALLS_NS]
+    vdd = 3.3
+    instances = "".join(INSTANCE.format(tag=tag, vdd=vdd, stop=200e-9 + fall * 1e-9) for tag, fall in zip(tags, FALLS_NS))
+    measures = "".join(f"meas tran cc_off_{tag} when v(x{tag}.wr_cc) = {vdd / 2} fall=1\n"
+                       f"meas tran mem_off_{tag} when v(x{tag}.wr_mem) = {vdd / 2} fall=1\n"
+                       f'echo "cc_off_{tag}_s = $&cc_off_{tag}"\necho "mem_off_{tag}_s = $&mem_off_{tag}"\n'
+                       for tag in tags)
+    deck = ORDER.format(models=spice.kit_models(), process="tt", netlist=switched_cc, temp=27, vdd=vdd,
+                        instances=instances, measures=measures)
+    found = spice.run(deck, tmp_path, [f"{event}_{tag}_s" for tag in tags for event in ("cc_off", "mem_off")],
+                      "order.sp")
+    for tag in tags:
+        cc_off, mem_off = found[f"cc_off_{tag}_s"][0], found[f"mem_off_{tag}_s"][0]
+        print(f"tt {tag}: Cc switch off {cc_off * 1e9 - 200:.2f} ns, Cmem switch off {mem_off * 1e9 - 200:.2f} ns "
+              "after WR starts to fall")
+        assert cc_off < mem_off, tag
