@@ -439,7 +439,7 @@ These predict the differences seen in the setup loop (0.34 dB and 8.69 dB). In t
 6.4 DAC stopping early or late
 ------------------------------
 
-The project's rows inl_dac_skew and gain_error_dac_skew run the transfer bench with the DAC stopping 10 ns before and 10 ns after WR starts to fall, and with WR falling in 1 ns and in 20 ns. Their figures are given below as INL and gain error.
+The project's rows inl_dac_skew and gain_error_dac_skew run the transfer bench with the DAC stopping 10 ns before and 10 ns after WR starts to fall, and with WR falling in 1 ns and in 20 ns. Their figures are given below as INL and gain error, from ``signoff run`` of a copy of signoff/driver.toml on the netlist of the drawn generator at commit a50539d (signoff 1.6c, the run named drawn in section 6.5).
 
 .. list-table::
    :header-rows: 1
@@ -452,28 +452,156 @@ The project's rows inl_dac_skew and gain_error_dac_skew run the transfer bench w
      - ff_cold
    * - -10
      - 1
-     - 0.637 uA, -5.80 %
-     - 0.563 uA, -4.36 %
-     - 0.606 uA, -7.71 %
+     - 0.575 uA, -5.82 %
+     - 0.559 uA, -4.36 %
+     - 0.595 uA, -7.74 %
    * - -10
      - 20
-     - 1.199 uA, -7.04 %
-     - 0.923 uA, -5.22 %
+     - 1.216 uA, -7.04 %
+     - 0.913 uA, -5.21 %
      - 1.024 uA, -9.44 %
    * - 10
      - 1
-     - 0.120 uA, 0.02 %
-     - 0.004 uA, -0.01 %
-     - 0.013 uA, 0.07 %
+     - 0.001 uA, -0.01 %
+     - 0.008 uA, -0.01 %
+     - 0.006 uA, 0.05 %
    * - 10
      - 20
-     - 0.008 uA, 0.01 %
-     - 0.006 uA, 0.00 %
-     - 0.008 uA, 0.00 %
+     - 0.002 uA, 0.00 %
+     - 0.005 uA, 0.00 %
+     - 0.011 uA, 0.00 %
 
-A DAC that stops 10 ns after WR starts to fall leaves the copy nearly exact, because the Cmem switch is then already open. A DAC that stops 10 ns before WR lets M1 pull ``vd`` towards VSS while the Cmem switch is still closed. Cc couples that fall onto ``amp`` and through the closed switch onto M1's gate. Cmem follows the gate only through the lead resistor (1.2 us with Cmem), so little of the kick reaches it within the 10 ns, and inl_dac_skew is met at every corner. The charge that the kick leaves on the gate node is shared with Cmem after the switch opens, however, and the stored current falls by 4 to 9 %. The row gain_error_dac_skew is therefore missed at -10 ns and stands in signoff/pending. A DAC that keeps its current on until the Cmem switch is open avoids the error, and the switch order of section 3 gives such a DAC 4.6 to 10.7 ns.
+A DAC that stops 10 ns after WR starts to fall leaves the copy nearly exact, because the Cmem switch is then already open. A DAC that stops 10 ns before WR lets M1 pull ``vd`` towards VSS while the Cmem switch is still closed. Cc couples that fall onto ``amp`` and through the closed switch onto M1's gate. Cmem follows the gate only through the lead resistor (1.2 us with Cmem), so little of the kick reaches it directly, and inl_dac_skew is met at every corner. The charge that the kick leaves on the gate net is shared with Cmem after the switch opens, however, and the stored current falls by 4 to 9 %. The row gain_error_dac_skew is therefore missed at -10 ns. It stands in signoff/pending as out of reach on the schematic, because none of the attempts of section 6.5 meets it without costing another row.
 
 With the defaults (0 ns of skew and a WR fall of 2 ns) the DAC current stops about 1 ns before the Cmem switch opens, and the same mechanism gives the gain error of section 6.1.
+
+The charge error is worked out in closed form in four steps, with quantities taken from an operating point of the setup phase at each written current.
+
+1. While the switch is closed, ``amp`` and ``gate`` form one net of capacitance Cn (1.12 pF, nearly all Cc), which follows ``vd`` by k = Cnd / Cn (0.94 to 0.96), Cnd being its coupling to ``vd``. ``vd`` then sees C = Cd - k Cdn (0.62 to 0.65 pF, mostly the line), where Cd is its own capacitance and Cdn its coupling to the net.
+2. M1 sinks its current I from C once the DAC stops, and turns itself off as its gate follows ``vd`` down. With M1's current taken as a square law around its gm/Id, and with its gds, ``vd`` falls in a time t by x / (a (1 + x/2)), where a = k gm/Id + gds/Id and x = a I t / C. The fall approaches 2/a, the swing that turns M1 off, within a few nanoseconds (x is 5 at 10 uA and 59 at 250 uA for t of 16.6 ns), and it stops at VSS.
+3. Cmem follows through the lead resistor R, by the net's mean fall times t / (R Cmem).
+4. Once the switch opens, ``vd`` and ``amp`` return to their values, so only the charge that ``gate`` holds against fixed nets stays. It shares with Cmem, and the stored voltage moves by (Cmem dVmem + Cgn dVn - Cgd dVd) / (Cmem + Cg), where Cg is the capacitance of ``gate``, Cgn its charge per volt of the whole net and Cgd its coupling to ``vd``. gm/Id turns this into the error of each current, and the best-fit line through the seven currents of the bench gives the gain error.
+
+Because M1 turns itself off, the gate falls by a little less than 2 Id/gm whatever the current. The error of each current therefore approaches twice the gate's capacitance to fixed nets (about 50 fF, mostly M1's Cgs) over Cmem, with Cmem's share through the resistor added, and it changes little with current. That is why the gain falls by 4 to 9 % while the INL stays near 1 uA. The steps at tt, for the DAC stopping 10 ns before a WR fall of 20 ns, are given below with the error of each current in the transfer bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 12 12 12 12 12
+
+   * - Iin (uA)
+     - gm/Id (1/V)
+     - k
+     - x
+     - ``vd`` (mV)
+     - ``gate`` (mV)
+     - Cmem (mV)
+     - Error (%)
+     - Bench (%)
+   * - 10
+     - 18.74
+     - 0.949
+     - 5.0
+     - -75.5
+     - -71.7
+     - -0.66
+     - -4.38
+     - -4.87
+   * - 130
+     - 12.04
+     - 0.950
+     - 42.0
+     - -154.6
+     - -146.9
+     - -1.73
+     - -6.18
+     - -8.26
+   * - 250
+     - 8.79
+     - 0.951
+     - 59.3
+     - -208.7
+     - -198.4
+     - -2.40
+     - -6.07
+     - -6.78
+
+The gain errors of the closed form and of the bench are compared below. t is the time from the middle of the DAC's 1 ns ramp to the Cmem switch gate crossing VDD/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 24 24
+
+   * - Corner
+     - WR fall (ns)
+     - t (ns)
+     - Closed form (%)
+     - Bench (%)
+   * - tt
+     - 20
+     - 16.6
+     - -6.16
+     - -7.04
+   * - ss_hot
+     - 20
+     - 17.3
+     - -5.01
+     - -5.21
+   * - ff_cold
+     - 20
+     - 16.6
+     - -7.83
+     - -9.44
+   * - tt
+     - 1
+     - 10.1
+     - -5.22
+     - -5.82
+
+The closed form reads 4 to 17 % low. It leaves out the OTA, which sinks its full output current from the net while ``vd`` is low, and the square law turns M1 off faster than the transistor does in moderate inversion. The figures were printed by ``python -m stimlayout.dac_skew --corner CORNER`` (``--fall-ns 1`` for the last line) on the tree of commit 20199ea. That command runs a write of each current with the DAC kept on, reads the nets at its end and the switch delay as WR falls, and then holds ``amp``, ``gate``, ``vd`` and ``mem`` at their values and reads the capacitances from the imaginary currents of an .ac at 100 MHz, and M1's gm, gds and Id from the operating point. tests/test_dac_skew.py makes the same comparison at tt on every test run and requires the two within a factor of 2. The bench there is run by ngspice without signoff's start-up file and reads -7.27 %.
+
+A channel therefore needs the DAC current on until the Cmem switch is open, and off before the DAC switch opens, because a DAC that runs on after that charges the IIN line. The IIN timing is given below in ns after WR starts to fall, from the switch order of section 3, which ``python -m pytest -s tests/test_driver_schematic.py -k opens_before`` printed unchanged on the tree of commit a50539d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - Corner
+     - WR fall (ns)
+     - IIN held at least to
+     - IIN stopped by
+     - Window
+   * - tt
+     - 1
+     - 0.61
+     - 7.66
+     - 7.05
+   * - ss_hot
+     - 1
+     - 0.66
+     - 10.85
+     - 10.19
+   * - ff_cold
+     - 1
+     - 0.57
+     - 5.18
+     - 4.61
+   * - tt
+     - 20
+     - 7.59
+     - 15.13
+     - 7.54
+   * - ss_hot
+     - 20
+     - 7.74
+     - 18.43
+     - 10.69
+   * - ff_cold
+     - 20
+     - 7.53
+     - 12.61
+     - 5.08
+
+The DAC current must stop between the two times, which leave a window of at least 4.6 ns. A DAC that stops as WR starts to fall is early by the Cmem switch delay, and with the bench's default WR fall of 2 ns that gives the gain error of section 6.1.
 
 6.5 Compensation variants
 -------------------------
@@ -670,6 +798,200 @@ The parts that each variant adds are compared below as the bounding boxes of arr
 
 The lead variant adds about 2200 um2 and two switches to the driver. The output resistance of the chosen variant is given in section 6.1. The compliance and pattern rows have no bench yet, and the hold bench was not run on the variants, so the effect of the resistor on those rows has not been measured.
 
+Four circuits were tried against gain_error_dac_skew, each as an option of the generator, so that ``python -m stimlayout.driver_schematic OPTIONS`` writes it again. They are listed below with the drawn circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 66
+
+   * - Run
+     - Options
+     - Circuit
+   * - drawn
+     - (none)
+     - the drawn default
+   * - A1
+     - ``--drain-clamp 1``
+     - a clamp from VDD into ``vd`` while WR is high: MVCL (4/0.5) under a PMOS enable on ``wr_b``, biased by a replica diode MVCB (4/0.5) that carries 100 nA from an IBIAS mirror into VIN
+   * - A2
+     - ``--miller-switch``
+     - Cc reaches ``amp`` through a switch on ``wr_cc``, which an inverter of its own (MW4) pulls down ahead of ``wr_mem``, and through a second switch on ``wr_act`` after the write
+   * - A3
+     - ``--miller-node gate``
+     - Cc from ``gate`` to ``ccb``, which MSCV joins to ``vd`` while ``wr_mem`` is high and MSCR to VIN while ``wr_act`` is high, and the hold clamp closing on ``wr_iin`` in place of ``wr_mem``
+   * - A4
+     - ``--miller-units 5 --segments 16``
+     - Cc of 0.5 pF and a lead resistor of 1.18 MOhm
+
+A1 follows the first step of section 6.4, and keeps ``vd`` up while the DAC is off. A clamp that passes no more than a small fraction of the least current with ``vd`` at VIN is in weak inversion there, however, and gains only a decade of current for every 100 mV or so that ``vd`` falls. The clamp of A1 passes 0.33 uA with ``vd`` at VIN at tt (0.29 uA at ss_hot, 0.43 uA at ff_cold), 3.0 uA 100 mV below it and 53 uA with ``vd`` at VSS, read by a DC sweep of ``vd`` held by a source with WR high. It therefore catches the fall only at the largest currents, and it adds its own current at VIN to every write, an offset of 0.35 to 0.57 uA in the best-fit line. A2 opens the path from ``vd`` to ``gate`` only 0.04 ns (1 ns fall) to 0.14 ns (20 ns fall) before the Cmem switch opens, as ``python -m pytest -s tests/test_driver_schematic.py -k leaves_amp_before`` prints, and the DAC stopping 10 ns before WR has done its harm by then. A4 lowers k by about 0.05 and Cmem's share through the resistor, and the closed form of section 6.4 puts it at -4.80 % at tt (the command of section 6.4 with ``--netlist`` on its netlist).
+
+A3 follows the fourth step. With Cc on ``gate``, the charge that the fall of ``vd`` puts on the gate net sits mostly across Cc, and it is given back when MSCR moves the plate from ``vd`` to VIN after the switch has opened. Only ``amp``'s own capacitance, a few femtofarads, keeps its share of the kick. ``amp`` is then small enough that the hold clamp node, at VSS until the hold, pulled it to 0.2 V while the Cmem switch was still closing at ff_cold, and the gate with it. With the hold clamp still closing on ``wr_mem``, a run read the write of 170 uA at ff_cold 7.8 % low for that reason, an INL of 12.0 uA. The hold clamp of A3 therefore waits for the DAC switch gate. The plate step also turns the OTA offset into a stored error, since ``vd`` was VIN plus the offset while Cc was on it, and a third of any move of VIN reaches M1's gate for the same reason.
+
+Each run was written by ``python -m stimlayout.driver_schematic --out build/attempts/RUN/driver.sch OPTIONS`` on the tree of commit a50539d, netlisted by xschem with the kit's xschemrc as ``make netlists`` does, and judged by
+
+.. code-block:: sh
+
+   signoff run build/attempts/RUN/driver.toml -j 3 --out build/signoff/attempt_RUN
+
+where driver.toml is signoff/driver.toml named driver, so that signoff/pending applies, with the driver cell pointed at the run's netlist. signoff was 1.6c. The gain error of gain_error_dac_skew at each corner is given below as the worst of its four conditions, which is the DAC stopping 10 ns early in every case that misses the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - drawn
+     - A1
+     - A2
+     - A3
+     - A4
+   * - tt
+     - -7.04
+     - -5.38
+     - -7.23
+     - 0.71
+     - -5.79
+   * - ss_hot
+     - -5.21
+     - -4.31
+     - -5.23
+     - 0.64
+     - -4.17
+   * - ff_cold
+     - -9.44
+     - -6.37
+     - -9.55
+     - 0.76
+     - -7.75
+
+The other rows of the same runs are given below as the worst figure over the three corners, or the range of the 30 samples for the mismatch rows. Rows marked stretch gate nothing, and the probe checks stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 12 12 12
+
+   * - Row
+     - Limit
+     - drawn
+     - A1
+     - A2
+     - A3
+     - A4
+   * - inl (uA)
+     - at most 2.5
+     - 0.179
+     - 0.074
+     - 0.155
+     - 0.018
+     - 0.090
+   * - inl_mismatch (uA)
+     - at most 2.5
+     - 0.248
+     - 0.144
+     - 0.189
+     - 1.204
+     - 0.105
+   * - inl_dac_skew (uA)
+     - at most 2.5
+     - 1.216
+     - 0.749
+     - 1.264
+     - 0.388
+     - 0.827
+   * - gain_error (%), stretch
+     - -3 to 3
+     - -0.95
+     - -0.98
+     - -0.91
+     - 0.09
+     - -0.97
+   * - gain_error_mismatch (%), stretch
+     - -3 to 3
+     - -3.59 to 1.58
+     - -3.68 to 1.56
+     - -3.88 to 1.24
+     - -6.91 to 5.15
+     - -3.56 to 1.61
+   * - pm_setup (deg)
+     - at least 45
+     - 77.5
+     - 79.5
+     - 78.1
+     - 78.1
+     - 65.5
+   * - pm_active (deg)
+     - at least 45
+     - 74.9
+     - 74.9
+     - 75.2
+     - 73.1
+     - 69.4
+   * - iq (uA)
+     - at most 2
+     - 1.573
+     - 1.800
+     - 1.573
+     - 1.573
+     - 1.573
+   * - rout (MOhm)
+     - at least 20
+     - 3241
+     - 3234
+     - 3245
+     - 3359
+     - 3760
+   * - compliance (%)
+     - at most 1
+     - 0.137
+     - 0.129
+     - 0.130
+     - 0.113
+     - 0.134
+   * - gain (dB)
+     - at least 80
+     - 90.03
+     - 90.06
+     - 90.03
+     - 90.06
+     - 90.02
+   * - drift (%)
+     - at most 1
+     - 0.188
+     - 0.188
+     - 0.187
+     - 0.136
+     - 0.190
+   * - hold_drift (%)
+     - at most 1
+     - 0.190
+     - 0.188
+     - 0.189
+     - 0.127
+     - 0.190
+   * - pattern (channels)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - probe_check_setup (dB)
+     - at most 1
+     - 8.69
+     - 6.94
+     - 8.69
+     - 8.69
+     - 10.39
+   * - probe_check_active (dB)
+     - at most 1
+     - 1.31
+     - 1.31
+     - 1.31
+     - 3.17
+     - 1.31
+
+Only A3 meets gain_error_dac_skew, and it is not taken. It misses the stretch row gain_error_mismatch in 10 of the 30 samples in place of 1, because the plate step adds a third of the OTA offset to the stored voltage, and its inl_mismatch rises from 0.25 to 1.20 uA. Its probe_check_active misses at every corner (2.24 to 3.17 dB), probably because the closed-loop .ac drives VIN, which Cc now couples onto M1's gate. A1 raises probe_check_setup at tt and ss_hot from 0.33 and 0.86 dB to 2.48 and 3.60 dB, probably because its bias follows VIN in the same way, and it draws 0.5 to 0.6 uA more in the setup phase, its own clamp current included. A4 lowers the margins by 5 to 12 degrees, and probe_check_setup at ss_hot rises from 0.86 to 1.23 dB. A2 costs nothing and gains nothing. gain_error_dac_skew therefore stands in signoff/pending as out of reach on the schematic. A DAC that meets the IIN timing of section 6.4 leaves the drawn circuit within 0.05 %.
+
 6.6 Loop gain and drift
 -----------------------
 
@@ -788,7 +1110,7 @@ The paper's OTA draws a bias of 0.88 uA (section IV.A). The driver here draws at
 
 The items below are not met on the schematic.
 
-- gain_error_dac_skew at a skew of -10 ns, with a gain error of up to -9.44 % (section 6.4), a row of the project's own.
+- gain_error_dac_skew at a skew of -10 ns, with a gain error of up to -9.44 %, a row of the project's own. It is out of reach on the schematic without costing another row (sections 6.4 and 6.5), and a DAC that meets the IIN timing of section 6.4 avoids it.
 - gain_error_mismatch in 1 of 30 samples (-3.59 %), a stretch row.
 - The closed-loop check of the probe at ff_cold (section 6.3), which signoff/driver.toml holds as the project's rows probe_check_setup and probe_check_active, at most 1 dB.
 
