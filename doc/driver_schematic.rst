@@ -289,7 +289,7 @@ The netlist is written by xschem from xschem/driver.sch into build/spice/driver.
 
    signoff run signoff/driver.toml
 
-which judges every row on the schematic netlist while the driver has no layout, and prints each bench's figures into build/signoff/driver/. The mismatch rows run 30 samples of the transfer bench at tt. The figures of section 6.4 were made the same way on the tree of commit a153f79, before the hold clamp. The run of commit 1d3936a gives the same worst gain errors of section 6.4 within 0.02 %.
+which judges every row on the schematic netlist while the driver has no layout, and prints each bench's figures into build/signoff/driver/. The mismatch rows run 30 samples of the transfer bench at tt. Sections 6.3 to 6.5 name the runs of their own figures.
 
 6. Results
 ==========
