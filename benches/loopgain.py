@@ -17,27 +17,9 @@ FREQUENCY = 1.0
 
 # The control block of the active deck. The gate inductor is open at 1 Hz,
 # so the stored gate floats there as it does in the rout bench.
-AC = f"""\
-.control
-set num_threads = 1
-op
-let level = v(probe_r)
-echo "amp_v = $&level"
-ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
-set wr_singlescale
-set wr_vecnames
-option numdgt = 12
-setplot ac1
-wrdata voltage.txt v(probe_o) v(probe_r)
-setplot ac2
-wrdata current.txt i(vprobe)
-echo "done = 1"
-.endc
-.end
-"""
+AC = driver_bench.probe_control(f"lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                                 after_op=("let level = v(probe_r)", 'echo "amp_v = $&level"'),
+                                 options=("option numdgt = 12",))
 
 
 # ----------------------------------------------------------------------------

@@ -25,24 +25,7 @@ ProbeError = BenchError
 
 FREQUENCY = 1.0
 
-AC = """\
-.control
-set num_threads = 1
-op
-ac dec 20 1 1g
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 20 1 1g
-set wr_singlescale
-set wr_vecnames
-setplot ac1
-wrdata voltage.txt v(probe_o) v(probe_r)
-setplot ac2
-wrdata current.txt i(vprobe)
-echo "done = 1"
-.endc
-.end
-"""
+AC = driver_bench.probe_control("dec 20 1 1g")
 
 # Opened loop, a deck of its own. lbreak is a short at DC, so the operating
 # point is the closed loop's, and 6e18 Ohm at 1 Hz, about 1e9 times the 6 to

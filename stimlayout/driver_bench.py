@@ -197,6 +197,30 @@ iprobe   0        probe_o  dc 0 ac 0
 """
 
 
+def probe_control(sweep, after_op=(), options=()):
+    """Control block of the probe: the voltage, then the current injection, over one .ac sweep."""
+    return "\n".join([
+        ".control",
+        "set num_threads = 1",
+        "op",
+        *after_op,
+        f"ac {sweep}",
+        "alter @vprobe[acmag] = 0",
+        "alter @iprobe[acmag] = 1",
+        f"ac {sweep}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *options,
+        "setplot ac1",
+        "wrdata voltage.txt v(probe_o) v(probe_r)",
+        "setplot ac2",
+        "wrdata current.txt i(vprobe)",
+        'echo "done = 1"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def probe_netlist(text, cell=CELL, ota=OTA, net=OTA_OUT, exposed=(GATE, DRAIN)):
     """The netlist with net split at the OTA output into probe_o (OTA side) and net,
     and with probe_o, net and the exposed nets added to the ports of cell."""

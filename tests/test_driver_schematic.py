@@ -199,15 +199,16 @@ def test_active_polarity_is_the_inverse_of_wr_mem(netlist):
 # Switch order at the end of a write
 # ----------------------------------------------------------------------------
 
-ORDER = """driver switch order
+DECK = """{title}
 .lib "{models}" {process}
 .include "{netlist}"
 .temp {temp}
+{options}
 vsupply  vdd  0    {vdd}
 vref     vin  0    0.3
-ven      en   0    0
+{sources}
 {instances}
-.tran 0.1n 300n 0 0.02n
+.tran {tran}
 .control
 set num_threads = 1
 run
@@ -215,6 +216,16 @@ run
 .endc
 .end
 """
+
+
+def driver_deck(title, process, netlist, temp, vdd, sources, instances, tran, measures, options=""):
+    """A deck of driver instances at one corner, with the kit's models."""
+    return DECK.format(title=title, models=spice.kit_models(), process=process, netlist=netlist, temp=temp,
+                       vdd=vdd, options=options, sources=sources, instances=instances, tran=tran, measures=measures)
+
+
+ORDER_SOURCES = "ven      en   0    0"
+ORDER_TRAN    = "0.1n 300n 0 0.02n"
 
 # Each edge time gets a driver of its own, with its own DAC, line and load.
 INSTANCE = """ibias_{tag}  vdd  ibias_{tag}  100n
@@ -242,8 +253,8 @@ def test_cmem_switch_opens_before_the_dac_switch(netlist, tmp_path, process, vdd
     tags = [f"fall{fall}" for fall in FALLS_NS]
     instances = "".join(INSTANCE.format(tag=tag, vdd=vdd, stop=200e-9 + fall * 1e-9) for tag, fall in zip(tags, FALLS_NS))
     measures = "".join(MEASURES.format(tag=tag, half=vdd / 2) for tag in tags)
-    deck = ORDER.format(models=spice.kit_models(), process=process, netlist=netlist, temp=temp, vdd=vdd,
-                        instances=instances, measures=measures)
+    deck = driver_deck("driver switch order", process, netlist, temp, vdd, ORDER_SOURCES, instances, ORDER_TRAN,
+                       measures)
     names = [f"{event}_{tag}_s" for tag in tags for event in ("mem_off", "dummy_on", "iin_off")]
     found = spice.run(deck, tmp_path, names, "order.sp")
 
@@ -259,24 +270,8 @@ def test_cmem_switch_opens_before_the_dac_switch(netlist, tmp_path, process, vdd
 # Start of the active phase after a long hold
 # ----------------------------------------------------------------------------
 
-EDGE = """driver EN edge after a hold
-.lib "{models}" {process}
-.include "{netlist}"
-.temp {temp}
-.option gmin=1e-15 reltol=1e-5
-vsupply  vdd  0    {vdd}
-vref     vin  0    0.3
-vwr      wr   0    pwl(0 0 1u 0 1.002u {vdd} 21.002u {vdd} 21.004u 0)
-ven      en   0    pwl(0 0 {enable} 0 {enable_high} {vdd})
-{instances}
-.tran 10n {stop} 0 100n
-.control
-set num_threads = 1
-run
-{measures}
-.endc
-.end
-"""
+EDGE_SOURCES = """vwr      wr   0    pwl(0 0 1u 0 1.002u {vdd} 21.002u {vdd} 21.004u 0)
+ven      en   0    pwl(0 0 {enable} 0 {enable_high} {vdd})"""
 
 EDGE_INSTANCE = """ibias_{tag}  vdd  ibias_{tag}  100n
 idac_{tag}   0    iin_{tag}    pwl(0 0 1u 0 1.002u {current} 21.002u {current} 21.004u 0)
@@ -312,8 +307,9 @@ def test_active_phase_starts_cleanly_after_a_hold(netlist, tmp_path, process, vd
     currents = {"i10": 10e-6, "i250": 250e-6}
     instances = "".join(EDGE_INSTANCE.format(tag=tag, current=current) for tag, current in currents.items())
     measures = "".join(EDGE_MEASURES.format(tag=tag, enable=enable, stop=stop) for tag in currents)
-    deck = EDGE.format(models=spice.kit_models(), process=process, netlist=netlist, temp=temp, vdd=vdd,
-                       enable=enable, enable_high=enable + 2e-9, stop=stop, instances=instances, measures=measures)
+    sources = EDGE_SOURCES.format(vdd=vdd, enable=enable, enable_high=enable + 2e-9)
+    deck = driver_deck("driver EN edge after a hold", process, netlist, temp, vdd, sources, instances,
+                       f"10n {stop} 0 100n", measures, options=".option gmin=1e-15 reltol=1e-5")
     names = [f"{figure}_{tag}_{unit}" for tag in currents for figure, unit in (("overshoot", "pct"), ("settle", "us"))]
     found = spice.run(deck, tmp_path, names, "edge.sp")
 
@@ -566,8 +562,8 @@ def test_switched_cc_leaves_amp_before_the_cmem_switch_opens(switched_cc, tmp_pa
                        f"meas tran mem_off_{tag} when v(x{tag}.wr_mem) = {vdd / 2} fall=1\n"
                        f'echo "cc_off_{tag}_s = $&cc_off_{tag}"\necho "mem_off_{tag}_s = $&mem_off_{tag}"\n'
                        for tag in tags)
-    deck = ORDER.format(models=spice.kit_models(), process="tt", netlist=switched_cc, temp=27, vdd=vdd,
-                        instances=instances, measures=measures)
+    deck = driver_deck("driver switch order", "tt", switched_cc, 27, vdd, ORDER_SOURCES, instances, ORDER_TRAN,
+                       measures)
     found = spice.run(deck, tmp_path, [f"{event}_{tag}_s" for tag in tags for event in ("cc_off", "mem_off")],
                       "order.sp")
     for tag in tags:
