@@ -250,9 +250,9 @@ def probe_netlist(text, cell=CELL, ota=OTA, net=OTA_OUT, exposed=(GATE, DRAIN)):
         if not on_ota:
             continue
 
+        # a device of the OTA with two terminals on the net (one shorted across)
+        # stays whole on the OTA side
         places = [position for position, node in enumerate(nodes, start=1) if node.lower() == net.lower()]
-        if len(places) > 1:
-            raise BenchError(f"{words[0]} meets {net} at more than one terminal")
         for position in places:
             words[position] = "probe_o"
             split += 1

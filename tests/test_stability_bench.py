@@ -47,6 +47,13 @@ def test_flat_netlist_is_broken_at_the_ota_devices():
     assert instance(probed, "C0").split()[1] == "amp"
 
 
+def test_flat_device_shorted_across_the_ota_output_stays_on_the_ota_side():
+    text = (CASES / "driver_probe_flat.spice").read_text().replace("X0 amp x1_vcn x1_fold2", "X0 amp x1_vcn amp")
+    probed = stability.probe_netlist(text)
+    assert instance(probed, "X0").split()[1:4] == ["probe_o", "x1_vcn", "probe_o"]
+    assert instance(probed, "X2").split()[1] == "amp"
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace(".subckt driver", ".subckt other"), "no subcircuit driver"),
     (lambda text: text.replace("inn amp IBIAS ota", "inn out2 IBIAS ota"), "no terminal of the OTA"),
