@@ -12,7 +12,7 @@ PDK      ?= sky130A
 # The kit reaches the commands through the environment
 export PDK_ROOT PDK
 
-.PHONY: all layouts primitives blocks netlists tools check-rings sizes sizing-figures sizing-crossings rout-study test clean
+.PHONY: all layouts primitives blocks netlists tools check-rings sizes sizing-figures sizing-crossings rout-study datasheet-figures test clean
 
 all: tools layouts netlists
 
@@ -70,6 +70,19 @@ $(BUILD)/spice/ota.spice: xschem/ota.sch xschem/ota.sym
 	status=$$?; \
 	if [ $$status -ne 0 ] || grep -q "IS MISSING" $@ || ! grep -q "^\.subckt ota VDD VSS INP INN OUT IBIAS$$" $@; then \
 	    echo "make: xschem wrote no whole netlist of xschem/ota.sch (exit $$status), see $(SCRATCH)/ota.log" >&2; rm -f $@; exit 1; fi
+
+# ----------------------------------------------------------------------------
+# Datasheet tables (outside CI): every bench on the schematic beside the
+# figures of the last `signoff run`, which must be run first on the same commit
+# ----------------------------------------------------------------------------
+
+RUN ?= $(shell git rev-parse --short HEAD)
+
+datasheet-figures: netlists
+	$(PYTHON) benches/datasheet.py run signoff/driver.toml --out $(BUILD)/datasheet/driver
+	$(PYTHON) benches/datasheet.py table signoff/driver.toml --schematic $(BUILD)/datasheet/driver \
+	    --layout $(BUILD)/signoff/driver/spec/values.csv \
+	    --run "signoff run and signoff sim --schematic of commit $(RUN)" -o doc/driver_figures.rst
 
 # ----------------------------------------------------------------------------
 # Sizing (run outside CI, which reads the committed tables and sizes)
