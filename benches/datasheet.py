@@ -189,7 +189,7 @@ def table(corners, rows, schematic, layout, run):
                     if figures is layout:
                         verdicts.append(meets(row, figure))
                 else:
-                    lines.append("     - ")
+                    lines.append("     - none")
         if not any((name, corner) in layout for corner in corners):
             status = "not measured"
         elif None in verdicts:
@@ -211,11 +211,18 @@ def run_benches(config, out):
     out.mkdir(parents=True, exist_ok=True)
     name = pathlib.Path(config).stem
     for bench in benches:
-        result = subprocess.run(["signoff", "sim", str(config), bench, "--schematic"], capture_output=True, text=True)
-        (out / f"{bench}.log").write_text(result.stdout + result.stderr)
+        # signoff sim exits non-zero on a missed row too, so a run counts as
+        # finished when it wrote its figure file and its closing line
         source = pathlib.Path("build/signoff") / f"{name}.sim.{bench}" / "spec" / "values.csv"
-        if result.returncode != 0 or not source.is_file():
-            raise DatasheetError(f"signoff sim {config} {bench} --schematic failed, see {out / (bench + '.log')}")
+        source.unlink(missing_ok=True)
+        result = subprocess.run(["signoff", "sim", str(config), bench, "--schematic"], capture_output=True, text=True)
+        log = out / f"{bench}.log"
+        log.write_text(result.stdout + result.stderr)
+        if not source.is_file() or "Not a sign-off" not in result.stdout:
+            raise DatasheetError(f"signoff sim {config} {bench} --schematic did not finish, see {log}")
+        for line in result.stdout.splitlines():
+            if "not measured" in line:
+                print(f"datasheet: {bench}: {line}", file=sys.stderr)
         shutil.copyfile(source, out / f"{bench}.csv")
 
 

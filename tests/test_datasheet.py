@@ -2,6 +2,7 @@
 # test_datasheet.py    worst figures and tables of the datasheet tool
 # ----------------------------------------------------------------------------
 
+import os
 import statistics
 
 import pytest
@@ -148,3 +149,43 @@ def test_unreadable_configuration_fails(tmp_path):
     path.write_text("name = \n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.configuration(path)
+
+
+# ----------------------------------------------------------------------------
+# Schematic runs, with a stand-in for signoff on PATH
+# ----------------------------------------------------------------------------
+
+def fake_signoff(folder, body):
+    tool = folder / "bin" / "signoff"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n" + body)
+    tool.chmod(0o755)
+    return tool.parent
+
+
+def project(folder):
+    (folder / "signoff").mkdir()
+    (folder / "signoff" / "demo.toml").write_text(
+        '[[corner]]\nname = "tt"\n[[spec]]\nname = "gain"\nfigure = "loop.gain_db"\nmin = 80\n'
+        '[[bench]]\nname = "loop"\n')
+
+
+WRITES = ('mkdir -p build/signoff/demo.sim.$3/spec\n'
+          'printf "row,where,value,unit,netlist\\ngain,tt,79,dB,schematic\\n" > build/signoff/demo.sim.$3/spec/values.csv\n'
+          'echo "row gain, missed on the schematic"\necho "Not a sign-off."\nexit 1\n')
+
+
+def test_run_keeps_the_figures_of_a_bench_with_a_missed_row(tmp_path, monkeypatch):
+    project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PATH", f"{fake_signoff(tmp_path, WRITES)}:{os.environ['PATH']}")
+    datasheet.run_benches("signoff/demo.toml", tmp_path / "out")
+    assert (tmp_path / "out" / "loop.csv").read_text().splitlines()[1] == "gain,tt,79,dB,schematic"
+
+
+def test_run_that_writes_no_figures_fails(tmp_path, monkeypatch):
+    project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PATH", f"{fake_signoff(tmp_path, 'echo crashed; exit 2')}:{os.environ['PATH']}")
+    with pytest.raises(datasheet.DatasheetError, match="did not finish"):
+        datasheet.run_benches("signoff/demo.toml", tmp_path / "out")
