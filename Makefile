@@ -78,7 +78,7 @@ $(BUILD)/spice/ota.spice: xschem/ota.sch xschem/ota.sym
 
 RUN ?= $(shell git rev-parse --short HEAD)
 
-datasheet-figures: netlists
+datasheet-figures: layouts
 	$(PYTHON) benches/datasheet.py run signoff/driver.toml --out $(BUILD)/datasheet/driver
 	$(PYTHON) benches/datasheet.py table signoff/driver.toml --schematic $(BUILD)/datasheet/driver \
 	    --layout $(BUILD)/signoff/driver/spec/values.csv \
