@@ -67,7 +67,7 @@ The ten findings of the design review of the plan are listed below, worst first.
      - Shorting a cascode on the diode side of the OTA's mirror leaves the gain near 100 dB, so the shorted_cascode case would be missed. A patch that edits only the schematic is not seen either, because signoff simulates the extracted netlist.
      - minor
      - The patch shorts the output-side cascode in layout and schematic, and every fault entry has a build step that remakes what its patch touches.
-     - faults check of signoff driver. Pending ``faults:driver:shorted_cascode``.
+     - faults check of signoff driver: shorted_cascode is caught against the driver's gain row.
    * - R10
      - The plan said that the OTA offset cancels apart from an output-voltage term. With the input swap it enters as -Vos while writing and +Vos while driving, a copy error of gds1 times 2 Vos that is largest at 250 uA (about 0.75 uA for 5 mV).
      - minor

@@ -116,7 +116,7 @@ Every pin of every group is taken up a via stack to met4 at a point of its bar w
 
 ``signoff run signoff/driver.toml`` (signoff 1.6c, on the build of commit 49f602d) passes the cell in the kit's DRC (KLayout and Magic's full rules), in LVS with pins and device sizes, and in extraction. ``make check-rings`` proves each of the three rings closed, 0.5 um wide, tied to its port and around the cells that it guards.
 
-The planted fault shorted_cascode joins ``fold2`` to OUT in the generator and in the schematic alike, which shorts MCN2 from drain to source. The copy still passes LVS, and its gain falls to 47.1 to 49.5 dB over the three corners (``signoff run``, commit 49f602d), so the ota_gain row fails and the fault is caught.
+The planted fault shorted_cascode joins ``fold2`` to OUT in the generator and in the schematic alike, which shorts MCN2 from drain to source. The copy still passes LVS, and the OTA cell's gain fell to 47.1 to 49.5 dB over the three corners (``signoff run``, commit 49f602d). The fault is now entered against the driver's gain row, the DC loop gain of the active-phase loop, which falls to 42.2 to 47.2 dB on the faulted copy (``signoff run``, commit 29aff3e), so the fault is caught there.
 
 6. Figures after extraction
 ===========================
