@@ -150,11 +150,12 @@ class Driver:
                        "region": "lead", "row": 0,
                        "nets": {"A1": "gate", "A2": "lead_mid", "B1": "lead_mid", "B2": "mem", "VSS": "VSS"}})
 
-        # capacitors as one common-centroid array above the band
+        # capacitors as one common-centroid array above the band, with
+        # Cmem's top plate kept from the other groups' buses and leads
         cmem, cc, cact = self.capacitors()
         total = cmem + cc + cact
         columns = next(cols for cols in (7, 5, 6, 8, 9, 4) if total % cols == 0)
-        caps = MimArray(MIM_UNIT_UM, MIM_UNIT_UM, (cmem, cc, cact), total // columns, columns)
+        caps = MimArray(MIM_UNIT_UM, MIM_UNIT_UM, (cmem, cc, cact), total // columns, columns, quiet="A")
         groups.append({"name": "caps", "cell": caps, "region": "caps", "row": 0,
                        "nets": {"TA": "mem", "BA": "VSS", "TB": "amp", "BB": "vd", "TC": "cact", "BC": "VSS",
                                 "DUMMY": "VSS"}})

@@ -51,6 +51,7 @@ class MimArray:
     groups: tuple = (8, 2)
     rows: int = 2
     cols: int = 5
+    quiet: str = ""
 
     def __post_init__(self):
         self.check()
@@ -101,6 +102,11 @@ class MimArray:
                                                       f"a palindrome and only the middle column of an odd count can hold "
                                                       f"a group with an odd number of columns (groups {', '.join(odd)})")
 
+        letters = string.ascii_uppercase[: len(groups)]
+        if not isinstance(self.quiet, str) or (self.quiet and (len(self.quiet) != 1 or self.quiet not in letters)):
+            raise ParameterError(PRIMITIVE, "quiet", f"{self.quiet!r} is not empty or the letter of one of the "
+                                                     f"groups {', '.join(letters)}")
+
     # ------------------------------------------------------------------------
     # Naming
     # ------------------------------------------------------------------------
@@ -108,15 +114,17 @@ class MimArray:
     @property
     def name(self):
         sizes = "x".join(str(size) for size in self.groups)
-        return f"{PRIMITIVE}_w{um_word(self.w)}_l{um_word(self.l)}_g{sizes}_r{self.rows}_c{self.cols}"
+        quiet = f"_q{self.quiet.lower()}" if self.quiet else ""
+        return f"{PRIMITIVE}_w{um_word(self.w)}_l{um_word(self.l)}_g{sizes}_r{self.rows}_c{self.cols}{quiet}"
 
     @classmethod
     def from_name(cls, name):
-        match = re.fullmatch(rf"{PRIMITIVE}_w(\w+?)_l(\w+?)_g(\d+(?:x\d+)+)_r(\d+)_c(\d+)", name)
+        match = re.fullmatch(rf"{PRIMITIVE}_w(\w+?)_l(\w+?)_g(\d+(?:x\d+)+)_r(\d+)_c(\d+)(?:_q([a-z]))?", name)
         if not match:
             raise ValueError(f"{name!r} is not a {PRIMITIVE} instance name")
-        w, l, sizes, rows, cols = match.groups()
-        array = cls(word_um(w), word_um(l), tuple(int(size) for size in sizes.split("x")), int(rows), int(cols))
+        w, l, sizes, rows, cols, quiet = match.groups()
+        array = cls(word_um(w), word_um(l), tuple(int(size) for size in sizes.split("x")), int(rows), int(cols),
+                    (quiet or "").upper())
         if array.name != name:
             raise ValueError(f"{name!r} is not the canonical name {array.name!r}")
         return array
@@ -154,6 +162,7 @@ class MimArray:
             "rows": self.rows,
             "cols": self.cols,
             "pattern": self.pattern,
+            "quiet": self.quiet,
             "cell": self.name,
         }
 

@@ -9,7 +9,7 @@ from stimblocks import blocks
 from stimblocks.device_row import DeviceRow
 from stimblocks.driver import CAPACITORS, Driver
 from stimblocks.ota import Ota
-from stimlayout import ParameterError
+from stimlayout import ParameterError, magic
 
 
 @pytest.fixture(scope="module")
@@ -53,6 +53,7 @@ def test_capacitors_and_lead(driver):
     assert caps["cell"].groups == (20, 10, 5)
     assert (caps["nets"]["TA"], caps["nets"]["BA"]) == ("mem", "VSS")
     assert (caps["nets"]["TB"], caps["nets"]["BB"]) == ("amp", "vd")
+    assert caps["cell"].quiet == "A"
 
 
 def test_the_ota_is_placed_as_its_own_cell(driver):
@@ -107,3 +108,47 @@ def test_the_driver_is_a_block_by_name():
     assert isinstance(blocks.block("driver"), Driver)
     with pytest.raises(ValueError):
         Driver.from_name("drivers")
+
+
+# ----------------------------------------------------------------------------
+# Quiet runs beside the cells above the band
+# ----------------------------------------------------------------------------
+
+def block_call(tmp_path, call):
+    script = "\n".join([f"source {{{magic.TCL / 'common.tcl'}}}", f"source {{{blocks.TCL / 'block.tcl'}}}",
+                         f"puts \"RESULT [{call}]\""])
+    text = magic.run(script, tmp_path)
+    return next(line.split(" ", 1)[1] for line in text.splitlines() if line.startswith("RESULT "))
+
+
+@pytest.mark.parametrize("lanes, lane", [
+    ("", -4.5),
+    ("amp -1.0", -4.5),
+    ("amp -2.4", -4.5),
+    ("amp -2.5", -4.6),
+    ("amp -2.5 cact -3.0", -5.1),
+    ("cact -3.0 amp -2.5", -5.1),
+    ("VSS -3.0", -4.5),
+])
+def test_far_lane_keeps_clear_of_other_lanes(tmp_path, lanes, lane):
+    assert float(block_call(tmp_path, f"stimlayout::block_far_lane -4.5 {{{lanes}}} VSS 2.1")) == pytest.approx(lane)
+
+
+@pytest.mark.parametrize("runs, crossed", [
+    ("", ""),
+    ("amp 6.0 cact 35.0", "amp"),
+    ("cact 35.0 amp 6.0", "amp"),
+    ("amp 2.0 cact 5.0", "amp cact"),
+    ("amp 10.0", ""),
+    ("amp 9.99", "amp"),
+])
+def test_runs_over_a_quiet_pin(tmp_path, runs, crossed):
+    assert block_call(tmp_path, f"stimlayout::block_runs_over 10.0 {{{runs}}}").split() == crossed.split()
+
+
+@pytest.mark.parametrize("call", ["stimlayout::block_far_lane -4.5 {amp} VSS 2.1",
+                                  "stimlayout::block_far_lane -4.5 {amp 2.5um} VSS 2.1",
+                                  "stimlayout::block_runs_over 10.0 {amp 6.0 cact}"])
+def test_garbled_positions_fail(tmp_path, call):
+    with pytest.raises(magic.MagicError, match="is no position"):
+        block_call(tmp_path, call)

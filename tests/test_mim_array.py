@@ -2,6 +2,7 @@
 # test_mim_array.py    MIM array parameters, views and ratio testbench
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import re
 
 import pytest
@@ -55,6 +56,11 @@ INSTANCE = re.compile(r"(?m)^x(m\d[bc]?)(t[ab]|b[ab])((?:[ \t]+\S+)+?)[ \t]+(mim
     ({"groups": (7, 3)}, "groups", "cannot be placed in common centroid in 2 rows"),
     ({"groups": (6, 6), "cols": 6}, "groups", "cannot be placed in common centroid in 2 rows by 6 columns"),
     ({"groups": (3, 3), "rows": 1, "cols": 6}, "groups", "cannot be placed in common centroid"),
+    ({"quiet": "C"}, "quiet", "not empty or the letter of one of the groups A, B"),
+    ({"quiet": "a"}, "quiet", "not empty or the letter"),
+    ({"quiet": "AB"}, "quiet", "not empty or the letter"),
+    ({"quiet": 1}, "quiet", "not empty or the letter"),
+    ({"quiet": None}, "quiet", "not empty or the letter"),
 ])
 def test_rejected(change, parameter, rule):
     with pytest.raises(ParameterError) as caught:
@@ -67,6 +73,7 @@ def test_rejected(change, parameter, rule):
 @pytest.mark.parametrize("change", [
     {"w": 2, "l": 2}, {"w": 30, "l": 30}, {"groups": (4, 2, 4), "rows": 2, "cols": 5},
     {"groups": (3, 2), "rows": 1, "cols": 5}, {"groups": (2, 8)},
+    {"quiet": "B"}, {"groups": (4, 4, 4), "cols": 6, "quiet": "C"},
 ])
 def test_accepted_at_the_limit(change):
     MimArray(**change)
@@ -88,11 +95,21 @@ def test_tcl_check_rejects(tmp_path):
     assert not (tmp_path / "lopsided.gds").exists()
 
 
+@pytest.mark.parametrize("quiet", ["C", "AB"])
+def test_tcl_check_rejects_a_quiet_letter_outside_the_groups(tmp_path, quiet):
+    script = library.generator_script("mim_array", f"groups {{8 2}} rows 2 cols 5 pattern AABAA quiet {quiet} cell loud",
+                                      tmp_path / "loud.gds")
+    with pytest.raises(magic.MagicError, match="quiet"):
+        magic.run(script, tmp_path)
+    assert not (tmp_path / "loud.gds").exists()
+
+
 # ----------------------------------------------------------------------------
 # Names and placement
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", sorted({cell for cell, _, _ in COMPARISONS.values()} | {"mim_array_w2_l2_g4x4x4_r2_c6"}))
+@pytest.mark.parametrize("cell", sorted({cell for cell, _, _ in COMPARISONS.values()} |
+                                        {"mim_array_w2_l2_g4x4x4_r2_c6", "mim_array_w7p07_l7p07_g20x10x5_r5_c7_qa"}))
 def test_name_round_trip(cell):
     array = MimArray.from_name(cell)
     assert array.name == cell
@@ -104,6 +121,9 @@ def test_name_round_trip(cell):
     "mim_array_w11p0_l11_g8x2_r2_c5",
     "mim_array_w11_l11_g8x2_r2",
     "mim_array_w1p5_l11_g8x2_r2_c5",
+    "mim_array_w11_l11_g8x2_r2_c5_qc",
+    "mim_array_w11_l11_g8x2_r2_c5_qA",
+    "mim_array_w11_l11_g8x2_r2_c5_q",
 ])
 def test_bad_names(name):
     with pytest.raises(ValueError):
@@ -132,6 +152,67 @@ def test_netlist_counts_units_and_dummy_ring():
     assert sum(row[1:3] == ["DUMMY", "DUMMY"] for row in rows) == 4 * 7 - 2 * 5
     assert all(row[3:] == ["sky130_fd_pr__cap_mim_m3_1", "w=11", "l=11"] for row in rows)
     assert "m=" not in text
+
+
+# ----------------------------------------------------------------------------
+# Quiet top plate, on a flat extraction with every coupling capacitor
+# ----------------------------------------------------------------------------
+
+# The quiet plate's bound, and the least coupling that the plain drawing of
+# the same array shows between the same plates, in aF
+QUIET_AF = 5.0
+PLAIN_AF = 50.0
+
+EXTRACT = """\
+gds read {gds}
+load {cell}
+select top cell
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice -o {cell}.spice
+"""
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
+
+
+def extracted(array, folder):
+    """(couplings in aF by pair of nets, units by pair of plates) of one array's flat extraction."""
+    paths = library.build(array, folder)
+    magic.run(EXTRACT.format(gds=paths["gds"].resolve(), cell=array.name), folder / "extract")
+    text = (folder / "extract" / f"{array.name}.spice").read_text()
+    couplings = {}
+    for first, second, value in re.findall(r"(?m)^C\d+ (\S+) (\S+) ([0-9.e+-]+[afp]?)\s*$", text):
+        number = float(value.rstrip("afp")) * SCALE.get(value[-1], 1.0)
+        pair = frozenset((first, second))
+        couplings[pair] = couplings.get(pair, 0.0) + number * 1e18
+    units = {}
+    for top, bottom in re.findall(r"(?m)^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 ", text):
+        units[(top, bottom)] = units.get((top, bottom), 0) + 1
+    return couplings, units
+
+
+@pytest.mark.parametrize("quiet", ["A", "C"])
+def test_quiet_top_plate_is_kept_from_the_other_top_plates(tmp_path, quiet):
+    plain = MimArray(5, 5, (4, 4, 4), 2, 6)
+    kept = dataclasses.replace(plain, quiet=quiet)
+    loud, _ = extracted(plain, tmp_path / "plain")
+    couplings, units = extracted(kept, tmp_path / "quiet")
+
+    others = [f"T{letter}" for letter in plain.letters if letter != quiet]
+    for other in others:
+        assert loud[frozenset((f"T{quiet}", other))] > PLAIN_AF, f"T{quiet} to {other} in the plain drawing"
+    for pair, value in couplings.items():
+        if f"T{quiet}" in pair and not pair & {f"B{quiet}", "DUMMY", "VSUBS"}:
+            assert value < QUIET_AF, f"{' to '.join(sorted(pair))}"
+    assert couplings[frozenset(others)] > PLAIN_AF / 2
+
+    # every unit on its own plates, the ring on DUMMY
+    assert units == {**{(f"T{letter}", f"B{letter}"): size for letter, size in zip(plain.letters, plain.groups)},
+                     ("DUMMY", "DUMMY"): plain.dummies}
 
 
 # ----------------------------------------------------------------------------

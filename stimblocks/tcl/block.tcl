@@ -157,6 +157,28 @@ proc stimlayout::block_spans_meet {y down oy odown} {
     return [expr {$falling + 0.5 - $rising}]
 }
 
+# Lane for the quiet runs down the far left: at most base, and quiet_space
+# clear of every lane of another net that runs down beside the cells above
+proc stimlayout::block_far_lane {base lanes shield quiet_space} {
+    set lane $base
+    foreach {net x} $lanes {
+        if {![string is double -strict $x]} {error "block: lane of net $net at {$x} is no position"}
+        if {$net ne $shield} {set lane [expr {min($lane, $x - $quiet_space)}]}
+    }
+    return [on_grid $lane]
+}
+
+# Nets whose run over a cell above the band crosses x: each runs from its
+# pin to the right-hand edge
+proc stimlayout::block_runs_over {x runs} {
+    set crossed {}
+    foreach {net start} $runs {
+        if {![string is double -strict $start]} {error "block: run of net $net from {$start} is no position"}
+        if {$start < $x} {lappend crossed $net}
+    }
+    return $crossed
+}
+
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
@@ -547,7 +569,8 @@ proc stimlayout::block_draw {parameters} {
     # Quiet band below the cells: each quiet net's track between two tracks
     # of the shield net, joined at the left-hand end and run up the left side
     # to the shield's track in the band. A quiet pin above the band runs
-    # over its cell and down the far left side, outside both bands.
+    # out to the left, over its cell where it faces up, and down the far
+    # left side, outside both bands and clear of other nets' lanes.
     if {[llength $quiet]} {
         set tw [expr {$track_width / 2.0}]
         set quiet_top [on_grid [expr {$all_y1 - $band_gap}]]
@@ -560,7 +583,11 @@ proc stimlayout::block_draw {parameters} {
         }
         lappend shields [on_grid $y]
         set strap_x [on_grid [expr {$all_x1 - 3.0}]]
-        set far_x [on_grid [expr {$all_x1 - 4.5}]]
+        set lanes {}
+        foreach entry $lefts {lappend lanes [lindex $entry 1] [lindex $entry end]}
+        set far_x [block_far_lane [expr {$all_x1 - 4.5}] $lanes $shield $quiet_space]
+        set runs {}
+        foreach entry $wraps {lappend runs [lindex $entry 1] [lindex $entry 3]}
         set quiet_right $strap_x
         foreach riser $quiet_risers {
             lassign $riser net x y
@@ -580,6 +607,10 @@ proc stimlayout::block_draw {parameters} {
             set over [on_grid [expr {$y_above + $cy2 + 1.0 + ($top_index + $far_index) * $riser_pitch}]]
             incr far_index
             if {$facing eq "top"} {
+                set crossed [block_runs_over $x $runs]
+                if {[llength $crossed]} {
+                    error "block: quiet net $net leaves its cell upwards at $x, where the runs of $crossed pass over it"
+                }
                 rect $layer [expr {$x - $half}] [expr {$y_above + $y1}] [expr {$x + $half}] [expr {$over + $half}]
                 rect $layer [expr {$lane - $half}] [expr {$over - $half}] [expr {$x + $half}] [expr {$over + $half}]
                 set start [expr {$over + $half}]

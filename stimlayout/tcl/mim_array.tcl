@@ -6,7 +6,7 @@ proc stimlayout::mim_array_defaults {} {
     return {w 11 l 11 groups {8 2} rows 2 cols 5 pattern AABAA cell mim_array \
             gap 2.7 lead_width 0.4 bus_width 0.5 bus_space 0.8 edge_gap 1.2 \
             end_gap 0.6 link_width 2 tie_width 2 bridge 1 strap_width 1 via 0.32 \
-            shield_width 0.4}
+            shield_width 0.4 quiet {} pad 0.6 wide_space 0.4}
 }
 
 proc stimlayout::mim_array_check {parameters} {
@@ -52,6 +52,11 @@ proc stimlayout::mim_array_check {parameters} {
             error "mim_array: groups {$groups} cannot be placed in common centroid, pattern $pattern gives group $letter [expr {$count * $rows}] units, not $size"
         }
     }
+
+    set quiet [dict get $parameters quiet]
+    if {$quiet ne "" && ([string length $quiet] != 1 || [string first $quiet [string range $letters 0 [llength $groups]-1]] < 0)} {
+        error "mim_array: quiet $quiet is not the letter of one of the groups {$groups}"
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -80,7 +85,7 @@ proc stimlayout::mim_array_unit {cell w l} {
 
 proc stimlayout::mim_array_draw {parameters} {
     foreach key {w l groups rows cols pattern cell gap lead_width bus_width bus_space edge_gap \
-                 end_gap link_width tie_width bridge strap_width via shield_width} {
+                 end_gap link_width tie_width bridge strap_width via shield_width quiet pad wide_space} {
         set $key [dict get $parameters $key]
     }
     set letters [split [string range ABCDEF 0 [llength $groups]-1] ""]
@@ -187,6 +192,23 @@ proc stimlayout::mim_array_draw {parameters} {
     set shield_top [expr {$top_edge + 2 * $count * $slot + $bus_width}]
     set shield_bottom [expr {$bottom_edge - 2 * $count * $slot - $bus_width}]
 
+    # With a quiet group, a met4 wall on DUMMY in every channel, between
+    # the lead and the bottom strip of the unit on its left. One wall then
+    # stands between any two leads, between the row links of neighbouring
+    # columns, which the extractor couples across the 8 um side halo on
+    # units under 7 um, and between each top plate and the strip beside
+    # it. The walls run from the lower dummy row's link through the quiet
+    # track.
+    if {$quiet ne ""} {
+        set wall_y2 [expr {$top_edge + 2 * $slot + $bus_width}]
+        for {set col 0} {$col <= $cols} {incr col} {
+            set x [expr {$col * $pitch_x}]
+            set lead_x [expr {($x - $pitch_x + $sx2 + $x + $tx1) / 2.0}]
+            set wall_x [expr {($x - $pitch_x + $sx2 + $lead_x - $half_lead) / 2.0}]
+            rect m4 [expr {$wall_x - $half_shield}] [expr {-$pitch_y}] [expr {$wall_x + $half_shield}] $wall_y2
+        }
+    }
+
     # Shields on DUMMY, wide enough to cover the longest bus
     set top_left [expr {min(-$pitch_x + $px1, $top_centre - $widest - $bus_space - $strap_width)}]
     set top_right [expr {max($cols * $pitch_x + $px2, $top_centre + $widest + $bus_space + $strap_width)}]
@@ -214,6 +236,15 @@ proc stimlayout::mim_array_draw {parameters} {
         rect m4 $x1 [expr {$bottom_edge - $bus_width}] [expr {$x1 + $strap_width}] [expr {$bottom_dummy_y + $ty1 + 0.1}]
     }
 
+    # Track order outwards from the array. A quiet group takes the first
+    # top track, so that its leads end there and cross no other bus.
+    set order $letters
+    if {$quiet ne ""} {
+        set order [concat $quiet [lsearch -all -inline -not -exact $letters $quiet]]
+    }
+    set quiet_cols [expr {$quiet eq "" ? {} : [lsearch -all $columns $quiet]}]
+    set quiet_y [expr {$top_edge + $slot + $bus_width / 2.0}]
+
     # Leads: top plate up in met4, bottom plate down in met3
     set pins {}
     set bottom_y [expr {$py1}]
@@ -221,8 +252,9 @@ proc stimlayout::mim_array_draw {parameters} {
         set x [expr {$col * $pitch_x}]
         set lx [lindex $top_leads $col]
         set bridge_y [expr {$top_row_y + $ty2 - $bridge}]
+        set lead_end [expr {$col in $quiet_cols ? $quiet_y + $pad / 2.0 : $top_end}]
         rect m4 [expr {$lx - $half_lead}] $bridge_y [expr {$x + $tx1 + 0.5}] [expr {$top_row_y + $ty2}]
-        rect m4 [expr {$lx - $half_lead}] $bridge_y [expr {$lx + $half_lead}] $top_end
+        rect m4 [expr {$lx - $half_lead}] $bridge_y [expr {$lx + $half_lead}] $lead_end
         set bx [lindex $bottom_leads $col]
         rect m3 [expr {$bx - $half_lead}] $bottom_y [expr {$x + $px1 + 0.1}] [expr {$bottom_y + $bridge}]
         rect m3 [expr {$bx - $half_lead}] $bottom_end [expr {$bx + $half_lead}] [expr {$bottom_y + $bridge}]
@@ -230,16 +262,21 @@ proc stimlayout::mim_array_draw {parameters} {
 
     # Buses, one track each, centred on the common centroid of the leads
     set track 0
-    foreach letter $letters half [lrange $half_bus 0 end] {
+    foreach letter $order {
+        set half [lindex $half_bus [lsearch $letters $letter]]
         set where [lsearch -all $columns $letter]
         set y1 [expr {$top_edge + (2 * $track + 1) * $slot}]
-        rect m3 [expr {$top_centre - $half}] $y1 [expr {$top_centre + $half}] [expr {$y1 + $bus_width}]
+        if {$letter ne $quiet} {
+            rect m3 [expr {$top_centre - $half}] $y1 [expr {$top_centre + $half}] [expr {$y1 + $bus_width}]
+        }
         set y2 [expr {$bottom_edge - (2 * $track + 1) * $slot}]
         rect m4 [expr {$bottom_centre - $half}] [expr {$y2 - $bus_width}] [expr {$bottom_centre + $half}] $y2
         foreach col $where {
             set lx [lindex $top_leads $col]
             set yc [expr {$y1 + $bus_width / 2.0}]
-            rect via3 [expr {$lx - $half_via}] [expr {$yc - $half_via}] [expr {$lx + $half_via}] [expr {$yc + $half_via}]
+            if {$letter ne $quiet} {
+                rect via3 [expr {$lx - $half_via}] [expr {$yc - $half_via}] [expr {$lx + $half_via}] [expr {$yc + $half_via}]
+            }
             set bx [lindex $bottom_leads $col]
             set yc [expr {$y2 - $bus_width / 2.0}]
             rect via3 [expr {$bx - $half_via}] [expr {$yc - $half_via}] [expr {$bx + $half_via}] [expr {$yc + $half_via}]
@@ -247,13 +284,72 @@ proc stimlayout::mim_array_draw {parameters} {
         set first [lindex $where 0]
         set lx [lindex $top_leads $first]
         set bx [lindex $bottom_leads $first]
-        lappend pins T$letter m4 [expr {$lx - $half_lead}] [expr {$top_end - $lead_width}] [expr {$lx + $half_lead}] $top_end
-        lappend pins B$letter m3 [expr {$bx - $half_lead}] $bottom_end [expr {$bx + $half_lead}] [expr {$bottom_end + $lead_width}]
+        if {$letter ne $quiet} {
+            dict set pins T$letter [list m4 [expr {$lx - $half_lead}] [expr {$top_end - $lead_width}] [expr {$lx + $half_lead}] $top_end]
+        }
+        dict set pins B$letter [list m3 [expr {$bx - $half_lead}] $bottom_end [expr {$bx + $half_lead}] [expr {$bottom_end + $lead_width}]]
         incr track
     }
 
-    # Dummy ring pin on the left dummy column
+    # Quiet bus in met2 under a met3 plate on DUMMY, which fills the first
+    # top track and the space beside it, so that the other groups' leads
+    # pass over ground. Met2 shields on DUMMY flank the bus, because without
+    # them its fringe reaches the next top bus past the plate's edge. Its
+    # pin leaves beside the bus on the left-hand side. The plate is over
+    # 3 um wide, so met3 keeps the larger spacing of wide metal from it.
+    if {$quiet ne ""} {
+        set half_pad [expr {$pad / 2.0}]
+        set hole [expr {$half_pad + $wide_space}]
+        set half_bus_width [expr {$bus_width / 2.0}]
+        rect m3 $top_left $top_edge $top_right [expr {$top_edge + 2 * $slot + $bus_width}]
+        set pin_x [expr {min($top_left, $bottom_left) - $wide_space - $half_pad}]
+        set quiet_right [expr {max($top_centre + [lindex $half_bus [lsearch $letters $quiet]],
+                                   [lindex $top_leads [lindex $quiet_cols end]] + $half_pad)}]
+        rect m2 [expr {$pin_x - $half_pad}] [expr {$quiet_y - $half_bus_width}] $quiet_right [expr {$quiet_y + $half_bus_width}]
+
+        set ties [list [expr {$top_left + $strap_width / 2.0}] [expr {$top_right - $strap_width / 2.0}]]
+        foreach col [lrange $quiet_cols 1 end] previous [lrange $quiet_cols 0 end-1] {
+            lappend ties [expr {([lindex $top_leads $col] + [lindex $top_leads $previous]) / 2.0}]
+        }
+        foreach side {-1 1} {
+            set yc [expr {$quiet_y + $side * ($bus_width + 0.3)}]
+            rect m2 $top_left [expr {$yc - $half_bus_width}] $top_right [expr {$yc + $half_bus_width}]
+            foreach tx $ties {
+                rect via2 [expr {$tx - 0.14}] [expr {$yc - 0.14}] [expr {$tx + 0.14}] [expr {$yc + 0.14}]
+            }
+        }
+
+        foreach col $quiet_cols {
+            set lx [lindex $top_leads $col]
+            setbox [expr {$lx - $hole}] [expr {$quiet_y - $hole}] [expr {$lx + $hole}] [expr {$quiet_y + $hole}]
+            erase m3
+        }
+
+        # A cap on DUMMY over each landing, joined to the wall beside it,
+        # because the extractor couples the pad's upper edge to met4 as far
+        # as 8 um above, where a route over the array may run
+        foreach col $quiet_cols {
+            set lx [lindex $top_leads $col]
+            set wall_x [expr {($col * $pitch_x - $pitch_x + $sx2 + $lx - $half_lead) / 2.0}]
+            set cap_y [expr {$quiet_y + $half_pad + 0.3}]
+            rect m4 [expr {$wall_x - $half_shield}] $cap_y [expr {$lx + $half_pad + 0.3}] [expr {$cap_y + $shield_width}]
+        }
+        foreach px [concat $pin_x [lmap col $quiet_cols {lindex $top_leads $col}]] {
+            rect m3 [expr {$px - $half_pad}] [expr {$quiet_y - $half_pad}] [expr {$px + $half_pad}] [expr {$quiet_y + $half_pad}]
+            rect m4 [expr {$px - $half_pad}] [expr {$quiet_y - $half_pad}] [expr {$px + $half_pad}] [expr {$quiet_y + $half_pad}]
+            rect via2 [expr {$px - 0.14}] [expr {$quiet_y - 0.14}] [expr {$px + 0.14}] [expr {$quiet_y + 0.14}]
+            rect via3 [expr {$px - $half_via}] [expr {$quiet_y - $half_via}] [expr {$px + $half_via}] [expr {$quiet_y + $half_via}]
+        }
+        dict set pins T$quiet [list m4 [expr {$pin_x - $half_pad}] [expr {$quiet_y - $half_pad}] \
+                                    [expr {$pin_x + $half_pad}] [expr {$quiet_y + $half_pad}]]
+    }
+
+    # Dummy ring pin on the left dummy column, pins in subcircuit order
     set dx [expr {-$pitch_x + ($px1 + $px2) / 2.0}]
-    lappend pins DUMMY m3 [expr {$dx - 0.5}] -0.5 [expr {$dx + 0.5}] 0.5
-    return $pins
+    dict set pins DUMMY [list m3 [expr {$dx - 0.5}] -0.5 [expr {$dx + 0.5}] 0.5]
+    set ordered {}
+    foreach name [concat {*}[lmap letter $letters {list T$letter B$letter}] DUMMY] {
+        lappend ordered $name {*}[dict get $pins $name]
+    }
+    return $ordered
 }
