@@ -12,7 +12,7 @@ The ports are those of the driver's symbol: VDD, VSS, IIN, VIN, IBIAS, WR, EN an
 2. Floorplan
 ============
 
-The groups are placed in columns from the left, as listed below, and every column stands up to the same height under the band, so that its risers stay short. The cell measures 357.8 um by 230.9 um.
+The groups are placed in columns from the left, as listed below, and every column stands up to the same height under the band, so that its risers stay short. The cell measures 358.8 um by 230.2 um.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ The groups are placed in columns from the left, as listed below, and every colum
      - the OTA
    * - 0, above the band
      - capacitors
-     - mim_array_w7p07_l7p07_g20x10x5_r5_c7
+     - mim_array_w7p07_l7p07_g20x10x5_r5_c7_qa
      - Cmem, Cc, Cact
    * - 1
      - NMOS switches and logic
@@ -49,14 +49,14 @@ The groups are placed in columns from the left, as listed below, and every colum
 3. Wiring
 =========
 
-Every pin is taken up a via stack to a met4 riser, and the risers meet one met4 track per net in a band above the cells, as in the OTA. The driver's tracks are 1.2 um apart (0.8 um of space), twice the OTA's pitch, because the long tracks load the active loop's nets. The OTA's ports are met4 tracks at its right-hand edge, and each is continued by a short stub to a riser in the gap beside it. The pins of the MIM array reach the band from above: the bottom plates drop straight into it, the top plates of Cc and the active capacitor run over the array and down beside its right-hand edge, and the dummy units' net runs down its left-hand side.
+Every pin is taken up a via stack to a met4 riser, and the risers meet one met4 track per net in a band above the cells, as in the OTA. The driver's tracks are 1.2 um apart (0.8 um of space), twice the OTA's pitch, because the long tracks load the active loop's nets. The OTA's ports are met4 tracks at its right-hand edge, and each is continued by a short stub to a riser in the gap beside it. The pins of the MIM array reach the band from above: the bottom plates drop straight into it, the top plates of Cc and the active capacitor run over the array and down beside its right-hand edge, and the dummy units' net runs down its left-hand side. Cmem is the array's quiet group (the primitive library document, section 5.4), so no lead or bus of Cc or the active capacitor runs beside or across Cmem's top plate inside the array.
 
-The nets that hold the stored voltage (``gate``, ``mem`` and ``lead_mid``, the middle of the lead resistor) are kept out of that band. Their risers run down to a band of their own below the cells, where each track lies between two VSS tracks, and a quiet riser keeps 2.1 um from every other net's riser wherever the two run side by side for more than 3 um. Mem's top plate runs over the MIM array and down the far left-hand side to the lower band. M1 and M2 stand in separate rings, because with both in one ring the gate riser of M1 ran beside the OUT riser of M2 and OUT coupled 176 to 187 aF onto gate, five times the output-resistance study's budget.
+The nets that hold the stored voltage (``gate``, ``mem`` and ``lead_mid``, the middle of the lead resistor) are kept out of that band. Their risers run down to a band of their own below the cells, where each track lies between two VSS tracks, and a quiet riser keeps 2.1 um from every other net's riser wherever the two run side by side for more than 3 um. Mem's top plate leaves the MIM array on its left-hand side, beside its own bus, and runs out to the left and down the far left-hand side to the lower band. That lane keeps 2.1 um from the lane of every other net that runs down beside the array, VSS excepted, and the engine refuses a quiet pin that would leave a cell upwards under another net's run over it. M1 and M2 stand in separate rings, because with both in one ring the gate riser of M1 ran beside the OUT riser of M2 and OUT coupled 176 to 187 aF onto gate, five times the output-resistance study's budget.
 
 4. Checks
 =========
 
-``signoff run signoff/driver.toml`` (signoff 1.6c, on the build of commit 5042d7f) passes the driver in the kit's DRC and in LVS with pins and device sizes (169 devices and 8 ports), and extracts it. ``make check-rings`` passes its seven rings, the OTA's three among them.
+``signoff run signoff/driver.toml`` (signoff 1.6c, on the build of commit 5042d7f) passes the driver in the kit's DRC and in LVS with pins and device sizes (169 devices and 8 ports), and extracts it. ``make check-rings`` passes its seven rings, the OTA's three among them. With the quiet MIM array, ``signoff run signoff/driver.toml --only drc,lvs,pex`` passes DRC, LVS and extraction on the build of commit 8bcc06b, where the bounding box is 82584 um2. The rows of section 5 were not run again on that build, except rout at tt (section 6).
 
 5. Figures after extraction
 ===========================
@@ -165,7 +165,36 @@ The layout was mended twice against these rows. With gate and mem in the shared 
 The rows below miss after extraction and stand on signoff/pending with their figures.
 
 - gain_error_dac_skew, out of reach on the schematic already (the current driver schematic document, sections 6.4 and 6.5).
-- rout, whose bench finds a negative real part of the impedance at OUT on the extracted netlist (-1.50e7 Ohm at tt). In that bench the OTA output ``amp`` moves 48.6 mV per volt at OUT, and ``amp`` couples 1.2 fF onto ``gate`` and ``mem``: 0.78 fF to ``gate`` and 0.43 fF to ``mem``. Where the layout puts them is not located yet; the Cmem switch's drain and source bars lie over one another, and Cc and Cmem units neighbour in the MIM array. ``gate`` then follows OUT by -3.1e-5, and the current rises as OUT falls. The output-resistance study's budget of 33.4 aF from OUT allows about 0.7 fF from ``amp``.
+- rout, whose bench finds a negative real part of the impedance at OUT on the extracted netlist. In that bench the OTA output ``amp`` moves 48.6 mV per volt at OUT, in the opposite sense, so every capacitance from ``amp`` or ``cact`` onto ``gate`` and ``mem`` makes the current rise as OUT falls. The table below gives the couplings of signoff's extraction and the bench's figures at tt on the build of commit 8bcc06b, once with the MIM array drawn plain (the drawing of commit 5042d7f) and once with Cmem quiet, as the driver now draws it. The quiet array removes every coupling onto ``mem``. The remaining 0.78 fF from ``amp`` and 68 aF from ``cact`` onto ``gate`` lie in the row driver_nsw0, on the source of the Cmem switch (MSMEM). The output-resistance study's budget of 33.4 aF from OUT allows about 0.7 fF from ``amp``. That figure holds for a coupling that moves ``gate`` with OUT, however. A coupling from ``amp`` moves it the other way, and the 0.22 nS of the schematic's 4633 MOhm at tt takes up only about 5 aF of it. The two runs below give 43 pS for each aF from ``amp`` and ``cact`` onto ``gate`` and ``mem``.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure at tt
+       - Plain array
+       - Cmem quiet
+     * - amp to mem (aF)
+       - 435
+       - 0
+     * - cact to mem (aF)
+       - 285
+       - 0
+     * - vd to mem (aF)
+       - 1923
+       - 0
+     * - amp to gate (aF)
+       - 778
+       - 778
+     * - cact to gate (aF)
+       - 68
+       - 68
+     * - gate per volt at OUT
+       - -3.08e-5
+       - -1.66e-5
+     * - real part at OUT (Ohm)
+       - -1.50e7
+       - -2.79e7
+
 - model, whose Verilog-A copier is not written yet.
 
 The Cmem switch and its dummy do not yet share their Cmem-side diffusion, and the area is four times the stretch row's.

@@ -307,13 +307,16 @@ The parameters and their limits are given below. A parameter set that breaks a r
    * - rows, cols
      - active units, without the dummy ring
      - each group a whole number of columns, and at most one group with an odd number of columns, which needs an odd column count
+   * - quiet
+     - letter of the group whose top plate is kept quiet (section 5.4), or empty
+     - one of the groups' letters, in capitals. The cell name ends in ``_q`` and the letter in lower case, as in ``_qb``
 
 The ports, in subcircuit order, are TA, BA, TB, BB (and TC, BC, ...) and DUMMY, with the top plate first. A group's capacitance is its unit count times the unit value of the kit (about 249 fF for an 11 um unit at tt) plus its wiring.
 
 5.3 Instances and results
 -------------------------
 
-The instances below pass DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` (signoff 1.6c, on the build of commit e6787b0). The area and wiring capacitance are signoff's figures.
+The instances below pass DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` (signoff 1.6c, on the build of commit e6787b0). The area and wiring capacitance are signoff's figures. The quiet instance was added at commit 8bcc06b and passes DRC, LVS and extraction in ``signoff run signoff/primitives.toml --only drc,lvs,pex`` on that build, where the other instances gave the same figures as below.
 
 .. list-table::
    :header-rows: 1
@@ -347,6 +350,11 @@ The instances below pass DRC, LVS and extraction in ``signoff run signoff/primit
      - ABCCBA
      - 1887
      - 103
+     -
+   * - mim_array_w5_l5_g4x4x4_r2_c6_qb
+     - ABCCBA, B quiet
+     - 3732
+     - 214
      -
 
 The first instance has the shape of Cmem and Cc in the driver (about 2.0 pF against 0.5 pF), and the second a Cc near 0.27 pF. The largest array (100 units with the ring) takes 1.4 to 1.7 s to extract with ``signoff extract``, and 2.2 to 2.6 s with wire resistance.
@@ -419,6 +427,76 @@ Any coupling between two groups adds the same capacitance to both, so it does no
      - 1.135
      - 0.981
      - 1.314
+
+5.4 Quiet group
+---------------
+
+In the plain array every top-plate lead runs up to the top of the cell, so it crosses the top buses of the other groups, and the top plate of each unit faces the bottom-plate strip of the unit on its left across the channel. A group that stores a voltage can be drawn quiet, so that its top plate couples to the plates of no other group. Its bus takes the first top track, and its leads end there. The bus is drawn in met2, under a met3 plate on DUMMY that fills the track and the spaces on either side of it, and a met2 shield on DUMMY runs along each side of the bus. The other groups' leads pass over the plate. The quiet group's pin leaves beside its bus at the left-hand edge of the cell, while the other top-plate pins stay at the top. A met4 wall on DUMMY runs in every channel, between the lead and the strip of the unit on its left, from the lower dummy row up through the quiet track. A met4 cap on DUMMY covers each landing of a quiet lead, because the extractor couples the landing's upper edge to any met4 up to 8 um above it, where a route over the cell may run. The bottom plates are drawn as in the plain array.
+
+The quiet group's leads are shorter than the others, and the plate and walls add capacitance to DUMMY, so the quiet group carries less wiring per unit than the other groups. The ratio bench does not measure quiet instances.
+
+The couplings below were read from a flat Magic extraction of each cell alone in signoff's extraction style with every coupling capacitor kept (``ext2spice cthresh 0``), on the build of commit 8bcc06b. The first instance is the capacitor array of the driver, with Cmem as group A. An empty quiet column means that the extraction holds no capacitor between the two plates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Quiet plate
+     - Other plate
+     - Plain (aF)
+     - Quiet (aF)
+   * - mim_array_w7p07_l7p07_g20x10x5_r5_c7
+     - TA
+     - TB
+     - 417
+     -
+   * -
+     - TA
+     - TC
+     - 231
+     -
+   * -
+     - TA
+     - BB
+     - 1923
+     -
+   * -
+     - TA
+     - BC
+     - 962
+     -
+   * - mim_array_w5_l5_g4x4x4_r2_c6
+     - TB
+     - TA
+     - 415
+     -
+   * -
+     - TB
+     - TC
+     - 482
+     -
+   * -
+     - TB
+     - BA, BC
+     - 301 each
+     -
+   * - mim_array_w2_l2_g4x4x4_r2_c6
+     - TC
+     - TA
+     - 347
+     -
+   * -
+     - TC
+     - TB
+     - 879
+     -
+   * -
+     - TC
+     - BB
+     - 153
+     -
+
+On the plain arrays of 7.07 um units the top-plate couplings come from the crossings of leads over other groups' buses, about 100 aF each. On units under 7 um the met4 links between the rows of neighbouring columns also couple, 33 aF for each pair of neighbouring columns of two rows of 5 um units, because they lie within the extractor's side halo of 8 um. The couplings to the other groups' bottom plates come from the strip beside each top plate. The test of the option (tests/test_mim_array.py) extracts the 5 um array with A and then C quiet and holds every coupling from the quiet top plate to another group's plate under 5 aF.
 
 6. Poly resistor array
 ======================
