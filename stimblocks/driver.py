@@ -6,7 +6,9 @@
 
 The OTA is placed as its own finished cell. M1 and M2 stand in a p-tap ring
 of their own, the other NMOS devices in rows inside a second p-tap ring and
-the PMOS devices in rows inside an n-well ring. Cmem, Cc and the active-phase
+the PMOS devices in rows inside an n-well ring. The Cmem switch shares its
+gate-side diffusion with its charge-injection dummy at the left end of its
+row. Cmem, Cc and the active-phase
 capacitor are one common-centroid MIM array above the wiring band, and the
 lead resistor is one resistor array of two series halves.
 """
@@ -113,6 +115,23 @@ class Driver:
             raise ParameterError(BLOCK, "lead", "units do not form one chain from gate to mem")
         return len(units), float(widths.pop().replace("p", ".")), lengths.pop()
 
+    def pairs(self):
+        """{dummy: switch}: each transistor with drain and source on one quiet net, and the one other
+        transistor of its model with a drain or a source there, which shares that diffusion in the layout."""
+        devices = {name: item for name, item in self.devices().items() if "fet" in item[0] and name not in POWER}
+        pairs = {}
+        for name, (model, pins, _) in devices.items():
+            net = pins[0]
+            if pins[2] != net or net not in QUIET:
+                continue
+            switches = [other for other, (other_model, other_pins, _) in devices.items()
+                        if other != name and net in (other_pins[0], other_pins[2])]
+            if len(switches) != 1 or devices[switches[0]][0] != model or switches[0] in pairs:
+                raise ParameterError(BLOCK, "pairs", f"dummy {name} on {net} needs exactly one switch of its "
+                                                     f"own model on {net}, not {', '.join(switches) or 'none'}")
+            pairs[name] = switches[0]
+        return pairs
+
     # ------------------------------------------------------------------------
     # Groups
     # ------------------------------------------------------------------------
@@ -121,26 +140,46 @@ class Driver:
         devices = self.devices()
         groups = [{"name": "ota", "cell": Ota(), "region": "ota", "row": 0, "nets": dict(OTA_NETS)}]
 
-        # transistors: M1 and M2 apart, the others in rows by polarity
+        # Transistors: M1 and M2 apart, the others in rows by polarity. Each
+        # charge-injection dummy stands first in its row with its switch after
+        # it, and in that row the other devices on the switch's far net stand
+        # last, away from the quiet diffusion.
         rows = {"nfet": [], "pfet": []}
         power = []
+        entries = {}
         for name, (model, pins, parameters) in devices.items():
             if "fet" not in model:
                 continue
             sizes = {key.lower(): value for key, value in parameters.items()}
             fingers = int(float(sizes.get("nf", 1)))
             finger_w = round(float(sizes["w"]) / fingers, 3)
-            entry = (name, finger_w, float(sizes["l"]), fingers, pins)
+            entries[name] = (name, finger_w, float(sizes["l"]), fingers, pins)
+        pairs = self.pairs()
+        for name, entry in entries.items():
+            model = devices[name][0]
             if name in POWER:
                 power.append(entry)
-            else:
-                rows["nfet" if "nfet" in model else "pfet"].append(entry)
+            elif name in pairs:
+                rows["nfet" if "nfet" in model else "pfet"].insert(0, [entry, entries[pairs[name]]])
+            elif name not in pairs.values():
+                rows["nfet" if "nfet" in model else "pfet"].append([entry])
+        far = set()
+        for dummy, switch in pairs.items():
+            drain, _, source, _ = devices[switch][1]
+            far.add(source if drain == devices[dummy][1][0] else drain)
         for polarity, region in (("nfet", "nsw"), ("pfet", "psw")):
-            entries = rows[polarity]
-            for index in range(0, len(entries), ROW_DEVICES):
-                chunk = entries[index:index + ROW_DEVICES]
-                groups.append(device_group(f"{region}{index // ROW_DEVICES}", f"{polarity}_g5v0d10v5", chunk,
-                                           region, index // ROW_DEVICES))
+            units = rows[polarity]
+            if any(len(unit) == 2 for unit in units):
+                units = sorted(units, key=lambda unit: (len(unit) == 1,
+                                                        any(net in far for entry in unit for net in entry[4][:3])))
+            chunks = []
+            for unit in units:
+                if not chunks or len(chunks[-1]) + len(unit) > ROW_DEVICES:
+                    chunks.append([])
+                chunks[-1] += unit
+            for index, chunk in enumerate(chunks):
+                groups.append(device_group(f"{region}{index}", f"{polarity}_g5v0d10v5", chunk, region, index,
+                                           {switch: dummy for dummy, switch in pairs.items()}))
         for index, entry in enumerate(power):
             groups.append(device_group(f"power{index}", "nfet_g5v0d10v5", [entry], f"power{index}", 0))
 
@@ -187,12 +226,22 @@ class Driver:
         return rings
 
 
-def device_group(name, device, entries, region, row):
-    devices = tuple((entry[0], entry[1], entry[2], entry[3]) for entry in entries)
+def device_group(name, device, entries, region, row, shares=None):
+    """A row of devices with the nets of its pins. A switch named in shares follows its dummy and
+    takes the dummy's last column as its source, drain and source swapped if need be."""
+    shares = shares or {}
+    devices = tuple((*entry[:4], shares[entry[0]]) if entry[0] in shares else tuple(entry[:4]) for entry in entries)
     cell = DeviceRow(device, devices, f"{BLOCK}_{name}")
+    terminals = cell.terminals()
     nets = {}
-    for entry in entries:
-        drain, gate, source, _ = entry[4]
-        nets.update({f"{entry[0]}_D": drain, f"{entry[0]}_G": gate, f"{entry[0]}_S": source})
+    for device_name, w, l, fingers, (drain, gate, source, _) in entries:
+        if device_name in shares:
+            shared = nets[terminals[device_name][2]]
+            if drain == shared:
+                drain, source = source, drain
+            if source != shared:
+                raise ParameterError(BLOCK, device_name, f"has no drain or source on {shared}, the net of the "
+                                                         f"column it shares with {shares[device_name]}")
+        nets.update(zip(terminals[device_name], (drain, gate, source)))
     nets[cell.ports[-1]] = cell.ports[-1]
     return {"name": name, "cell": cell, "region": region, "row": row, "nets": nets}

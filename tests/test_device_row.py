@@ -22,8 +22,16 @@ NFET, PFET = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 # two- and a three-finger device for shared diffusion
 SIZES = (("MA", 0.42, 0.5, 1), ("MB", 0.84, 0.5, 1), ("MC", 4, 0.5, 1), ("MD", 8, 0.5, 1),
          ("ME", 0.42, 2, 1), ("MF", 0.42, 4, 1), ("MG", 2, 2, 1), ("MH", 1, 0.5, 2), ("MK", 0.84, 0.5, 3))
-ROWS = {"n": DeviceRow(NFET, SIZES, "device_row_test_n"), "p": DeviceRow(PFET, SIZES, "device_row_test_p")}
-STACKED = {polarity: DeviceRow(row.device, SIZES, f"{row.cell}_stacked") for polarity, row in ROWS.items()}
+
+# Pairs that share a column: the driver's Cmem switch after its narrower
+# dummy, an even-finger device before an odd one of another width, and two
+# lengths whose pitches differ by an odd half grid step
+PAIRS = (("MA", 0.84, 0.5, 1), ("MD", 0.42, 0.5, 1), ("MS", 0.84, 0.5, 1, "MD"), ("MB", 1, 0.5, 2),
+         ("MC", 0.84, 0.5, 3, "MB"), ("ME", 0.42, 2, 2), ("MF", 0.42, 0.505, 1, "ME"), ("MG", 2, 0.5, 1))
+ROWS = {"n": DeviceRow(NFET, SIZES, "device_row_test_n"), "p": DeviceRow(PFET, SIZES, "device_row_test_p"),
+        "n_pair": DeviceRow(NFET, PAIRS, "device_row_test_n_pair"),
+        "p_pair": DeviceRow(PFET, PAIRS, "device_row_test_p_pair")}
+STACKED = {key: DeviceRow(row.device, row.devices, f"{row.cell}_stacked") for key, row in ROWS.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -53,8 +61,14 @@ def row(*devices, device=NFET, cell="row"):
     ((("MA", 0.42, 0.5, 1), ("MA", 1, 0.5, 1)), "devices", "given twice"),
     ((("MA", 0.42, 0.5, 1), ("ma", 1, 0.5, 1)), "devices", "given twice"),
     ((("MA", 0.42, 0.5),), "devices", "not (name, w, l, fingers)"),
+    ((("MA", 0.42, 0.5, 1, "MB", 1),), "devices", "not (name, w, l, fingers)"),
     (("MA",), "devices", "not (name, w, l, fingers)"),
     ((), "devices", "holds no device"),
+    ((("MA", 0.42, 0.5, 1, "MB"),), "MA.shares", "not the device just before"),
+    ((("MA", 0.42, 0.5, 1), ("MB", 1, 0.5, 1), ("MC", 1, 0.5, 1, "MA")), "MC.shares", "not the device just before"),
+    ((("MA", 0.42, 0.5, 1), ("MB", 1, 0.5, 1, "ma")), "MB.shares", "not the device just before"),
+    ((("MA", 0.42, 0.5, 1), ("MB", 1, 0.5, 1, None)), "MB.shares", "not the device just before"),
+    ((("MA", 0.42, 0.5, 1), ("MB", 1, 0.5, 1, "MA"), ("MC", 1, 0.5, 1, "MB")), "MC.shares", "shares a column already"),
 ])
 def test_rejected(devices, parameter, rule):
     with pytest.raises(ParameterError) as caught:
@@ -81,13 +95,19 @@ def test_accepted_at_the_limits():
     assert accepted.devices == (("MA", 0.42, 0.5, 1), ("MB", 0.425, 0.505, 2))
 
 
-def test_tcl_check_rejects(tmp_path):
-    parameters = magic.tcl_dict({"devices": "{MA 0.42 0.5 1} {ma 1 0.5 1}", "cell": "twice"})
+@pytest.mark.parametrize("devices, rule", [
+    ("{MA 0.42 0.5 1} {ma 1 0.5 1}", "given twice"),
+    ("{MA 0.42 0.5 1} {MB 1 0.5 1} {MC 1 0.5 1 MA}", "not the device before it"),
+    ("{MA 0.42 0.5 1} {MB 1 0.5 1 MA} {MC 1 0.5 1 MB}", "shares a column already"),
+    ("{MA 0.42 0.5 1 MB 1}", "is not {name w l fingers ?shares?}"),
+])
+def test_tcl_check_rejects(tmp_path, devices, rule):
+    parameters = magic.tcl_dict({"devices": devices, "cell": "refused"})
     script = "\n".join([f"source {{{magic.TCL / 'common.tcl'}}}", f"source {{{blocks.TCL / 'device_row.tcl'}}}",
-                        f"stimlayout::build device_row {{{parameters}}} {{{tmp_path / 'twice.gds'}}}"])
-    with pytest.raises(magic.MagicError, match="given twice"):
+                        f"stimlayout::build device_row {{{parameters}}} {{{tmp_path / 'refused.gds'}}}"])
+    with pytest.raises(magic.MagicError, match=re.escape(rule)):
         magic.run(script, tmp_path)
-    assert not (tmp_path / "twice.gds").exists()
+    assert not (tmp_path / "refused.gds").exists()
 
 
 # ----------------------------------------------------------------------------
@@ -105,6 +125,16 @@ def test_netlist_ports_and_fingers():
     ]
     assert "m=" not in text
     assert text.rstrip().endswith(".ends")
+
+
+@pytest.mark.parametrize("first_fingers, shared", [(1, "MD_D"), (2, "MD_S")])
+def test_a_pair_shares_one_pin(first_fingers, shared):
+    pair = row(("MD", 0.42, 0.5, first_fingers), ("MS", 0.84, 0.5, 2, "MD"), ("MX", 1, 0.5, 1))
+    assert pair.ports == ["MD_D", "MD_G", "MD_S", "MS_D", "MS_G", "MX_D", "MX_G", "MX_S", "VSS"]
+    assert pair.terminals()["MS"] == ("MS_D", "MS_G", shared)
+    lines = [line.split()[:4] for line in pair.netlist().splitlines() if line.startswith("XMS")]
+    assert lines == [["XMS_0", "MS_D", "MS_G", shared], ["XMS_1", "MS_D", "MS_G", shared]]
+    assert "{MS 0.84 0.5 2 MD}" in pair.tcl_parameters()["devices"]
 
 
 def test_pmos_rail():
@@ -177,21 +207,21 @@ def parse_places(text):
 def drawn(tmp_path_factory):
     out = tmp_path_factory.mktemp("device_row")
     views, places = {}, {}
-    for polarity, instance in ROWS.items():
+    for key, instance in ROWS.items():
         views[instance.cell] = build(instance, out)
-        places[polarity] = parse_places(magic.run(places_script(instance), out / "places" / polarity))
-        stacked = STACKED[polarity]
+        places[key] = parse_places(magic.run(places_script(instance), out / "places" / key))
+        stacked = STACKED[key]
         gds = out / "gds" / f"{stacked.cell}.gds"
-        magic.run(places_script(stacked, gds), out / "stacked" / polarity)
+        magic.run(places_script(stacked, gds), out / "stacked" / key)
         (out / "spice" / f"{stacked.cell}.spice").write_text(stacked.netlist())
         views[stacked.cell] = {"gds": gds, "spice": out / "spice" / f"{stacked.cell}.spice"}
     return {"out": out, "views": views, "places": places}
 
 
-@pytest.mark.parametrize("polarity", ROWS)
-def test_every_pin_offers_a_stack_place(drawn, polarity):
-    places = drawn["places"][polarity]
-    assert list(places) == ROWS[polarity].ports
+@pytest.mark.parametrize("key", ROWS)
+def test_every_pin_offers_a_stack_place(drawn, key):
+    places = drawn["places"][key]
+    assert list(places) == ROWS[key].ports
     for name, (label, found) in places.items():
         assert found, f"{name} offers no place for a via stack"
         if name not in ("VDD", "VSS"):
@@ -209,31 +239,66 @@ def region(read, top, layer, datatype):
     return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
 
 
-@pytest.mark.parametrize("polarity", ROWS)
-def test_bars_are_long_enough(drawn, polarity):
-    read, top = layout(drawn["views"][ROWS[polarity].cell]["gds"])
-    labels = {}
+def labelled_bars(read, top):
+    """{pin: merged bar under its label} of a drawn row."""
+    bars = {}
     for layer in (68, 69, 70):
         for shape in top.shapes(read.layer(layer, 5)).each(db.Shapes.STexts):
-            labels[shape.text.string] = (layer, shape.text.x, shape.text.y)
-    assert set(labels) == set(ROWS[polarity].ports)
-    for name, (layer, x, y) in labels.items():
-        point = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
-        bar = region(read, top, layer, 20).interacting(point)
+            x, y = shape.text.x, shape.text.y
+            point = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+            bars[shape.text.string] = region(read, top, layer, 20).interacting(point)
+    return bars
+
+
+@pytest.mark.parametrize("key", ROWS)
+def test_bars_are_long_enough(drawn, key):
+    read, top = layout(drawn["views"][ROWS[key].cell]["gds"])
+    bars = labelled_bars(read, top)
+    assert set(bars) == set(ROWS[key].ports)
+    for name, bar in bars.items():
         assert bar.count() == 1, f"{name} is labelled off its metal"
         assert bar.bbox().width() * read.dbu >= 1.6, f"{name}'s bar is {bar.bbox().width() * read.dbu:.2f} um long"
 
 
-@pytest.mark.parametrize("polarity", ROWS)
-def test_no_metal_above_met3_and_well_by_polarity(drawn, polarity):
-    read, top = layout(drawn["views"][ROWS[polarity].cell]["gds"])
+@pytest.mark.parametrize("key", ROWS)
+def test_no_metal_above_met3_and_well_by_polarity(drawn, key):
+    read, top = layout(drawn["views"][ROWS[key].cell]["gds"])
     for layer, datatype in ((70, 44), (71, 20), (71, 44), (72, 20)):
         assert region(read, top, layer, datatype).is_empty(), f"{layer}/{datatype} is drawn"
     well = region(read, top, 64, 20)
-    if polarity == "p":
+    if ROWS[key].mosfet.polarity == "p":
         assert well.count() == 1 and well.bbox() == top.bbox()
     else:
         assert well.is_empty()
+
+
+@pytest.mark.parametrize("key", ["n_pair", "p_pair"])
+def test_pairs_share_diffusion_aligned_at_the_top(drawn, key):
+    read, top = layout(drawn["views"][ROWS[key].cell]["gds"])
+    diffusion = region(read, top, 65, 20)
+    channels = diffusion & region(read, top, 66, 20)
+    islands = sorted(diffusion.each(), key=lambda polygon: polygon.bbox().left)
+    assert len({island.bbox().top for island in islands}) == 1
+
+    # Space between neighbouring gates of each island in um: 0.29 between
+    # fingers and in a pair of one width, 0.075 more where the widths differ
+    gaps = []
+    for island in islands:
+        gates = sorted((channel.bbox() for channel in channels.interacting(db.Region(island)).each()),
+                       key=lambda box: box.left)
+        gaps.append([round((right.left - left.right) * read.dbu, 3) for left, right in zip(gates, gates[1:])])
+    assert gaps == [[], [0.365], [0.29, 0.365, 0.29, 0.29], [0.29, 0.29], []]
+
+
+@pytest.mark.parametrize("key", ["n_pair", "p_pair"])
+@pytest.mark.parametrize("first, second", [("MD", "MS"), ("ME", "MF")])
+def test_a_pairs_outer_drain_stays_clear_of_the_first_devices_nodes(drawn, key, first, second):
+    read, top = layout(drawn["views"][ROWS[key].cell]["gds"])
+    bars = labelled_bars(read, top)
+    drain = bars[f"{second}_D"].bbox()
+    for pin in (f"{first}_D", f"{first}_S", f"{first}_G"):
+        assert bars[pin].bbox().right < drain.left, f"{pin} reaches over {second}_D"
+    assert bars[f"{first}_G"].bbox().right < bars[f"{second}_G"].bbox().left
 
 
 def test_sign_off_drc_and_lvs(drawn, tmp_path):

@@ -7,7 +7,7 @@ import pytest
 from benchutil import made_netlist
 from stimblocks import blocks
 from stimblocks.device_row import DeviceRow
-from stimblocks.driver import CAPACITORS, Driver
+from stimblocks.driver import CAPACITORS, Driver, device_group
 from stimblocks.ota import Ota
 from stimlayout import ParameterError
 
@@ -38,12 +38,65 @@ def test_device_pins_carry_the_schematic_nets(driver):
     for item in driver.groups():
         if not isinstance(item["cell"], DeviceRow):
             continue
-        for name, w, l, fingers in item["cell"].devices:
+        terminals = item["cell"].terminals()
+        for name, w, l, fingers, *_ in item["cell"].devices:
             _, pins, parameters = devices[name]
-            assert [item["nets"][f"{name}_{terminal}"] for terminal in "DGS"] == pins[:3]
+            nets = [item["nets"][pin] for pin in terminals[name]]
+            assert nets in (pins[:3], pins[2::-1])
             sizes = {key.lower(): float(value) for key, value in parameters.items() if key.lower() in ("w", "l", "nf")}
             assert w * fingers == pytest.approx(sizes["w"]) and l == sizes["l"]
             assert fingers == int(sizes.get("nf", 1))
+
+
+def nsw0(driver):
+    return next(item for item in driver.groups() if item["name"] == "nsw0")
+
+
+def test_the_cmem_switch_shares_its_dummys_diffusion(driver):
+    assert driver.pairs() == {"MSDUM": "MSMEM"}
+    row = nsw0(driver)
+    assert row["cell"].devices[:2] == (("MSDUM", 0.42, 0.5, 1), ("MSMEM", 0.84, 0.5, 1, "MSDUM"))
+    assert row["cell"].terminals()["MSMEM"] == ("MSMEM_D", "MSMEM_G", "MSDUM_D")
+    assert [row["nets"][pin] for pin in ("MSDUM_D", "MSDUM_S", "MSMEM_D")] == ["gate", "gate", "amp"]
+
+
+def test_the_other_devices_on_amp_stand_at_the_far_end(driver):
+    devices = driver.devices()
+    names = [entry[0] for entry in nsw0(driver)["cell"].devices]
+    on_amp = [index for index, name in enumerate(names) if name != "MSMEM" and "amp" in devices[name][1][:3]]
+    assert on_amp and on_amp == list(range(len(names) - len(on_amp), len(names)))
+
+
+def test_the_pair_is_found_by_its_nets(netlist):
+    renamed = netlist.replace("XMSDUM ", "XMQA ").replace("XMSMEM ", "XMQB ")
+    assert renamed.count("XMQA ") == renamed.count("XMQB ") == 1
+    driver = Driver().from_schematic(renamed)
+    assert driver.pairs() == {"MQA": "MQB"}
+    assert nsw0(driver)["cell"].devices[1] == ("MQB", 0.84, 0.5, 1, "MQA")
+
+
+def test_a_switch_with_its_terminals_swapped_keeps_its_source_on_gate(netlist):
+    swapped = netlist.replace("XMSMEM amp wr_mem gate ", "XMSMEM gate wr_mem amp ", 1)
+    assert swapped != netlist
+    row = nsw0(Driver().from_schematic(swapped))
+    assert [row["nets"][pin] for pin in row["cell"].terminals()["MSMEM"]] == ["amp", "wr_mem", "gate"]
+
+
+@pytest.mark.parametrize("old, new, rule", [
+    ("XMSCA amp en_a cact ", "XMSCA amp en_a gate ", "MSCA, MSMEM"),
+    ("XMSMEM amp wr_mem gate ", "XMSMEM amp wr_mem vd ", "not none"),
+    ("XMSMEM amp wr_mem gate VSS sky130_fd_pr__nfet", "XMSMEM amp wr_mem gate VDD sky130_fd_pr__pfet", "own model"),
+])
+def test_a_dummy_without_one_switch_fails(netlist, old, new, rule):
+    assert old in netlist
+    with pytest.raises(ParameterError, match=rule):
+        Driver().from_schematic(netlist.replace(old, new, 1)).pairs()
+
+
+def test_a_switch_off_its_dummys_net_fails():
+    entries = [("MQA", 0.42, 0.5, 1, ["gate", "wr", "gate", "VSS"]), ("MQB", 0.84, 0.5, 1, ["amp", "wr", "vd", "VSS"])]
+    with pytest.raises(ParameterError, match="no drain or source on gate"):
+        device_group("nsw0", "nfet_g5v0d10v5", entries, "nsw", 0, {"MQB": "MQA"})
 
 
 def test_capacitors_and_lead(driver):
