@@ -12,7 +12,7 @@ The ports are those of the driver's symbol: VDD, VSS, IIN, VIN, IBIAS, WR, EN an
 2. Floorplan
 ============
 
-The groups are placed in columns from the left, as listed below, and every column stands up to the same height under the band, so that its risers stay short. The cell measures 357.8 um by 230.9 um.
+The groups are placed in columns from the left, as listed below, and every column stands up to the same height under the band, so that its risers stay short. The cell measures 356.9 um by 230.9 um (commit f5d752d).
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +51,43 @@ The groups are placed in columns from the left, as listed below, and every colum
 
 Every pin is taken up a via stack to a met4 riser, and the risers meet one met4 track per net in a band above the cells, as in the OTA. The driver's tracks are 1.2 um apart (0.8 um of space), twice the OTA's pitch, because the long tracks load the active loop's nets. The OTA's ports are met4 tracks at its right-hand edge, and each is continued by a short stub to a riser in the gap beside it. The pins of the MIM array reach the band from above: the bottom plates drop straight into it, the top plates of Cc and the active capacitor run over the array and down beside its right-hand edge, and the dummy units' net runs down its left-hand side.
 
-The nets that hold the stored voltage (``gate``, ``mem`` and ``lead_mid``, the middle of the lead resistor) are kept out of that band. Their risers run down to a band of their own below the cells, where each track lies between two VSS tracks, and a quiet riser keeps 2.1 um from every other net's riser wherever the two run side by side for more than 3 um. Mem's top plate runs over the MIM array and down the far left-hand side to the lower band. M1 and M2 stand in separate rings, because with both in one ring the gate riser of M1 ran beside the OUT riser of M2 and OUT coupled 176 to 187 aF onto gate, five times the output-resistance study's budget.
+In each row a device has its gate, drain and source on met1, met2 and met3 bars above its diffusion. The Cmem switch (MSMEM) and its charge-injection dummy (MSDUM) stand first in the NMOS row as one pair, in which the dummy's drain column is the switch's source. The two therefore share the diffusion on the ``gate`` side, and the switch's drain (``amp``) is the far end of the pair. The narrower dummy is aligned to the top edge of the row's diffusion, and the switch stands 0.075 um further off than a second finger would, because the dummy's poly end lies beside the switch's diffusion under the shared column (the kit's poly to diffusion space). The pair's ``gate`` bars run left to a lane of their own, from which their risers run down, and the switch's drain bar runs right from its own column, so no bar or column of ``amp`` crosses a ``gate`` bar. The other devices on ``amp`` (MSCA, MSACN and MSHOLD) stand at the far end of the row. The generator finds the pair by its nets: the dummy is the transistor with drain and source on a quiet net, and the switch is the one other transistor with a drain or a source there.
+
+The table below gives the capacitance from ``amp`` onto ``gate`` before the pair (commit f4408b3) and with it (commit f5d752d). The row figures come from a flat Magic extraction of driver_nsw0 and the driver figures from one of the whole driver, both in signoff's extraction style with every coupling capacitor kept. Signoff's own extraction of commit f5d752d gives the same 195 aF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - f4408b3 (aF)
+     - f5d752d (aF)
+   * - Cmem switch, drain to its source (with the shared column)
+     - 331
+     - 150
+   * - Cmem switch drain to the dummy's terminals, the shared column apart
+     - 60
+     - 34
+   * - MSCA drain to the Cmem switch source
+     - 48
+     - 0
+   * - ``amp`` to ``gate`` in driver_nsw0
+     - 439
+     - 184
+   * - ``amp`` to ``gate`` in the extracted driver
+     - 778
+     - 195
+   * - ``cact`` to ``gate`` in the extracted driver
+     - 68
+     - 0
+
+In the extracted driver of commit f5d752d no ``amp`` metal overlaps ``gate`` metal on any layer, and the ``amp`` riser stack of the switch stands 2.2 um from the nearest ``gate`` metal. The remaining 150 aF lies across the switch's own channel, of which 82 aF comes from the source and drain contact strips of the kit's finger alone (a flat extraction of the same row with the project's via columns cut away). The coupling bench on the same extraction gives 749 aF from the WR nets onto the Cmem net and 0 aF from the EN nets.
+
+The nets that hold the stored voltage (``gate``, ``mem`` and ``lead_mid``, the middle of the lead resistor) are kept out of the upper band. Their risers run down to a band of their own below the cells, where each track lies between two VSS tracks, and a quiet riser keeps 2.1 um from every other net's riser wherever the two run side by side for more than 3 um. Mem's top plate runs over the MIM array and down the far left-hand side to the lower band. M1 and M2 stand in separate rings, because with both in one ring the gate riser of M1 ran beside the OUT riser of M2 and OUT coupled 176 to 187 aF onto gate, five times the output-resistance study's budget.
 
 4. Checks
 =========
 
-``signoff run signoff/driver.toml`` (signoff 1.6c, on the build of commit 5042d7f) passes the driver in the kit's DRC and in LVS with pins and device sizes (169 devices and 8 ports), and extracts it. ``make check-rings`` passes its seven rings, the OTA's three among them.
+``signoff run signoff/driver.toml`` (signoff 1.6c, on the build of commit 5042d7f) passes the driver in the kit's DRC and in LVS with pins and device sizes (169 devices and 8 ports), and extracts it. ``make check-rings`` passes its seven rings, the OTA's three among them. On the build of commit f5d752d, ``signoff run signoff/driver.toml --only drc,lvs,pex`` passes DRC and LVS again and extracts the driver, and ``make check-rings`` passes. Of the benches of section 5 only coupling and rout at tt were run on that build.
 
 5. Figures after extraction
 ===========================
@@ -165,7 +196,42 @@ The layout was mended twice against these rows. With gate and mem in the shared 
 The rows below miss after extraction and stand on signoff/pending with their figures.
 
 - gain_error_dac_skew, out of reach on the schematic already (the current driver schematic document, sections 6.4 and 6.5).
-- rout, whose bench finds a negative real part of the impedance at OUT on the extracted netlist (-1.50e7 Ohm at tt). In that bench the OTA output ``amp`` moves 48.6 mV per volt at OUT, and ``amp`` couples 1.2 fF onto ``gate`` and ``mem``: 0.78 fF to ``gate`` and 0.43 fF to ``mem``. Where the layout puts them is not located yet; the Cmem switch's drain and source bars lie over one another, and Cc and Cmem units neighbour in the MIM array. ``gate`` then follows OUT by -3.1e-5, and the current rises as OUT falls. The output-resistance study's budget of 33.4 aF from OUT allows about 0.7 fF from ``amp``.
+- rout. On the extraction of commit f5d752d the operating point of the bench's impedance deck does not converge at tt (ngspice reaches its iteration limits), so the bench gives no value. On the build of commit 5042d7f it found a real part of -1.50e7 Ohm. In the active phase ``amp``, and ``cact`` joined to it through MSCA, move against OUT (48.6 mV per volt at OUT on the build of commit 5042d7f), so any capacitance from them onto the Cmem net makes the current rise as OUT falls. The driver's own output conductance (4599 MOhm at tt with those capacitances removed, table below) outweighs only 3 to 5 aF of it. The budget of 33.4 aF holds for OUT alone, which moves the gate the other way (30 aF from OUT to ``gate`` in the same study gives 37.4 MOhm). The extracted driver of commit f5d752d holds 195 aF from ``amp`` to ``gate``, 435 aF from ``amp`` to ``mem`` and 285 aF from ``cact`` to ``mem``, the last two in the MIM array. The Cmem switch's own contact strips give 82 aF of the first, so the row cannot be met by wiring alone while the switch's drain is ``amp``.
+
+  The table gives study runs of the rout bench's own function (``stimlayout.rout_study.bench``) at tt on copies of signoff's netlist of that extraction, with the three capacitances set as shown.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - ``amp`` to ``gate`` (aF)
+       - ``amp`` to ``mem`` (aF)
+       - ``cact`` to ``mem`` (aF)
+       - Result
+     * - 195
+       - 435
+       - 285
+       - operating point not found
+     * - 0
+       - 435
+       - 285
+       - real part -3.23e7 Ohm
+     * - 195
+       - 0
+       - 0
+       - real part -1.22e8 Ohm
+     * - 5
+       - 0
+       - 0
+       - real part -1.86e9 Ohm
+     * - 3
+       - 0
+       - 0
+       - 10350 MOhm
+     * - 0
+       - 0
+       - 0
+       - 4599 MOhm
+
 - model, whose Verilog-A copier is not written yet.
 
-The Cmem switch and its dummy do not yet share their Cmem-side diffusion, and the area is four times the stretch row's.
+The area is four times the stretch row's.
