@@ -29,7 +29,6 @@ EXPOSED    = (GATE, DRAIN, OTA_OUT)
 
 AGREEMENT       = 0.10
 ESTIMATE_FACTOR = 1.5
-BUDGET_CORNER   = "ss_hot"
 STUDY_ROW       = "sizing:study:rout_estimate"
 
 # Coupling search: the first step in aF, the most doublings and the resolution
@@ -671,9 +670,8 @@ def report_verdicts(results, limit_mohm, names=None):
     corner, value = least_rout(results)
     lines.append(f"least .ac output resistance: {value:.0f} MOhm at {corner}")
     if all("cx_budget_af" in values for values in results.values()):
-        if BUDGET_CORNER in results:
-            lines.append(f"coupling budget at {BUDGET_CORNER}: {results[BUDGET_CORNER]['cx_budget_af']:.1f} aF "
-                         f"holds {limit_mohm:g} MOhm")
+        for name, values in results.items():
+            lines.append(f"coupling budget at {name}: {values['cx_budget_af']:.1f} aF holds {limit_mohm:g} MOhm")
         tightest, budget = worst({name: values["cx_budget_af"] for name, values in results.items()}, "least")
         lines.append(f"least coupling budget: {budget:.1f} aF at {tightest}")
     if names is not None:

@@ -413,6 +413,8 @@ def test_least_corner_in_both_orders(order):
     lines = rout_study.report_verdicts(results, 20)
     assert "least .ac output resistance: 3500 MOhm at ss_hot" in lines
     assert "least coupling budget: 49.5 aF at tt" in lines
+    assert "coupling budget at tt: 49.5 aF holds 20 MOhm" in lines
+    assert "coupling budget at ss_hot: 68.2 aF holds 20 MOhm" in lines
 
 
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
