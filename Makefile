@@ -12,7 +12,7 @@ PDK      ?= sky130A
 # The kit reaches the commands through the environment
 export PDK_ROOT PDK
 
-.PHONY: all layouts primitives blocks netlists tools check-rings sizes sizing-figures sizing-crossings rout-study datasheet-figures test clean
+.PHONY: all layouts primitives blocks netlists tools check-rings sizes sizing-figures sizing-crossings rout-study datasheet-figures trim-sizes trim-sensitivity test clean
 
 all: tools layouts netlists
 
@@ -46,7 +46,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(abspath $(BUILD))/spice
 SCRATCH  := $(abspath $(BUILD))/xschem
 
-netlists: tools $(BUILD)/spice/driver.spice $(BUILD)/spice/ota.spice
+netlists: tools $(BUILD)/spice/driver.spice $(BUILD)/spice/ota.spice $(BUILD)/spice/trim.spice
 
 .DELETE_ON_ERROR:
 
@@ -70,6 +70,16 @@ $(BUILD)/spice/ota.spice: xschem/ota.sch xschem/ota.sym
 	status=$$?; \
 	if [ $$status -ne 0 ] || grep -q "IS MISSING" $@ || ! grep -q "^\.subckt ota VDD VSS INP INN OUT IBIAS$$" $@; then \
 	    echo "make: xschem wrote no whole netlist of xschem/ota.sch (exit $$status), see $(SCRATCH)/ota.log" >&2; rm -f $@; exit 1; fi
+
+# The trim read path's netlist is the schematic that LVS will hold its layout to.
+$(BUILD)/spice/trim.spice: xschem/trim.sch xschem/trim.sym
+	@mkdir -p $(NETLISTS) $(SCRATCH)/home/.xschem
+	(cd $(SCRATCH) && HOME=$(SCRATCH)/home xschem --rcfile $(XSCHEMRC) -n -s -q -x -r \
+	    --tcl "set undo_type memory; set bespice_listen_port {}; set XSCHEM_TMP_DIR {$(SCRATCH)}; append XSCHEM_LIBRARY_PATH {:$(CURDIR)/xschem}; set top_is_subckt 1" \
+	    -o $(NETLISTS) -N trim.spice $(CURDIR)/xschem/trim.sch </dev/null >$(SCRATCH)/trim.log 2>&1); \
+	status=$$?; \
+	if [ $$status -ne 0 ] || grep -q "IS MISSING" $@ || ! grep -q "^\.subckt trim VDD VSS RD F0 F1 F2 F3 Q0 Q1 Q2 Q3$$" $@; then \
+	    echo "make: xschem wrote no whole netlist of xschem/trim.sch (exit $$status), see $(SCRATCH)/trim.log" >&2; rm -f $@; exit 1; fi
 
 # ----------------------------------------------------------------------------
 # Datasheet tables (outside CI): every bench on the schematic beside the
@@ -101,6 +111,16 @@ sizing-crossings:
 
 rout-study: netlists
 	$(PYTHON) -m stimlayout.rout_study --runs $(BUILD)/rout_study
+
+# Trim read path: device curves, then sizes, then the schematic and symbol
+trim-sizes:
+	$(PYTHON) -m stimlayout.trim_sizing curves --runs $(BUILD)/sizing/trim
+	$(PYTHON) -m stimlayout.trim_sizing sizes
+	$(PYTHON) -m stimblocks.trim
+
+# Trip shift of one latch per millivolt on each device pair, at tt
+trim-sensitivity: $(BUILD)/spice/trim.spice
+	$(PYTHON) -m stimlayout.trim_sizing sensitivity --runs $(BUILD)/sizing/trim --netlist $(BUILD)/spice/trim.spice
 
 # ----------------------------------------------------------------------------
 # Guard-ring check on every layout that holds a ring
