@@ -235,7 +235,7 @@ The least ratio binds at ff_cold (1.84), the intact read current at ff_cold (784
 
 The read bench (benches/read.sp) holds four cells, which read the words 0000, 1111, 0101 and 1010, written Q3 first. A 1 is a blown fuse and must read high. Each cell has its own supply, so that its current is its own. Each fuse is a kit res_high_po_1p41 of the length of section 4 behind a 0 V ammeter. The stimulus is that of section 3. The deck prints every Q, every fuse current and each cell's supply current 100 ns before RD falls, and each cell's supply current averaged over the microsecond before the read. benches/read_bits.py counts the wrong bits and prints the figures. A Q counts as right only above 2/3 of VDD for a 1 and below 1/3 of VDD for a 0, so a Q in between is a wrong bit. A missing, repeated or garbled line fails the run. The deck integrates with the Gear method, because trapezoidal steps across the regeneration read a blown bit wrong in an early version of the cell, and at reltol 1e-5, because at the default of 1e-3 the trip point moved by up to 28 % of the fuse value with the time step limit in that version. At 1e-5 the trip point stayed within one bisection step for reltol 1e-6 and for a step limit of 2 ns. gmin is 1e-15, so that it adds nothing to the hold current.
 
-One run at tt takes 2.0 s on one core (ngspice 45, ``ngspice -b`` on the deck that signoff wrote, three runs of 2.04 to 2.10 s).
+One run at tt takes 2.0 s on one core (ngspice 45, ``ngspice -b`` on the deck that signoff wrote, three runs of 2.04 to 2.10 s). The whole of signoff/trim.toml, the read and margin benches at the three corners and in 30 samples each, took 152 s on two cores (``signoff run`` on a clean clone of commit 295697d).
 
 6.2 Figures
 -----------
