@@ -8,9 +8,10 @@ The OTA is placed as its own finished cell. M1 and M2 stand in a p-tap ring
 of their own, the other NMOS devices in rows inside a second p-tap ring and
 the PMOS devices in rows inside an n-well ring. The Cmem switch shares its
 gate-side diffusion with its charge-injection dummy at the left end of its
-row. Cmem, Cc and the active-phase
-capacitor are one common-centroid MIM array above the wiring band, and the
-lead resistor is one resistor array of two series halves.
+row. Cmem, Cc and the active-phase capacitor are one common-centroid MIM
+array above the wiring band, with the tie capacitor of the T-switch in a
+small array of its own beside it, and the lead resistor is one resistor
+array of two series halves.
 """
 
 import dataclasses
@@ -36,12 +37,18 @@ TRACK_PITCH_UM = 1.2
 # The stored gate voltage: routed apart from every other net, between VSS shields
 QUIET = ("gate", "mem", "lead_mid")
 
+# Nets that swing against OUT in the active phase. Their devices stand at the
+# far end of the Cmem switch's row, because every attofarad from them onto the
+# stored gate lowers the output resistance.
+SWINGING = ("amp", "cact", "OUT")
+
 # nets of the OTA cell's ports in the driver
 OTA_NETS = {"VDD": "VDD", "VSS": "VSS", "INP": "inp", "INN": "inn", "OUT": "amp", "IBIAS": "IBIAS"}
 
 # unit capacitor and lead resistor of the schematic
 MIM_UNIT_UM = 7.07
 CAPACITORS = (("XCMEM", "mem", "VSS"), ("XCC", "amp", "vd"), ("XCACT", "cact", "VSS"))
+TIE = ("XCTIE", "mem_tie", "VSS")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -82,18 +89,22 @@ class Driver:
 
     def capacitors(self):
         """Unit counts of Cmem, Cc and the active-phase capacitor, each checked against its nets and size."""
-        text = self.body()
-        counts = []
-        for prefix, top, bottom in CAPACITORS:
-            units = re.findall(rf"(?im)^{prefix}\d+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)", text)
-            if not units:
-                raise ParameterError(BLOCK, prefix, "has no units in the schematic")
-            for plate_top, plate_bottom, w, l in units:
-                if (plate_top, plate_bottom) != (top, bottom) or float(w) != MIM_UNIT_UM or float(l) != MIM_UNIT_UM:
-                    raise ParameterError(BLOCK, prefix, f"unit {plate_top} {plate_bottom} {w}x{l} is not "
-                                                        f"{top} {bottom} {MIM_UNIT_UM}x{MIM_UNIT_UM}")
-            counts.append(len(units))
-        return tuple(counts)
+        return tuple(self.units(*capacitor) for capacitor in CAPACITORS)
+
+    def tie_units(self):
+        """Unit count of the T-switch's tie capacitor."""
+        return self.units(*TIE)
+
+    def units(self, prefix, top, bottom):
+        units = re.findall(rf"(?im)^{prefix}\d+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)",
+                           self.body())
+        if not units:
+            raise ParameterError(BLOCK, prefix, "has no units in the schematic")
+        for plate_top, plate_bottom, w, l in units:
+            if (plate_top, plate_bottom) != (top, bottom) or float(w) != MIM_UNIT_UM or float(l) != MIM_UNIT_UM:
+                raise ParameterError(BLOCK, prefix, f"unit {plate_top} {plate_bottom} {w}x{l} is not "
+                                                    f"{top} {bottom} {MIM_UNIT_UM}x{MIM_UNIT_UM}")
+        return len(units)
 
     def lead(self):
         """The lead resistor's units in series from gate to mem, as (count, width, length)."""
@@ -142,8 +153,8 @@ class Driver:
 
         # Transistors: M1 and M2 apart, the others in rows by polarity. Each
         # charge-injection dummy stands first in its row with its switch after
-        # it, and in that row the other devices on the switch's far net stand
-        # last, away from the quiet diffusion.
+        # it, and in that row the other devices on the switch's far net or on
+        # a swinging net stand last, away from the quiet diffusion.
         rows = {"nfet": [], "pfet": []}
         power = []
         entries = {}
@@ -163,7 +174,7 @@ class Driver:
                 rows["nfet" if "nfet" in model else "pfet"].insert(0, [entry, entries[pairs[name]]])
             elif name not in pairs.values():
                 rows["nfet" if "nfet" in model else "pfet"].append([entry])
-        far = set()
+        far = set(SWINGING)
         for dummy, switch in pairs.items():
             drain, _, source, _ = devices[switch][1]
             far.add(source if drain == devices[dummy][1][0] else drain)
@@ -198,6 +209,15 @@ class Driver:
         groups.append({"name": "caps", "cell": caps, "region": "caps", "row": 0,
                        "nets": {"TA": "mem", "BA": "VSS", "TB": "amp", "BB": "vd", "TC": "cact", "BC": "VSS",
                                 "DUMMY": "VSS"}})
+
+        # tie capacitor in one row beside it, both groups on mem_tie
+        tie = self.tie_units()
+        if tie < 3:
+            raise ParameterError(BLOCK, TIE[0], f"{tie} units cannot be placed about a common centre in one row")
+        middle = 1 if tie % 2 else 2
+        ties = MimArray(MIM_UNIT_UM, MIM_UNIT_UM, (tie - middle, middle), 1, tie)
+        groups.append({"name": "tie", "cell": ties, "region": "caps", "row": 0,
+                       "nets": {"TA": "mem_tie", "BA": "VSS", "TB": "mem_tie", "BB": "VSS", "DUMMY": "VSS"}})
         return groups
 
     # ------------------------------------------------------------------------

@@ -66,6 +66,7 @@ class Lead:
     miller_node:   str        = "amp"
     miller_switch: bool       = False
     drain_clamp:   int        = 0
+    tie_units:     int        = 3
 
     def check(self):
         if self.resistor not in RESISTORS:
@@ -76,7 +77,7 @@ class Lead:
             raise DriverSchematicError(f"lead resistor of {self.segments} segments is outside 0 to 40")
         if self.active_node not in ACTIVE_NODES:
             raise DriverSchematicError(f"active capacitor node {self.active_node} is not one of {ACTIVE_NODES}")
-        for name in ("active_units", "setup_units", "drain_units", "miller_units"):
+        for name in ("active_units", "setup_units", "drain_units", "miller_units", "tie_units"):
             if getattr(self, name) is not None and not 0 <= getattr(self, name) <= MAX_UNITS:
                 raise DriverSchematicError(f"{name} of {getattr(self, name)} is outside 0 to {MAX_UNITS}")
         if self.miller_node not in MILLER_NODES:
@@ -193,8 +194,15 @@ def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="lead", lead
     else:
         lead_compensation(sheet, lead, cc_units if lead.miller_units is None else lead.miller_units)
 
-    # Cmem switch and its half-size dummy
-    sheet.mos("MSMEM", 800, 100, "amp", "wr_mem", "gate", 0.84, 0.5)
+    # Cmem switch, a T of two series switches and a tie, and its half-size
+    # dummy. amp moves against OUT in the active phase, so any capacitance
+    # from amp onto the floating gate lowers the output resistance, and a
+    # single switch cannot be drawn with its two diffusions apart. The tie
+    # holds mem_tie at VIN outside a write, which keeps the gate-side switch
+    # at a Vgs of -0.3 V in the hold, where VSS would leave it at 0 V.
+    sheet.mos("MSAMP", 600, 100, "amp", "wr_mem", "mem_tie", 0.42, 0.5)
+    sheet.mos("MSMEM", 800, 100, "mem_tie", "wr_mem", "gate", 0.84, 0.5)
+    sheet.mos("MSTIE", 600, 300, "mem_tie", "wr_dum", "VIN", 0.42, 0.5)
     sheet.mos("MSDUM", 800, 300, "gate", "wr_dum", "gate", 0.42, 0.5)
 
     # DAC switch
@@ -230,9 +238,8 @@ def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="lead", lead
     sheet.inverter("E2", 1400, 700, "en_b", "en_a", wn=0.84, wp=1.68)
 
     # Hold clamp. With WR and EN low the OTA pulls amp up, and the diode
-    # MCLAMP catches it through MSHOLD below M2's gate voltage. The Cmem
-    # switch then stays reverse-biased, and the next EN starts near its final
-    # value. Left to the OTA, amp would reach the rail and M2 would overshoot
+    # MCLAMP catches it through MSHOLD below M2's gate voltage, so the next EN
+    # starts near its final value. Left to the OTA, amp would reach the rail and M2 would overshoot
     # at EN. The clamp follows wr_mem, so it closes only after the Cmem switch
     # opens. MSHOLD is long, because its leakage loads the OTA output at 85 C.
     # With Cc on M1's gate, amp alone is too small to share its charge with
@@ -253,7 +260,7 @@ def schematic_text(sizes=SIZES, ota_symbol=OTA_SYMBOL, compensation="lead", lead
     sheet.mos("MCLE", 600, 1250, "clamp", "EN", "VSS", 0.42, 0.5)
 
     # titles
-    for words, x, y in (("OTA", -60, -80), ("M1, M2", 380, 20), ("Cmem switch and dummy", 760, 20),
+    for words, x, y in (("OTA", -60, -80), ("M1, M2", 380, 20), ("Cmem T-switch and dummy", 560, 20),
                         ("DAC switch", 960, 20), ("input swap", -40, 230), ("M2 gate switches", 960, 230),
                         ("WR controls: Cmem switch first, DAC switch after the delay", -40, 620),
                         ("EN controls", 1160, 620), ("Hold clamp of amp", -40, 1020), ("Cmem", 1580, 20)):
@@ -290,6 +297,13 @@ def lead_compensation(sheet, lead, miller_units):
 
     for index in range(lead.drain_units):
         sheet.mim(f"CVD{index + 1}", 2700 + 100 * (index % 10), 100 + 150 * (index // 10), "vd", "VSS")
+
+    # A capacitor on mem_tie keeps it steady while the series switches open,
+    # so that their charge does not pull the gate-side switch back on. It
+    # also slows the last nanoseconds of amp on their way to the gate.
+    for index in range(lead.tie_units):
+        sheet.mim(f"CTIE{index + 1}", 2700 + 100 * (index % 10), 1700 + 150 * (index // 10), "mem_tie", "VSS")
+
     top, bottom = miller_plates(sheet, lead) if miller_units else ("amp", "vd")
     for index in range(miller_units):
         sheet.mim(f"CC{index + 1}", 3800 + 100 * (index % 10), 100 + 150 * (index // 10), top, bottom)
@@ -305,7 +319,8 @@ def lead_compensation(sheet, lead, miller_units):
             ("Setup capacitor on amp", 4880, 20, lead.setup_units),
             ("Capacitor on VD", 2680, 20, lead.drain_units),
             (miller, 3780, 20, miller_units),
-            (f"VD clamp, {lead.drain_clamp} units, while WR is high", -40, 1420, lead.drain_clamp)):
+            (f"VD clamp, {lead.drain_clamp} units, while WR is high", -40, 1420, lead.drain_clamp),
+            ("Tie capacitor on mem_tie", 2680, 1620, lead.tie_units)):
         if count:
             sheet.text(words, x, y)
 
@@ -365,10 +380,11 @@ def main(argv=None):
                         help="net of Cc's top plate")
     parser.add_argument("--miller-switch", action="store_true", help="Cc leaves amp before the Cmem switch opens")
     parser.add_argument("--drain-clamp", type=int, default=Lead.drain_clamp, help="units of the VD clamp")
+    parser.add_argument("--tie-units", type=int, default=Lead.tie_units, help="units of the capacitor on mem_tie")
     arguments = parser.parse_args(argv)
     lead = Lead(arguments.resistor, arguments.length_um, arguments.segments, arguments.active_node,
                 arguments.active_units, arguments.setup_units, arguments.drain_units, arguments.miller_units,
-                arguments.miller_node, arguments.miller_switch, arguments.drain_clamp)
+                arguments.miller_node, arguments.miller_switch, arguments.drain_clamp, arguments.tie_units)
     if arguments.compensation == "miller" and lead == Lead():
         lead = None
     try:

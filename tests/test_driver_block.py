@@ -7,7 +7,7 @@ import pytest
 from benchutil import made_netlist
 from stimblocks import blocks
 from stimblocks.device_row import DeviceRow
-from stimblocks.driver import CAPACITORS, Driver, device_group
+from stimblocks.driver import CAPACITORS, SWINGING, Driver, device_group
 from stimblocks.ota import Ota
 from stimlayout import ParameterError, magic
 
@@ -57,14 +57,17 @@ def test_the_cmem_switch_shares_its_dummys_diffusion(driver):
     row = nsw0(driver)
     assert row["cell"].devices[:2] == (("MSDUM", 0.42, 0.5, 1), ("MSMEM", 0.84, 0.5, 1, "MSDUM"))
     assert row["cell"].terminals()["MSMEM"] == ("MSMEM_D", "MSMEM_G", "MSDUM_D")
-    assert [row["nets"][pin] for pin in ("MSDUM_D", "MSDUM_S", "MSMEM_D")] == ["gate", "gate", "amp"]
+    assert [row["nets"][pin] for pin in ("MSDUM_D", "MSDUM_S", "MSMEM_D")] == ["gate", "gate", "mem_tie"]
 
 
-def test_the_other_devices_on_amp_stand_at_the_far_end(driver):
+def test_the_devices_on_the_tie_or_a_swinging_net_stand_at_the_far_end(driver):
     devices = driver.devices()
     names = [entry[0] for entry in nsw0(driver)["cell"].devices]
-    on_amp = [index for index, name in enumerate(names) if name != "MSMEM" and "amp" in devices[name][1][:3]]
-    assert on_amp and on_amp == list(range(len(names) - len(on_amp), len(names)))
+    far = [index for index, name in enumerate(names)
+           if name != "MSMEM" and {"mem_tie", *SWINGING} & set(devices[name][1][:3])]
+    assert {"MSAMP", "MSTIE"} <= {names[index] for index in far}
+    assert any("cact" in devices[names[index]][1][:3] for index in far)
+    assert far == list(range(len(names) - len(far), len(names)))
 
 
 def test_the_pair_is_found_by_its_nets(netlist):
@@ -76,16 +79,17 @@ def test_the_pair_is_found_by_its_nets(netlist):
 
 
 def test_a_switch_with_its_terminals_swapped_keeps_its_source_on_gate(netlist):
-    swapped = netlist.replace("XMSMEM amp wr_mem gate ", "XMSMEM gate wr_mem amp ", 1)
+    swapped = netlist.replace("XMSMEM mem_tie wr_mem gate ", "XMSMEM gate wr_mem mem_tie ", 1)
     assert swapped != netlist
     row = nsw0(Driver().from_schematic(swapped))
-    assert [row["nets"][pin] for pin in row["cell"].terminals()["MSMEM"]] == ["amp", "wr_mem", "gate"]
+    assert [row["nets"][pin] for pin in row["cell"].terminals()["MSMEM"]] == ["mem_tie", "wr_mem", "gate"]
 
 
 @pytest.mark.parametrize("old, new, rule", [
     ("XMSCA amp en_a cact ", "XMSCA amp en_a gate ", "MSCA, MSMEM"),
-    ("XMSMEM amp wr_mem gate ", "XMSMEM amp wr_mem vd ", "not none"),
-    ("XMSMEM amp wr_mem gate VSS sky130_fd_pr__nfet", "XMSMEM amp wr_mem gate VDD sky130_fd_pr__pfet", "own model"),
+    ("XMSMEM mem_tie wr_mem gate ", "XMSMEM mem_tie wr_mem vd ", "not none"),
+    ("XMSMEM mem_tie wr_mem gate VSS sky130_fd_pr__nfet", "XMSMEM mem_tie wr_mem gate VDD sky130_fd_pr__pfet",
+     "own model"),
 ])
 def test_a_dummy_without_one_switch_fails(netlist, old, new, rule):
     assert old in netlist
@@ -107,6 +111,33 @@ def test_capacitors_and_lead(driver):
     assert (caps["nets"]["TA"], caps["nets"]["BA"]) == ("mem", "VSS")
     assert (caps["nets"]["TB"], caps["nets"]["BB"]) == ("amp", "vd")
     assert caps["cell"].quiet == "A"
+
+
+def test_tie_capacitor_stands_beside_the_array(driver):
+    assert driver.tie_units() == 3
+    tie = next(item for item in driver.groups() if item["name"] == "tie")
+    assert (tie["region"], tie["row"]) == ("caps", 0)
+    assert tie["cell"].groups == (2, 1) and (tie["cell"].rows, tie["cell"].cols) == (1, 3)
+    assert {tie["nets"][pin] for pin in ("TA", "TB")} == {"mem_tie"}
+    assert {tie["nets"][pin] for pin in ("BA", "BB", "DUMMY")} == {"VSS"}
+
+
+@pytest.mark.parametrize("units, groups", [(4, (2, 2)), (5, (4, 1))])
+def test_tie_capacitor_of_other_counts(netlist, units, groups):
+    extra = "".join(f"XCTIE{index} mem_tie VSS sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1 m=1\n"
+                    for index in range(4, units + 1))
+    text = netlist.replace("XCTIE1 ", extra + "XCTIE1 ", 1)
+    tie = next(item for item in Driver().from_schematic(text).groups() if item["name"] == "tie")
+    assert tie["cell"].groups == groups
+
+
+@pytest.mark.parametrize("units", [1, 2])
+def test_too_few_tie_units_fail(netlist, units):
+    text = "\n".join(line for line in netlist.splitlines()
+                     if not any(line.startswith(f"XCTIE{index} ") for index in range(units + 1, 4)))
+    assert Driver().from_schematic(text).tie_units() == units
+    with pytest.raises(ParameterError, match="XCTIE"):
+        Driver().from_schematic(text).groups()
 
 
 def test_the_ota_is_placed_as_its_own_cell(driver):
@@ -137,7 +168,14 @@ def test_a_capacitor_on_other_nets_fails(netlist):
         Driver().from_schematic(garbled).capacitors()
 
 
-@pytest.mark.parametrize("check", ["devices", "capacitors", "lead"])
+def test_a_tie_unit_on_other_nets_fails(netlist):
+    garbled = netlist.replace("XCTIE2 mem_tie VSS", "XCTIE2 mem_tie gate", 1)
+    assert garbled != netlist
+    with pytest.raises(ParameterError, match="XCTIE"):
+        Driver().from_schematic(garbled).tie_units()
+
+
+@pytest.mark.parametrize("check", ["devices", "capacitors", "tie_units", "lead"])
 def test_every_reader_refuses_a_netlist_without_the_driver(check):
     with pytest.raises(ParameterError, match="no .subckt driver"):
         getattr(Driver().from_schematic(".subckt ota A B\n.ends\n"), check)()

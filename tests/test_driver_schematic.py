@@ -112,26 +112,51 @@ def test_capacitors_follow_the_sizes_file(netlist, nets, entry):
     assert len({(parameters["w"], parameters["l"]) for _, parameters in units}) == 1
 
 
-def test_every_mim_unit_is_cmem_cc_or_active(netlist):
+def test_every_mim_unit_is_cmem_cc_active_or_tie(netlist):
     placed = [nodes for model, nodes, _ in elements(netlist).values() if model == KIT + "cap_mim_m3_1"]
-    assert all(nodes in (["mem", "VSS"], ["amp", "vd"], ["cact", "VSS"]) for nodes in placed)
+    assert all(nodes in (["mem", "VSS"], ["amp", "vd"], ["cact", "VSS"], ["mem_tie", "VSS"]) for nodes in placed)
     assert placed.count(["cact", "VSS"]) == driver_schematic.Lead().active_units
+    assert placed.count(["mem_tie", "VSS"]) == driver_schematic.Lead().tie_units == 3
 
 
 def test_cmem_switch_and_dummy(netlist):
-    # Apart from M1's gate, only the switch and its dummy touch the Cmem net,
-    # and both are NMOS.
+    # Apart from M1's gate, only the gate-side switch and its dummy touch the
+    # Cmem net, and both are NMOS.
     on_cmem = {name: value for name, value in elements(netlist).items()
                if "fet" in value[0] and "gate" in (value[1][0], value[1][2])}
     assert sorted(on_cmem) == ["XMSDUM", "XMSMEM"]
     assert all(model == KIT + "nfet_g5v0d10v5" for model, _, _ in on_cmem.values())
 
     model, nodes, parameters = on_cmem["XMSMEM"]
-    assert sorted([nodes[0], nodes[2]]) == ["amp", "gate"]
+    assert sorted([nodes[0], nodes[2]]) == ["gate", "mem_tie"]
+    assert nodes[1] == "wr_mem"
     assert (float(parameters["w"]), float(parameters["l"])) == (0.84, 0.5)
     model, nodes, parameters = on_cmem["XMSDUM"]
     assert nodes[0] == nodes[2] == "gate"
+    assert nodes[1] == "wr_dum"
     assert (float(parameters["w"]), float(parameters["l"])) == (0.42, 0.5)
+
+
+def test_cmem_switch_is_a_t_tied_to_vin(netlist):
+    # amp reaches the gate-side switch only through mem_tie, which the tie
+    # holds at VIN while wr_dum is high.
+    found = elements(netlist)
+    on_tie = {name: (model, nodes, parameters) for name, (model, nodes, parameters) in found.items()
+              if "fet" in model and "mem_tie" in (nodes[0], nodes[2])}
+    assert sorted(on_tie) == ["XMSAMP", "XMSMEM", "XMSTIE"]
+    assert all(model == KIT + "nfet_g5v0d10v5" and nodes[3] == "VSS" for model, nodes, _ in on_tie.values())
+
+    ends = {name: ({nodes[0], nodes[2]} - {"mem_tie"}, nodes[1]) for name, (_, nodes, _) in on_tie.items()}
+    assert ends == {"XMSAMP": ({"amp"}, "wr_mem"), "XMSMEM": ({"gate"}, "wr_mem"), "XMSTIE": ({"VIN"}, "wr_dum")}
+    for name in ("XMSAMP", "XMSTIE"):
+        parameters = on_tie[name][2]
+        assert (float(parameters["w"]), float(parameters["l"])) == (0.42, 0.5), name
+
+    assert mim_pf(netlist, ["mem_tie", "VSS"]) == pytest.approx(3 * driver_schematic.UNIT_PF, rel=MIM_TOLERANCE)
+
+    # no channel joins amp to gate directly
+    assert not [name for name, (model, nodes, _) in found.items()
+                if "fet" in model and {nodes[0], nodes[2]} == {"amp", "gate"}]
 
 
 def test_input_swap(netlist):
@@ -260,8 +285,8 @@ def test_cmem_switch_opens_before_the_dac_switch(netlist, tmp_path, process, vdd
 
     for tag in tags:
         mem_off, dummy_on, iin_off = (found[f"{event}_{tag}_s"][0] for event in ("mem_off", "dummy_on", "iin_off"))
-        print(f"{process} {tag}: Cmem switch off {mem_off * 1e9 - 200:.2f} ns, dummy on {dummy_on * 1e9 - 200:.2f} ns, "
-              f"DAC switch off {iin_off * 1e9 - 200:.2f} ns after WR starts to fall")
+        print(f"{process} {tag}: series switches off {mem_off * 1e9 - 200:.2f} ns, dummy and tie on "
+              f"{dummy_on * 1e9 - 200:.2f} ns, DAC switch off {iin_off * 1e9 - 200:.2f} ns after WR starts to fall")
         assert mem_off < dummy_on < iin_off, tag
         assert iin_off - mem_off > 2e-9, tag
 
@@ -477,6 +502,8 @@ def test_lead_resistance_against_the_sheet_resistance(lead, tmp_path):
     ("miller_units", 0, -1),
     ("drain_clamp", driver_schematic.MAX_CLAMPS, driver_schematic.MAX_CLAMPS + 1),
     ("drain_clamp", 0, -1),
+    ("tie_units", driver_schematic.MAX_UNITS, driver_schematic.MAX_UNITS + 1),
+    ("tie_units", 0, -1),
 ])
 def test_lead_limits(field, inside, past):
     driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead(**{field: inside}))
@@ -506,6 +533,12 @@ def test_command_line_rejects_a_bad_lead(tmp_path, capsys):
     assert "Miller" in capsys.readouterr().err
     assert driver_schematic.main(["--out", str(out), "--compensation", "lead"]) == 0
     assert out.read_text() == driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead())
+
+
+def test_tie_units_of_zero_leave_the_tie_switch_alone():
+    text = driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead(tie_units=0))
+    assert "CTIE" not in text
+    assert len(re.findall(r"lab=mem_tie\}", text)) == 3
 
 
 def test_segments_of_zero_put_cmem_on_the_gate():
