@@ -67,6 +67,7 @@ class Lead:
     miller_switch: bool       = False
     drain_clamp:   int        = 0
     tie_units:     int        = 3
+    precharge:     bool       = True
 
     def check(self):
         if self.resistor not in RESISTORS:
@@ -278,12 +279,20 @@ def lead_compensation(sheet, lead, miller_units):
         sheet.resistor(f"RLEAD{index + 1}", 1600 + 100 * (index % 10), 500 + 150 * (index // 10),
                        lead.resistor, lead.length_um, nets[index], nets[index + 1])
 
-    # The active capacitor is switched onto amp only while EN is high, so that
-    # it does not load the setup loop. Left floating, it keeps the last casc
-    # voltage, and the next active phase starts near it.
+    # The active capacitor is switched onto amp while EN is high. Left
+    # floating, it keeps the last casc voltage, and the next active phase
+    # starts near it.
     if lead.active_node == "amp" and lead.active_units:
         sheet.mos("MSCA", 1400, 300, "amp", "en_a", "cact", 0.84, 0.5)
         sheet.mos("MSCAP", 1400, 100, "amp", "en_b", "cact", 1.68, 0.5, pmos=True)
+
+    # Precharge of the active capacitor to M1's gate voltage during a write.
+    # A first active phase found it at VSS, pulled amp down to about 0.43 V
+    # and left the OTA slewing amp, cact and casc up for about 5 us at
+    # ss_hot. The switch opens with the Cmem switch, before the hold clamp
+    # closes on amp.
+    if lead.active_node == "amp" and lead.active_units and lead.precharge:
+        sheet.mos("MSCW", 1400, 500, "amp", "wr_mem", "cact", 0.42, 0.5)
     plate = "cact" if lead.active_node == "amp" else "casc"
     for index in range(lead.active_units):
         sheet.mim(f"CACT{index + 1}", 1600 + 100 * (index % 10), 1100 + 150 * (index // 10), plate, "VSS")
@@ -381,10 +390,13 @@ def main(argv=None):
     parser.add_argument("--miller-switch", action="store_true", help="Cc leaves amp before the Cmem switch opens")
     parser.add_argument("--drain-clamp", type=int, default=Lead.drain_clamp, help="units of the VD clamp")
     parser.add_argument("--tie-units", type=int, default=Lead.tie_units, help="units of the capacitor on mem_tie")
+    parser.add_argument("--no-precharge", dest="precharge", action="store_false",
+                        help="leave the active capacitor floating during a write")
     arguments = parser.parse_args(argv)
     lead = Lead(arguments.resistor, arguments.length_um, arguments.segments, arguments.active_node,
                 arguments.active_units, arguments.setup_units, arguments.drain_units, arguments.miller_units,
-                arguments.miller_node, arguments.miller_switch, arguments.drain_clamp, arguments.tie_units)
+                arguments.miller_node, arguments.miller_switch, arguments.drain_clamp, arguments.tie_units,
+                arguments.precharge)
     if arguments.compensation == "miller" and lead == Lead():
         lead = None
     try:

@@ -159,6 +159,22 @@ def test_cmem_switch_is_a_t_tied_to_vin(netlist):
                 if "fet" in model and {nodes[0], nodes[2]} == {"amp", "gate"}]
 
 
+def test_active_capacitor_follows_amp_during_a_write(netlist):
+    found = elements(netlist)
+    on_cact = {name: (model.removeprefix(KIT), nodes[1], parameters) for name, (model, nodes, parameters) in found.items()
+               if "fet" in model and {nodes[0], nodes[2]} == {"amp", "cact"}}
+    assert sorted((model, gate) for model, gate, _ in on_cact.values()) == [
+        ("nfet_g5v0d10v5", "en_a"), ("nfet_g5v0d10v5", "wr_mem"), ("pfet_g5v0d10v5", "en_b")]
+    parameters = on_cact["XMSCW"][2]
+    assert (float(parameters["w"]), float(parameters["l"])) == (0.42, 0.5)
+
+
+def test_no_precharge_leaves_the_active_capacitor_floating():
+    text = driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead(precharge=False))
+    assert "MSCW" not in text
+    assert "MSCW" in driver_schematic.schematic_text(compensation="lead", lead=driver_schematic.Lead())
+
+
 def test_input_swap(netlist):
     # switch nodes as an unordered pair, with the control net
     pairs = {(frozenset([nodes[0], nodes[2]]), nodes[1]) for model, nodes, _ in elements(netlist).values()
@@ -457,11 +473,12 @@ def test_pure_lead_switches_its_capacitors_by_phase(pure_lead):
     assert mim_pf(pure_lead, ["cact", "VSS"]) == pytest.approx(10 * driver_schematic.UNIT_PF, rel=MIM_TOLERANCE)
     assert mim_pf(pure_lead, ["cset", "VSS"]) == pytest.approx(20 * driver_schematic.UNIT_PF, rel=MIM_TOLERANCE)
 
-    # (device, gate) of each switch, closed while EN is high for cact and low for cset
+    # (device, gate) of each switch, closed while EN is high for cact, with its
+    # precharge during a write, and while EN is low for cset
     switches = {net: sorted((model.removeprefix(KIT)[:4], nodes[1]) for model, nodes, _ in found.values()
                             if "fet" in model and {nodes[0], nodes[2]} == {"amp", net})
                 for net in ("cact", "cset")}
-    assert switches["cact"] == [("nfet", "en_a"), ("pfet", "en_b")]
+    assert switches["cact"] == [("nfet", "en_a"), ("nfet", "wr_mem"), ("pfet", "en_b")]
     assert switches["cset"] == [("nfet", "en_b"), ("pfet", "en_a")]
 
 
