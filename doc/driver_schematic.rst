@@ -45,10 +45,22 @@ The devices outside the OTA are listed below.
      - cap_mim_m3_1
      - 7.07 x 7.07 each
      - Cc, 1.0 pF from ``amp`` (top plate) to ``vd``
+   * - MSAMP
+     - nfet_g5v0d10v5
+     - 0.42/0.5
+     - Cmem switch, amp side, ``amp`` to ``mem_tie``
    * - MSMEM
      - nfet_g5v0d10v5
      - 0.84/0.5
-     - Cmem switch, ``amp`` to ``gate``
+     - Cmem switch, gate side, ``mem_tie`` to ``gate``
+   * - MSTIE
+     - nfet_g5v0d10v5
+     - 0.42/0.5
+     - holds ``mem_tie`` at VIN while ``wr_dum`` is high
+   * - CTIE1 to CTIE3
+     - cap_mim_m3_1
+     - 7.07 x 7.07 each
+     - tie capacitor, 0.3 pF from ``mem_tie`` to VSS
    * - MSDUM
      - nfet_g5v0d10v5
      - 0.42/0.5
@@ -112,6 +124,8 @@ The devices outside the OTA are listed below.
 
 Every switch that touches M1's gate is NMOS, so the hold leakage has one sign. The resistor body lies on field oxide, so it adds no junction to the stored node. The dummy shares the Cmem-side diffusion of the switch in layout.
 
+The Cmem switch is a T of two series switches (MSAMP and MSMEM, both on ``wr_mem``) with a tie (MSTIE, on ``wr_dum``) from their middle node ``mem_tie`` to VIN. In the active phase ``amp`` moves against OUT, and any capacitance from ``amp`` onto the floating gate turns into a conductance at OUT. A single switch cannot be drawn with its two diffusions apart, and its own contacts gave 195 aF from ``amp`` to ``gate`` in the extraction, where the output-resistance row allows about 4 aF (section 6 of the driver layout document). With the T, ``amp`` reaches only ``mem_tie``, which the tie holds at VIN outside a write. The tie also keeps MSMEM at a gate-source voltage of -0.3 V in the hold, where a tie to VSS would leave it at 0 V. The tie capacitor holds ``mem_tie`` while the series switches open, so that their charge does not turn MSMEM back on.
+
 2. Pins
 =======
 
@@ -162,10 +176,14 @@ The state of each switch in the three phases is given below.
      - Setup
      - Active
      - Hold
-   * - Cmem switch (MSMEM)
+   * - Cmem switch (MSAMP, MSMEM)
      - closed
      - open
      - open
+   * - tie of ``mem_tie`` to VIN (MSTIE)
+     - open
+     - closed
+     - closed
    * - DAC switch (MSIIN)
      - closed
      - open
@@ -197,7 +215,7 @@ The state of each switch in the three phases is given below.
 
 At the end of a write the Cmem switch opens first, the dummy turns on after it, and the DAC switch opens after a delay, so that the DAC current keeps flowing into ``vd`` until Cmem is isolated. WR is sensed by an inverter with a high threshold (MW1, PMOS 8/0.5 against NMOS 0.42/2), followed by a strong pull-down (MW2) on the Cmem switch gate, so the Cmem switch opens while WR is still high in its fall. The DAC switch gate follows through two long-channel inverters (MD1, MD2, L of 4 um) loaded by the MOS capacitors MDC1 and MDC2.
 
-The order is given below, in ns after WR starts to fall, for WR falling in 1 ns and in 20 ns. It was printed by ``python -m pytest -s tests/test_driver_schematic.py -k opens_before`` on the tree of commit ac6c20e, which asserts the order at each corner.
+The order is given below, in ns after WR starts to fall, for WR falling in 1 ns and in 20 ns. It was printed by ``python -m pytest -s tests/test_driver_schematic.py -k opens_before`` on the tree of commit 2caa16b, which asserts the order at each corner. The series switches of the T open together, as do the dummy and the tie.
 
 .. list-table::
    :header-rows: 1
@@ -205,38 +223,38 @@ The order is given below, in ns after WR starts to fall, for WR falling in 1 ns 
 
    * - Corner
      - WR fall
-     - Cmem switch off
-     - Dummy on
+     - Series switches off
+     - Dummy and tie on
      - DAC switch off
    * - tt
      - 1 ns
-     - 0.61
-     - 0.66
+     - 0.62
+     - 0.67
      - 7.66
    * - ss_hot
      - 1 ns
      - 0.66
-     - 0.72
+     - 0.73
      - 10.85
    * - ff_cold
      - 1 ns
-     - 0.57
-     - 0.61
+     - 0.58
+     - 0.62
      - 5.18
    * - tt
      - 20 ns
-     - 7.59
-     - 7.67
+     - 7.60
+     - 7.69
      - 15.13
    * - ss_hot
      - 20 ns
-     - 7.74
-     - 7.83
-     - 18.43
+     - 7.75
+     - 7.86
+     - 18.42
    * - ff_cold
      - 20 ns
-     - 7.53
-     - 7.60
+     - 7.54
+     - 7.61
      - 12.61
 
 Each switch is taken to switch where its gate crosses VDD/2.
