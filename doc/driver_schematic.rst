@@ -113,6 +113,10 @@ The devices outside the OTA are listed below.
      - nfet and pfet_g5v0d10v5
      - 0.84/0.5, 1.68/0.5
      - transmission gate from ``amp`` to ``cact``
+   * - MSCW
+     - nfet_g5v0d10v5
+     - 0.42/0.5
+     - precharge of ``cact`` from ``amp`` while ``wr_mem`` is high
    * - MW1 to MW3, MD1 to MD3, MDC1, MDC2
      - nfet and pfet_g5v0d10v5
      - see the schematic
@@ -125,6 +129,8 @@ The devices outside the OTA are listed below.
 Every switch that touches M1's gate is NMOS, so the hold leakage has one sign. The resistor body lies on field oxide, so it adds no junction to the stored node. The dummy shares the Cmem-side diffusion of the switch in layout.
 
 The Cmem switch is a T of two series switches (MSAMP and MSMEM, both on ``wr_mem``) with a tie (MSTIE, on ``wr_dum``) from their middle node ``mem_tie`` to VIN. In the active phase ``amp`` moves against OUT, and any capacitance from ``amp`` onto the floating gate turns into a conductance at OUT. A single switch cannot be drawn with its two diffusions apart, and its own contacts gave 195 aF from ``amp`` to ``gate`` in the extraction, where the output-resistance row allows about 4 aF (section 6 of the driver layout document). With the T, ``amp`` reaches only ``mem_tie``, which the tie holds at VIN outside a write. The tie also keeps MSMEM at a gate-source voltage of -0.3 V in the hold, where a tie to VSS would leave it at 0 V. The tie capacitor holds ``mem_tie`` while the series switches open, so that their charge does not turn MSMEM back on.
+
+The active capacitor follows ``amp`` during a write through MSCW, which opens with the Cmem switch, so it holds M1's gate voltage until the active phase. Left at VSS, it pulled ``amp`` from the hold clamp's 0.70 V to 0.43 V as EN rose, and the OTA then slewed ``amp``, ``cact`` and ``casc`` up to 1.31 V for about 5 us at ss_hot and 250 uA. On the extracted driver of commit 2caa16b that read 1.15 % low 5 us after EN (row drift). The same extracted deck with MSCW added was within 0.05 % of its final current 5 us after EN (a second run by ngspice).
 
 2. Pins
 =======
@@ -209,8 +215,8 @@ The state of each switch in the three phases is given below.
      - open
      - closed
    * - ``amp`` to ``cact``
-     - open
-     - closed
+     - closed (MSCW)
+     - closed (MSCA, MSCAP)
      - open
 
 At the end of a write the Cmem switch opens first, the dummy turns on after it, and the DAC switch opens after a delay, so that the DAC current keeps flowing into ``vd`` until Cmem is isolated. WR is sensed by an inverter with a high threshold (MW1, PMOS 8/0.5 against NMOS 0.42/2), followed by a strong pull-down (MW2) on the Cmem switch gate, so the Cmem switch opens while WR is still high in its fall. The DAC switch gate follows through two long-channel inverters (MD1, MD2, L of 4 um) loaded by the MOS capacitors MDC1 and MDC2.

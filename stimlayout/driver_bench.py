@@ -179,6 +179,8 @@ def write_deck(paths, vdd, current, extra_ports, added=()):
         'echo "gate_v = $&stored"',
         'echo "iout_a = $&read"',
         'echo "out_v = $&level"',
+        *(line for port in extra_ports if port != GATE
+          for line in (f"meas tran {port}_end find v({port}) at={stop}", f'echo "{port}_v = $&{port}_end"')),
         ".endc",
         ".end",
     ])

@@ -135,13 +135,16 @@ def rout_netlist(text, coupling=0.0):
 # Impedance at 1 Hz
 # ----------------------------------------------------------------------------
 
-def impedance_deck(paths, vdd, gate, held=False, frequency=FREQUENCY):
+def impedance_deck(paths, vdd, gate, held=False, frequency=FREQUENCY, start=None):
     """Active phase with 1 V of .ac in series with the load and the gate held at its written value.
 
     The gate is held through the bench's large inductor, which leaves it
-    floating at 1 Hz. held=True holds it with the source alone.
+    floating at 1 Hz. held=True holds it with the source alone. start gives
+    node voltages for the operating point to begin from, as {net: volts}.
     """
     hold = [f"vhold    gate   0      {gate:.9g}"] if held else driver_bench.gate_hold(gate)
+    if start:
+        hold.append(".nodeset " + " ".join(f"v({net})={volts:.9g}" for net, volts in start.items()))
     return "\n".join([
         f"impedance at {frequency:g} Hz",
         driver_bench.testbench(paths, vdd, EXPOSED, options=f".option reltol={RELTOL:g}",
@@ -186,8 +189,8 @@ def impedance_figures(path, frequency=FREQUENCY):
     }
 
 
-def run_impedance(paths, vdd, gate, folder, held=False, frequency=FREQUENCY):
-    printed = spice.run(impedance_deck(paths, vdd, gate, held, frequency), folder, ("out_v", "iout_a"),
+def run_impedance(paths, vdd, gate, folder, held=False, frequency=FREQUENCY, start=None):
+    printed = spice.run(impedance_deck(paths, vdd, gate, held, frequency, start), folder, ("out_v", "iout_a"),
                         "impedance.sp")
     return impedance_figures(Path(folder) / "impedance.txt", frequency) | {
         "out_v": printed["out_v"][-1], "iout_ua": printed["iout_a"][-1] * 1e6}
@@ -195,8 +198,9 @@ def run_impedance(paths, vdd, gate, folder, held=False, frequency=FREQUENCY):
 
 def run_write(paths, vdd, folder):
     printed = spice.run(driver_bench.write_deck(paths, vdd, CURRENT, EXPOSED), folder,
-                        ("gate_v", "iout_a", "out_v"), "write.sp")
-    return {"gate_v": printed["gate_v"][-1], "iout_ua": printed["iout_a"][-1] * 1e6, "out_v": printed["out_v"][-1]}
+                        ("gate_v", "iout_a", "out_v", "amp_v", "vd_v"), "write.sp")
+    return {"gate_v": printed["gate_v"][-1], "iout_ua": printed["iout_a"][-1] * 1e6, "out_v": printed["out_v"][-1],
+            "amp_v": printed["amp_v"][-1], "vd_v": printed["vd_v"][-1]}
 
 
 def bench(netlist, header, folder, vdd):
@@ -207,7 +211,11 @@ def bench(netlist, header, folder, vdd):
     copy.write_text(rout_netlist(Path(netlist).read_text()))
     paths = {"header": header, "netlist": copy}
     written = run_write(paths, vdd, folder / "write")
-    found = run_impedance(paths, vdd, written["gate_v"], folder / "impedance")
+
+    # The operating point starts from the end of the write's active phase,
+    # because on some extractions it found no solution from zero
+    start = {net: written[f"{net}_v"] for net in ("amp", "vd", "out")}
+    found = run_impedance(paths, vdd, written["gate_v"], folder / "impedance", start=start)
     return {
         "rout_mohm": found["rout_mohm"],
         "rout_phase_deg": found["phase_deg"],

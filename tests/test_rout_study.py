@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 from benchutil import CASCODE, CASES, IDEAL, ROOT, ideal_copy, recorded, recorded_copy
-from stimlayout import devices, rout_study, spice
+from stimlayout import devices, driver_bench, rout_study, spice
 from stimlayout.driver_bench import HOLD, BenchError
 from stimlayout.rout_study import StudyError
 
@@ -535,3 +535,22 @@ def test_recorded_output_names_its_run(tmp_path):
     bare.write_text(recorded(RECORDED))
     with pytest.raises(ValueError, match="does not name the run"):
         recorded(bare)
+
+
+# ----------------------------------------------------------------------------
+# Starting point of the impedance deck
+# ----------------------------------------------------------------------------
+
+def test_impedance_deck_starts_from_the_written_state():
+    paths = {"header": "header.spice", "netlist": "driver.spice"}
+    started = rout_study.impedance_deck(paths, 3.3, 1.0, start={"amp": 1.3, "vd": 0.3, "out": 0.8})
+    assert ".nodeset v(amp)=1.3 v(vd)=0.3 v(out)=0.8" in started.splitlines()
+    assert ".nodeset" not in rout_study.impedance_deck(paths, 3.3, 1.0)
+
+
+def test_write_deck_prints_each_exposed_net():
+    deck = driver_bench.write_deck({"header": "header.spice", "netlist": "driver.spice"}, 3.3, 250e-6,
+                                   rout_study.EXPOSED)
+    for net in ("amp", "vd"):
+        assert f'echo "{net}_v = $&{net}_end"' in deck
+    assert "gate_end" not in deck
