@@ -237,9 +237,28 @@ def test_runs_over_a_quiet_pin(tmp_path, runs, crossed):
     assert block_call(tmp_path, f"stimlayout::block_runs_over 10.0 {{{runs}}}").split() == crossed.split()
 
 
+@pytest.mark.parametrize("x, taken, clash", [
+    (10.0, "", 0),
+    (10.0, "{10.0 1e9 0 VSS 0}", 1),
+    (10.0, "{10.69 1e9 0 VSS 0}", 1),
+    (10.0, "{10.7 1e9 0 VSS 0}", 0),
+    (10.0, "{9.31 5.0 1 amp 0}", 1),
+    (10.0, "{10.0 5.0 0 IBIAS 0}", 0),
+    (10.0, "{12.0 1e9 0 VSS 0} {10.3 1e9 0 VSS 0}", 1),
+    (10.0, "{10.3 1e9 0 VSS 0} {12.0 1e9 0 VSS 0}", 1),
+])
+def test_edge_riser_steps_past_other_nets(tmp_path, x, taken, clash):
+    assert int(block_call(tmp_path, f"stimlayout::block_clashes {x} IBIAS {{{taken}}} 0.7")) == clash
+
+
 @pytest.mark.parametrize("call", ["stimlayout::block_far_lane -4.5 {amp} VSS 2.1",
                                   "stimlayout::block_far_lane -4.5 {amp 2.5um} VSS 2.1",
                                   "stimlayout::block_runs_over 10.0 {amp 6.0 cact}"])
 def test_garbled_positions_fail(tmp_path, call):
     with pytest.raises(magic.MagicError, match="is no position"):
         block_call(tmp_path, call)
+
+
+def test_edge_riser_beside_a_garbled_riser_fails(tmp_path):
+    with pytest.raises(magic.MagicError):
+        block_call(tmp_path, "stimlayout::block_clashes 10.0 IBIAS {{ten 1e9 0 VSS 0}} 0.7")

@@ -157,6 +157,15 @@ proc stimlayout::block_spans_meet {y down oy odown} {
     return [expr {$falling + 0.5 - $rising}]
 }
 
+# Whether a riser at x would stand within a pitch of another net's riser
+proc stimlayout::block_clashes {x net taken pitch} {
+    foreach other $taken {
+        lassign $other ox oy owide onet odown
+        if {$onet ne $net && abs($ox - $x) < $pitch - 1e-6} {return 1}
+    }
+    return 0
+}
+
 # Lane for the quiet runs down the far left: at most base, and quiet_space
 # clear of every lane of another net that runs down beside the cells above
 proc stimlayout::block_far_lane {base lanes shield quiet_space} {
@@ -417,6 +426,10 @@ proc stimlayout::block_draw {parameters} {
         set key $edge_x
         if {![dict exists $next_edge $key]} {dict set next_edge $key [expr {$edge_x + 0.6 + $half}]}
         set rx [on_grid [dict get $next_edge $key]]
+
+        # A pin of a cell above the band may drop into the gap, so the
+        # riser steps past it
+        while {[block_clashes $rx $net $taken $riser_pitch]} {set rx [on_grid [expr {$rx + $riser_pitch}]]}
         dict set next_edge $key [expr {$rx + $riser_pitch}]
         lappend taken [list $rx $y 0 $net 0]
         lappend risers [list $net m4 $rx $y 0]
