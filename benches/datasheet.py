@@ -17,6 +17,7 @@ import argparse
 import csv
 import math
 import pathlib
+import re
 import shutil
 import statistics
 import subprocess
@@ -24,6 +25,16 @@ import sys
 import tomllib
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# signoff prints a sigma row as one value at "tt, sigma of 30 samples"
+SIGMA_WHERE = re.compile(r"(\S+), sigma of (\d+) samples")
+
+# and a layout figure, the same at every corner, at "the bounding box of driver"
+LAYOUT_WHERE = re.compile(r"the bounding box of \S+")
+
+
+class Sigma(float):
+    """A sigma that signoff has already taken over its samples."""
 
 
 class DatasheetError(Exception):
@@ -80,8 +91,10 @@ def read_values(path, corners):
             if len(line) != len(HEADER):
                 raise DatasheetError(f"{path}:{number} holds {len(line)} fields, not {len(HEADER)}")
             row, where, value = line[:3]
-            corner = where.split()[0] if where.split() else ""
-            if corner not in corners:
+            sigma = SIGMA_WHERE.fullmatch(where)
+            corner = sigma.group(1) if sigma else where.split()[0] if where.split() else ""
+            places = list(corners) if LAYOUT_WHERE.fullmatch(where) else [corner]
+            if not set(places) <= set(corners):
                 raise DatasheetError(f"{path}:{number} is at '{where}', which names no corner of the configuration")
             try:
                 number_value = float(value)
@@ -89,7 +102,8 @@ def read_values(path, corners):
                 raise DatasheetError(f"{path}:{number} holds '{value}', which is not a number") from None
             if not math.isfinite(number_value):
                 raise DatasheetError(f"{path}:{number} holds '{value}', which is not a finite number")
-            values.setdefault((row, corner), []).append(number_value)
+            for place in places:
+                values.setdefault((row, place), []).append(Sigma(number_value) if sigma else number_value)
     return values
 
 
@@ -113,6 +127,11 @@ def worst(row, values):
     """The figure that the row is judged by, or (least, greatest) for a row without a bound."""
     if not values:
         raise DatasheetError(f"row {row['name']} has no value")
+    taken = [value for value in values if isinstance(value, Sigma)]
+    if taken and (row.get("statistic") != "sigma" or len(values) != 1):
+        raise DatasheetError(f"row {row['name']} mixes a sigma taken by signoff with other values")
+    if taken:
+        return float(taken[0])
     if row.get("statistic") == "sigma":
         if len(values) < 2:
             raise DatasheetError(f"row {row['name']} needs two values or more for a sigma")

@@ -189,3 +189,44 @@ def test_run_that_writes_no_figures_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{fake_signoff(tmp_path, 'echo crashed; exit 2')}:{os.environ['PATH']}")
     with pytest.raises(datasheet.DatasheetError, match="did not finish"):
         datasheet.run_benches("signoff/demo.toml", tmp_path / "out")
+
+
+def test_sigma_taken_by_signoff_is_read_as_printed(tmp_path):
+    path = tmp_path / "ota_cell.csv"
+    path.write_text('row,where,value,unit,netlist\nota_offset_mismatch,"tt, sigma of 30 samples",5.71,mV,layout\n')
+    values = datasheet.read_values(path, ["tt", "ss_hot", "ff_cold"])
+    assert values == {("ota_offset_mismatch", "tt"): [5.71]}
+    assert datasheet.worst({"name": "ota_offset_mismatch", "statistic": "sigma"}, values[("ota_offset_mismatch", "tt")]) == 5.71
+
+
+def test_sigma_taken_by_signoff_beside_samples_fails():
+    values = [datasheet.Sigma(5.71), 1.0, 2.0]
+    with pytest.raises(datasheet.DatasheetError, match="mixes"):
+        datasheet.worst({"name": "s", "statistic": "sigma"}, values)
+
+
+def test_sigma_taken_by_signoff_on_a_bounded_row_fails():
+    with pytest.raises(datasheet.DatasheetError, match="mixes"):
+        datasheet.worst({"name": "s", "max": 1.0}, [datasheet.Sigma(0.5)])
+
+
+@pytest.mark.parametrize("where", ["tt, sigma of thirty samples", "nokit, sigma of 30 samples"])
+def test_garbled_sigma_place_fails(tmp_path, where):
+    path = tmp_path / "ota_cell.csv"
+    path.write_text(f'row,where,value,unit,netlist\nota_offset_mismatch,"{where}",5.71,mV,layout\n')
+    with pytest.raises(datasheet.DatasheetError, match="names no corner"):
+        datasheet.read_values(path, ["tt", "ss_hot", "ff_cold"])
+
+
+def test_bounding_box_stands_at_every_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\narea,the bounding box of driver,100023,um2,layout\n")
+    values = datasheet.read_values(path, ["tt", "ss_hot", "ff_cold"])
+    assert values == {("area", corner): [100023.0] for corner in ("tt", "ss_hot", "ff_cold")}
+
+
+def test_bounding_box_of_two_words_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\narea,the bounding box of the driver,100023,um2,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="names no corner"):
+        datasheet.read_values(path, ["tt", "ss_hot", "ff_cold"])
