@@ -53,6 +53,38 @@ def kit_models():
     return path
 
 
+# Passive corner names of the kit's parameter files and of its rescap files
+PARAMETER_NAMES = {"nom": "nom", "low": "low", "high": "high"}
+RESCAP_NAMES = {"nom": "typical", "low": "low", "high": "high"}
+
+
+def corner_header(at, error=SpiceError):
+    """Models of one corner with its passive corners, laid out as signoff lays out its own header.
+    A corner or a kit that gives no such models raises error."""
+    kit = kit_models().parent
+    if at.res not in PARAMETER_NAMES or at.cap not in PARAMETER_NAMES:
+        raise error(f"corner {at.name} has an unknown passive corner ({at.res}, {at.cap})")
+    rescap = f"res_{RESCAP_NAMES[at.res]}__cap_{RESCAP_NAMES[at.cap]}"
+    files = [
+        f"continuous/parameters_fet_{at.process}.spice",
+        f"continuous/parameters_res_{PARAMETER_NAMES[at.res]}.spice",
+        f"continuous/parameters_cap_{PARAMETER_NAMES[at.cap]}.spice",
+        *(f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
+                                                          "capacitors")),
+        f"corners/{at.process}.spice",
+        f"corners/{at.process}/specialized_cells.spice",
+        f"rescap/{rescap}.spice",
+        f"rescap/{rescap}__lin.spice",
+    ]
+    if missing := [name for name in files if not (kit / name).is_file()]:
+        raise error(f"the kit at {kit} has no {', '.join(missing)}")
+    parameters = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
+                  "mismatch_factor=1")
+    return "\n".join([f"* {at.name}", *(f".param {line}" for line in parameters),
+                      *(f'.include "{kit / name}"' for name in files),
+                      f".temp {at.temp:g}", f".param vdd={at.vdd:g}", ""])
+
+
 def figures(log):
     """Every "name = number" line of a log as {name: [values]}, names in lower case."""
     found = {}

@@ -89,36 +89,13 @@ MISMATCH = {
 # Corners and models
 # ----------------------------------------------------------------------------
 
-PASSIVE_FILES = {"nom": "nom", "high": "high", "low": "low"}
-PASSIVE_NAMES = {"nom": "typical", "high": "high", "low": "low"}
-
-
 def corners(limits=LIMITS):
     return devices.corners(limits)
 
 
 def header(at):
     """Models of one corner, with its passive corners, as signoff lays them out."""
-    kit = spice.kit_models().parent
-    if at.res not in PASSIVE_FILES or at.cap not in PASSIVE_FILES:
-        raise SimulationError(f"corner {at.name} has an unknown passive corner ({at.res}, {at.cap})")
-    rescap = f"res_{PASSIVE_NAMES[at.res]}__cap_{PASSIVE_NAMES[at.cap]}"
-    files = [
-        f"continuous/parameters_fet_{at.process}.spice",
-        f"continuous/parameters_res_{PASSIVE_FILES[at.res]}.spice",
-        f"continuous/parameters_cap_{PASSIVE_FILES[at.cap]}.spice",
-        *(f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
-                                                          "capacitors")),
-        f"corners/{at.process}.spice",
-        f"corners/{at.process}/specialized_cells.spice",
-        f"rescap/{rescap}.spice",
-        f"rescap/{rescap}__lin.spice",
-    ]
-    if missing := [name for name in files if not (kit / name).is_file()]:
-        raise SimulationError(f"the kit at {kit} has no {', '.join(missing)}")
-    switches = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
-    return "\n".join([*(f".param {line}" for line in switches), *(f'.include "{kit / name}"' for name in files),
-                      f".temp {at.temp:g}", f".param vdd = {at.vdd:g}", ""])
+    return spice.corner_header(at, SimulationError)
 
 
 def unit_device(w=UNIT_W):
