@@ -17,10 +17,11 @@ NETLIST = ROOT / "build" / "spice" / "driver.spice"
 # the written currents of the transfer bench
 CURRENTS = (10e-6, 50e-6, 90e-6, 130e-6, 170e-6, 210e-6, 250e-6)
 
-# Nets that the closed switches join in the setup phase: the Cmem switch joins
-# M1's gate to amp (and the top plate of a switched Cc), and the Cc plate
-# switch joins ccb to VD where Cc sits on the gate.
-NODE_NETS   = ("amp", "gate", "cctop")
+# Nets that the closed switches join in the setup phase: the Cmem T-switch
+# joins M1's gate to amp through mem_tie (and the top plate of a switched Cc),
+# the precharge switch joins cact to amp, and the Cc plate switch joins ccb to
+# VD where Cc sits on the gate.
+NODE_NETS   = ("amp", "mem_tie", "cact", "gate", "cctop")
 DRAIN_NETS  = ("vd", "ccb")
 GATE        = "gate"
 MEMORY      = "mem"
@@ -43,7 +44,8 @@ class SetupPoint:
     """M1 and the capacitances of the setup phase at one written current.
 
     Capacitances are in farads, each the charge drawn per volt. The node is
-    amp and M1's gate joined by the Cmem switch, the drain is VD, and the
+    amp and M1's gate joined by the Cmem switch, with every net that a closed
+    switch joins to them, the drain is VD, and the
     couplings are positive.
     """
     current:      float
