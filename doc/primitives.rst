@@ -19,6 +19,8 @@ Each letter of the pattern is a unit of two fingers that share a drain, with the
 
 The wiring is mirrored about the row. A's gates are contacted above the row and B's below, on met1 bars. DA leaves upwards on met2 to a track above the row and DB downwards to an equal track below. The sources rise on met3 to tracks above and below. Tap columns at both ends and tap strips under the met1 rail bars tie the body and keep every diffusion within the latch-up distance. A PMOS pair has its own n-well over all of this.
 
+At short gate lengths no via stack fits between the diffusion columns, so a pair may be drawn with lanes (cell name ending in ``_ln``). A's gate and drain bars then run out to the right, and B's to the left, into a lane 3 um wide that starts 0.88 um beyond the centre of the outer source column, and the pins GA, DA, GB and DB stand in these lanes. A dummy passed by a bar keeps only its gate contact on the other side. An ABAB pair with lanes stays point-symmetric in met1 and met2 (tests/test_matched_pair_lanes.py).
+
 2.2 Parameters
 --------------
 
@@ -48,6 +50,9 @@ The parameters and their limits are given below.
    * - shared source
      - ss (port S) or ds (ports SA and SB)
      -
+   * - lanes
+     - true or false
+     - name ends in ``_ln`` when true
 
 The ports, in subcircuit order, are DA, DB, GA, GB, S (or SA, SB) and the rail.
 

@@ -7,6 +7,10 @@
 Each letter of the pattern is a unit of two fingers that share the drain,
 with the sources on the outside, so every drain diffusion lies between two
 gates of its own device and both drains see the same junction and wiring.
+
+With lanes, the gate and drain bars of A run out to the right and those of
+B to the left, past the outer source columns, so that a via stack fits on
+each bar of a pair whose fingers stand too close for one between them.
 """
 
 import dataclasses
@@ -29,6 +33,7 @@ class MatchedPair:
     pattern: str = "ABBA"
     dummies: int = 1
     shared_source: bool = True
+    lanes: bool = False
 
     def __post_init__(self):
         self.check()
@@ -55,6 +60,8 @@ class MatchedPair:
         object.__setattr__(self, "dummies", dummies)
         if not isinstance(self.shared_source, bool):
             raise ParameterError(PRIMITIVE, "shared_source", f"{self.shared_source!r} is not true or false")
+        if not isinstance(self.lanes, bool):
+            raise ParameterError(PRIMITIVE, "lanes", f"{self.lanes!r} is not true or false")
 
     # ------------------------------------------------------------------------
     # Naming
@@ -68,16 +75,17 @@ class MatchedPair:
     def name(self):
         source = "ss" if self.shared_source else "ds"
         return (f"{PRIMITIVE}_{self.mosfet.polarity}_w{um_word(self.w)}_l{um_word(self.l)}"
-                f"_f{self.fingers}_{self.pattern.lower()}_d{self.dummies}_{source}")
+                f"_f{self.fingers}_{self.pattern.lower()}_d{self.dummies}_{source}{'_ln' if self.lanes else ''}")
 
     @classmethod
     def from_name(cls, name):
-        match = re.fullmatch(rf"{PRIMITIVE}_([np])_w(\w+?)_l(\w+?)_f(\d+)_(abba|abab)_d(\d+)_(ss|ds)", name)
+        match = re.fullmatch(rf"{PRIMITIVE}_([np])_w(\w+?)_l(\w+?)_f(\d+)_(abba|abab)_d(\d+)_(ss|ds)(_ln)?", name)
         if not match:
             raise ValueError(f"{name!r} is not a matched_pair instance name")
-        polarity, w, l, fingers, pattern, dummies, source = match.groups()
+        polarity, w, l, fingers, pattern, dummies, source, lanes = match.groups()
         device = next(mos.name for mos in kit.MOSFETS.values() if mos.polarity == polarity)
-        pair = cls(device, word_um(w), word_um(l), int(fingers), pattern.upper(), int(dummies), source == "ss")
+        pair = cls(device, word_um(w), word_um(l), int(fingers), pattern.upper(), int(dummies), source == "ss",
+                   lanes is not None)
         if pair.name != name:
             raise ValueError(f"{name!r} is not the canonical name {pair.name!r}")
         return pair
@@ -118,6 +126,7 @@ class MatchedPair:
             "pattern": self.pattern,
             "dummies": self.dummies,
             "shared_source": int(self.shared_source),
+            "lanes": int(self.lanes),
             "cell": self.name,
         }
 

@@ -4,9 +4,10 @@
 
 proc stimlayout::matched_pair_defaults {} {
     return {device sky130_fd_pr__nfet_g5v0d10v5 w 2 l 0.5 fingers 4 pattern ABBA \
-            dummies 1 shared_source 1 cell matched_pair \
+            dummies 1 shared_source 1 lanes 0 cell matched_pair \
             diff_break 0.40 tap_space 0.38 tap_width 0.41 well_surround 0.40 \
-            track_gap 0.20 track_width 0.40 source_gap 0.30 source_width 0.50}
+            track_gap 0.20 track_width 0.40 source_gap 0.30 source_width 0.50 \
+            lane_clear 0.88 lane_width 3.0 tie_height 1.0}
 }
 
 proc stimlayout::matched_pair_check {parameters} {
@@ -34,6 +35,9 @@ proc stimlayout::matched_pair_check {parameters} {
     set dummies [dict get $parameters dummies]
     if {![string is integer -strict $dummies] || $dummies < 0} {
         error "matched_pair: dummies $dummies is not a count"
+    }
+    if {[dict get $parameters lanes] ni {0 1}} {
+        error "matched_pair: lanes [dict get $parameters lanes] is not 0 or 1"
     }
 }
 
@@ -97,12 +101,15 @@ proc stimlayout::matched_pair_draw {parameters} {
     set pmos [string match *pfet* $device]
     set rail [expr {$pmos ? "VDD" : "VSS"}]
     set diff_type [expr {$pmos ? "mvpdiff" : "mvndiff"}]
-    foreach key {diff_break tap_space tap_width well_surround track_gap track_width source_gap source_width} {
+    foreach key {diff_break tap_space tap_width well_surround track_gap track_width source_gap source_width \
+                 lanes lane_clear lane_width tie_height} {
         set $key [dict get $parameters $key]
     }
 
-    # Finger cells, A with its gate contact on top, B below, dummies both
-    set roles {A {1 0} B {0 1} dummy {1 1}}
+    # Finger cells, A with its gate contact on top, B below, dummies both.
+    # With lanes, the dummies on the right keep only their lower contact and
+    # those on the left their upper one, so that the gate bars pass over them.
+    set roles {A {1 0} B {0 1} dummy {1 1} dummy_left {1 0} dummy_right {0 1}}
     foreach {role contacts} $roles {
         matched_pair_finger ${cell}_$role $device $w $l {*}$contacts
         set diff [layer_bbox $diff_type -50 -50 50 50]
@@ -130,8 +137,12 @@ proc stimlayout::matched_pair_draw {parameters} {
     set columns {}
     set previous {}
     set places {}
+    set seen_active 0
     foreach gate $gates {
         lassign $gate role left right
+        if {$role ne "dummy"} {set seen_active 1}
+        set finger $role
+        if {$role eq "dummy" && $lanes} {set finger [expr {$seen_active ? "dummy_right" : "dummy_left"}]}
         if {$previous ne {}} {
             if {[lindex $previous 2] eq $left} {
                 set x [expr {$x + $pitch}]
@@ -144,12 +155,29 @@ proc stimlayout::matched_pair_draw {parameters} {
         }
         lappend columns [list [expr {$x + $pitch / 2.0}] $right]
         lappend places [list $role $x]
-        setbox $x [expr {-$centre($role)}] $x [expr {-$centre($role)}]
-        getcell ${cell}_$role child 0 0
+        setbox $x [expr {-$centre($finger)}] $x [expr {-$centre($finger)}]
+        getcell ${cell}_$finger child 0 0
         set previous $gate
     }
     set row_x1 [expr {[lindex $places 0 1] - $half_width}]
     set row_x2 [expr {[lindex $places end 1] + $half_width}]
+
+    # At short lengths no stack fits between the columns, so the gate and
+    # drain bars of A run right, and those of B left, into a lane beyond the
+    # outer source column. The lane starts lane_clear from that column's
+    # centre and is wide enough for both stacks and a riser of another net.
+    set active {}
+    foreach place $places {
+        if {[lindex $place 0] ne "dummy"} {lappend active [lindex $place 1]}
+    }
+    if {$lanes} {
+        set right_near [on_grid [expr {[lindex $active end] + $pitch / 2.0 + $lane_clear}]]
+        set right_far [on_grid [expr {$right_near + $lane_width}]]
+        set left_near [on_grid [expr {[lindex $active 0] - $pitch / 2.0 - $lane_clear}]]
+        set left_far [on_grid [expr {$left_near - $lane_width}]]
+        set row_x2 [expr {max($row_x2, $right_far + 0.45 - $tap_space)}]
+        set row_x1 [expr {min($row_x1, $left_far - 0.45 + $tap_space)}]
+    }
 
     # Track heights above the row, mirrored below
     set gate_y1 [lindex $pad_top 0]
@@ -159,15 +187,11 @@ proc stimlayout::matched_pair_draw {parameters} {
     set source_y1 [expr {$drain_y2 + $source_gap}]
     set source_y2 [expr {$source_y1 + $source_width}]
 
-    # Gate bars over every active gate
-    set active {}
-    foreach place $places {
-        if {[lindex $place 0] ne "dummy"} {lappend active [lindex $place 1]}
-    }
+    # Gate bars over every active gate, and out to the lanes
     set bar_x1 [expr {[lindex $active 0] - $pad_half}]
     set bar_x2 [expr {[lindex $active end] + $pad_half}]
-    rect m1 $bar_x1 $gate_y1 $bar_x2 $gate_y2
-    rect m1 $bar_x1 [expr {-$gate_y2}] $bar_x2 [expr {-$gate_y1}]
+    rect m1 $bar_x1 $gate_y1 [expr {$lanes ? $right_far : $bar_x2}] $gate_y2
+    rect m1 [expr {$lanes ? $left_far : $bar_x1}] [expr {-$gate_y2}] $bar_x2 [expr {-$gate_y1}]
 
     # Drain and source columns
     set drains {}
@@ -197,8 +221,8 @@ proc stimlayout::matched_pair_draw {parameters} {
     }
     set drain_x1 [expr {[tcl::mathfunc::min {*}$drains] - 0.13}]
     set drain_x2 [expr {[tcl::mathfunc::max {*}$drains] + 0.13}]
-    rect m2 $drain_x1 $drain_y1 $drain_x2 $drain_y2
-    rect m2 $drain_x1 [expr {-$drain_y2}] $drain_x2 [expr {-$drain_y1}]
+    rect m2 $drain_x1 $drain_y1 [expr {$lanes ? $right_far : $drain_x2}] $drain_y2
+    rect m2 [expr {$lanes ? $left_far : $drain_x1}] [expr {-$drain_y2}] $drain_x2 [expr {-$drain_y1}]
     set source_x1 [expr {[tcl::mathfunc::min {*}$sources] - 0.19}]
     set source_x2 [expr {[tcl::mathfunc::max {*}$sources] + 0.19}]
     rect m3 $source_x1 $source_y1 $source_x2 $source_y2
@@ -227,7 +251,15 @@ proc stimlayout::matched_pair_draw {parameters} {
     tap $tap_type $tap_contact $strip_x1 $source_y1 $strip_x2 $source_y2
     tap $tap_type $tap_contact $strip_x1 [expr {-$source_y2}] $strip_x2 [expr {-$source_y1}]
 
-    # Dummies tied to the rail: gate pads and outer diffusion
+    # Dummies tied to the rail: gate pads and outer diffusion. Across a lane
+    # the outer tie is at most tie_height tall, because a wider plate would
+    # need the wide-metal space to the gate stack above it.
+    set tie_y1 $strip_y1
+    set tie_y2 $strip_y2
+    if {$lanes} {
+        set tie_y1 [expr {max($strip_y1, -$tie_height / 2.0)}]
+        set tie_y2 [expr {min($strip_y2, $tie_height / 2.0)}]
+    }
     set left_dummies {}
     set right_dummies {}
     set seen_active 0
@@ -239,23 +271,23 @@ proc stimlayout::matched_pair_draw {parameters} {
         set inner [expr {[lindex $left_dummies end] + $pad_half}]
         set tap_x [expr {($tap_left_x1 + $tap_left_x2) / 2.0 - 0.115}]
         rect m1 $tap_x $gate_y1 $inner $gate_y2
-        rect m1 $tap_x [expr {-$gate_y2}] $inner [expr {-$gate_y1}]
+        if {!$lanes} {rect m1 $tap_x [expr {-$gate_y2}] $inner [expr {-$gate_y1}]}
         set outer_rail [expr {[lindex $left_dummies end] - $pitch / 2.0 + 0.115}]
-        rect m1 $tap_x $strip_y1 $outer_rail $strip_y2
+        rect m1 $tap_x $tie_y1 $outer_rail $tie_y2
     }
     if {[llength $right_dummies]} {
         set inner [expr {[lindex $right_dummies 0] - $pad_half}]
         set tap_x [expr {($tap_right_x1 + $tap_right_x2) / 2.0 + 0.115}]
-        rect m1 $inner $gate_y1 $tap_x $gate_y2
+        if {!$lanes} {rect m1 $inner $gate_y1 $tap_x $gate_y2}
         rect m1 $inner [expr {-$gate_y2}] $tap_x [expr {-$gate_y1}]
         set outer_rail [expr {[lindex $right_dummies 0] + $pitch / 2.0 - 0.115}]
-        rect m1 $outer_rail $strip_y1 $tap_x $strip_y2
+        rect m1 $outer_rail $tie_y1 $tap_x $tie_y2
     }
 
     # Well of a PMOS pair, over the wells that the kit draws for each finger
     if {$pmos} {
         set well_y [expr {$source_y2 + $well_surround}]
-        foreach role {A B dummy} {
+        foreach role {A B dummy dummy_left dummy_right} {
             foreach edge [list [expr {[lindex $well($role) 3] - $centre($role)}] [expr {$centre($role) - [lindex $well($role) 1]}]] {
                 if {$edge > $well_y} {set well_y $edge}
             }
@@ -266,11 +298,17 @@ proc stimlayout::matched_pair_draw {parameters} {
 
     # Ports, in the subcircuit's order
     set mid_x [expr {($drain_x1 + $drain_x2) / 2.0}]
+    if {$lanes} {
+        set pin_x [list $right_far $left_far $right_near $left_near]
+    } else {
+        set pin_x [list $mid_x $mid_x $mid_x $mid_x]
+    }
+    lassign $pin_x da_x db_x ga_x gb_x
     set pins [list \
-        DA m2 $mid_x $drain_y1 $mid_x $drain_y2 \
-        DB m2 $mid_x [expr {-$drain_y2}] $mid_x [expr {-$drain_y1}] \
-        GA m1 $mid_x $gate_y1 $mid_x $gate_y2 \
-        GB m1 $mid_x [expr {-$gate_y2}] $mid_x [expr {-$gate_y1}]]
+        DA m2 $da_x $drain_y1 $da_x $drain_y2 \
+        DB m2 $db_x [expr {-$drain_y2}] $db_x [expr {-$drain_y1}] \
+        GA m1 $ga_x $gate_y1 $ga_x $gate_y2 \
+        GB m1 $gb_x [expr {-$gate_y2}] $gb_x [expr {-$gate_y1}]]
     if {[dict get $parameters shared_source]} {
         lappend pins S m3 $mid_x $source_y1 $mid_x $source_y2
     } else {
