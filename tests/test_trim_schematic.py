@@ -64,8 +64,9 @@ def test_only_kit_devices(netlist):
     assert len(mos) + len(resistors) == len(lines)
 
     # per bit: two precharge switches, the cross-coupled pair of each type,
-    # two inverters and two capacitors; and the RD inverter
-    assert len(mos) == 4 * 12 + 2
+    # two inverters, two capacitors and the two end dummies of the NMOS
+    # pair; and the RD inverter
+    assert len(mos) == 4 * 14 + 2
     assert len(resistors) == 4 * 2
 
 
@@ -91,6 +92,16 @@ def test_latch_is_cross_coupled_on_fuse_and_reference(netlist):
         assert re.search(rf"(?m)^XMPB{bit} b{bit} a{bit} VDD VDD ", joined)
         assert re.search(rf"(?m)^XMQP{bit} Q{bit} b{bit} VDD VDD ", joined)
         assert re.search(rf"(?m)^XMQN{bit} Q{bit} b{bit} VSS VSS ", joined)
+
+
+def test_end_dummies_sit_on_the_pairs_sources(netlist):
+    latch, _, _ = trim_sizing.read_sizes()
+    joined = re.sub(r"\n\+", " ", netlist)
+    for bit in range(4):
+        for side, source in (("A", f"F{bit}"), ("B", f"s{bit}")):
+            dummy = re.search(rf"(?m)^XMDUM{side}{bit} {source} VSS VSS VSS \S+ L=(\S+) W=(\S+) nf=1 ", joined)
+            assert dummy, f"MDUM{side}{bit}"
+            assert (float(dummy[1]), float(dummy[2])) == (latch.pair_l, latch.pair_w / trim.PAIR_FINGERS)
 
 
 # ----------------------------------------------------------------------------
