@@ -36,7 +36,7 @@ primitives: tools
 	$(PYTHON) -m stimlayout build signoff/primitives.toml --out $(BUILD) --jobs $(JOBS)
 
 blocks: tools netlists
-	$(PYTHON) -m stimblocks build signoff/driver.toml --out $(BUILD)
+	$(PYTHON) -m stimblocks build signoff/driver.toml signoff/trim.toml --out $(BUILD)
 
 # ----------------------------------------------------------------------------
 # Driver and OTA netlists from their schematics, for signoff
@@ -128,7 +128,7 @@ trim-sensitivity: $(BUILD)/spice/trim.spice
 
 check-rings:
 	$(PYTHON) -m stimlayout check-rings signoff/primitives.toml --out $(BUILD)
-	$(PYTHON) -m stimblocks check-rings signoff/driver.toml --out $(BUILD)
+	$(PYTHON) -m stimblocks check-rings signoff/driver.toml signoff/trim.toml --out $(BUILD)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

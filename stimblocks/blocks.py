@@ -10,10 +10,11 @@ from stimlayout import library, magic
 
 from .driver import Driver
 from .ota import Ota
+from .trim_layout import Trim
 
 TCL = pathlib.Path(__file__).parent / "tcl"
 BLOCKS = {"ota": Ota}
-NAMED = {"driver": Driver}
+NAMED = {"driver": Driver, "trim": Trim}
 
 
 class BlockError(RuntimeError):
