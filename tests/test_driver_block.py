@@ -205,3 +205,29 @@ def test_runs_over_a_quiet_pin(tmp_path, runs, crossed):
 def test_garbled_positions_fail(tmp_path, call):
     with pytest.raises(magic.MagicError, match="is no position"):
         block_call(tmp_path, call)
+
+
+# ----------------------------------------------------------------------------
+# Order of the band's tracks
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order, tracks", [
+    ("", "VDD VSS amp cact gate"),
+    ("gate", "VDD VSS gate amp cact"),
+    ("gate amp", "VDD VSS gate amp cact"),
+    ("amp gate", "VDD VSS amp gate cact"),
+    ("cact gate amp", "VDD VSS cact gate amp"),
+])
+def test_track_order_puts_the_named_inner_nets_first(tmp_path, order, tracks):
+    call = f"stimlayout::block_track_order {{VDD VSS}} {{gate cact amp}} {{{order}}}"
+    assert block_call(tmp_path, call).split() == tracks.split()
+
+
+@pytest.mark.parametrize("order, message", [
+    ("mem", "net mem of the track order reaches no pin"),
+    ("VSS", "port VSS stands in the order"),
+    ("amp amp", "names a net twice"),
+])
+def test_a_bad_track_order_fails(tmp_path, order, message):
+    with pytest.raises(magic.MagicError, match=message):
+        block_call(tmp_path, f"stimlayout::block_track_order {{VDD VSS}} {{gate cact amp}} {{{order}}}")

@@ -12,7 +12,7 @@
 proc stimlayout::block_defaults {} {
     return {groups {} regions {{ptap ptap 0} {own own 0} {nwell nwell 0}} ports {} ring 0.5 space 0.5 \
             gap 1.5 region_gap 3.0 well_surround 0.4 riser_pitch 0.7 riser_width 0.3 track_pitch 0.8 \
-            track_width 0.4 band_gap 1.0 scan_step 0.05 quiet {} shield VSS quiet_space 2.1 cell block flatten 0}
+            track_width 0.4 band_gap 1.0 scan_step 0.05 quiet {} shield VSS quiet_space 2.1 order {} cell block flatten 0}
 }
 
 proc stimlayout::block_check {parameters} {
@@ -177,6 +177,21 @@ proc stimlayout::block_runs_over {x runs} {
         if {$start < $x} {lappend crossed $net}
     }
     return $crossed
+}
+
+# Nets of the band from the bottom up: the ports, then the inner nets that
+# order names in its order, then the other inner nets sorted
+proc stimlayout::block_track_order {ports inner order} {
+    foreach net $order {
+        if {$net in $ports} {error "block: port $net stands in the order of inner nets"}
+        if {$net ni $inner} {error "block: net $net of the track order reaches no pin"}
+    }
+    if {[llength [lsort -unique $order]] != [llength $order]} {error "block: the track order names a net twice"}
+    set rest {}
+    foreach net [lsort $inner] {
+        if {$net ni $order} {lappend rest $net}
+    }
+    return [concat $ports $order $rest]
 }
 
 # ----------------------------------------------------------------------------
@@ -498,7 +513,7 @@ proc stimlayout::block_draw {parameters} {
     foreach net $nets {
         if {$net ni $ports} {lappend inner $net}
     }
-    set nets [concat $ports [lsort $inner]]
+    set nets [block_track_order $ports $inner [dict get $parameters order]]
     set band_y [on_grid [expr {$all_y2 + $band_gap}]]
     set first [expr {$band_y + 0.33 + 0.35 + $track_width / 2.0}]
     set index 0
