@@ -6,11 +6,11 @@
 
 Every pair of equal transistors of a latch is one matched pair of the
 library, ABAB with two fingers a side, a dummy at each end and lanes for
-its gate and drain bars. The NMOS pairs and capacitors stand in one row in
-a p-tap ring, bit by bit from the left, with the NMOS inverters in a row of
-single devices at its end. The PMOS pairs stand in one row in an n-well
-ring above, after the RD inverter's PMOS. The four references are one
-resistor array of four groups about a common centre, beside the rings.
+its gate and drain bars. The PMOS pairs stand in one row in an n-well ring
+and the NMOS pairs, capacitors and inverters in one row in a p-tap ring
+below it. Both rows start with the RD inverter and then hold the groups of
+each bit together, bit 0 first. The four references are one resistor array
+of four groups about a common centre, beside the rings.
 """
 
 import dataclasses
@@ -30,21 +30,36 @@ BITS = 4
 PORTS = ["VDD", "VSS", "RD", *(f"F{bit}" for bit in range(BITS)), *(f"Q{bit}" for bit in range(BITS))]
 PATTERN = "ABAB"
 
-# Pairs of each bit as (group, first, second, region), the first on the
-# fuse side
+# Pairs of each bit as (group, A, B, region). A's pins leave the cell
+# upwards and B's downwards, whose risers pass the cell. The precharge
+# switches have the reference side as A, so that the latch nodes' risers
+# below the cells are about as long on both sides.
 PAIRS = (
-    ("pre", "MPCA", "MPCB", "pmos"),
+    ("pre", "MPCB", "MPCA", "pmos"),
     ("cross", "MPA", "MPB", "pmos"),
     ("out", "MDP", "MQP", "pmos"),
     ("pair", "MNA", "MNB", "nmos"),
     ("cap", "MCA", "MCB", "nmos"),
 )
 
-# Single devices in rows, as (group, names, region)
-ROWS = (
-    ("ninv", [name for bit in range(BITS) for name in (f"MDN{bit}", f"MQN{bit}")] + ["MRN"], "nmos"),
-    ("pinv", ["MRP"], "pmos"),
-)
+# Single devices in rows, as (group, names, region): the NMOS inverters of
+# each bit after its pairs, the RD inverter's devices ahead of every bit
+INVERTERS = ("inv", ("MDN", "MQN"), "nmos")
+RD_ROWS = (("rdp", ["MRP"], "pmos"), ("rdn", ["MRN"], "nmos"))
+
+# Band tracks from the bottom up. RD and the Q outputs lie apart from the
+# fuse pins under VSS, the reference nodes follow the fuse pins, each bit's
+# latch nodes lie side by side, and rdb, whose edge starts the decision,
+# lies at the top, clear of every fuse and reference node.
+PORT_TRACKS = ["RD", "VDD", *(f"Q{bit}" for bit in range(BITS)), "VSS", *(f"F{bit}" for bit in range(BITS))]
+TRACKS = [*(f"s{bit}" for bit in range(BITS)), *(net for bit in range(BITS) for net in (f"a{bit}", f"b{bit}")),
+          *(f"d{bit}" for bit in range(BITS)), "rdb"]
+
+# Cells stand 1.2 um inside their ring rather than the engine's 0.5 um. At
+# 0.5 um the thick-oxide markers of the ring and of the last inverter row
+# closed up, and a 0.03 um step in the row's marker left a notch that
+# failed the kit's hvi.2a.
+RING_SPACE_UM = 1.2
 
 # the reference of each bit, and its units
 REFERENCE = re.compile(r"(?im)^XRREF(\d+)_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(res_\w+?_po)_(\d+p\d+)\s+L=(\S+)")
@@ -188,13 +203,14 @@ class Trim:
         return {"name": name, "cell": cell, "region": region, "row": row, "nets": nets}
 
     def groups(self):
-        # The RD inverter's PMOS leads its row, clear of the risers of the
-        # NMOS inverters at the far end of the row below
-        groups = [self.row(name, names, region, 0) for name, names, region in ROWS if region == "pmos"]
+        # Each bit's groups stand together, so that its nodes' tracks stay
+        # short and apart from the other bits' tracks
+        groups = [self.row(name, names, region, 0) for name, names, region in RD_ROWS]
         for bit in range(BITS):
             groups += [self.pair(f"{name}{bit}", f"{first}{bit}", f"{second}{bit}", region, 0)
                        for name, first, second, region in PAIRS]
-        groups += [self.row(name, names, region, 0) for name, names, region in ROWS if region == "nmos"]
+            name, names, region = INVERTERS
+            groups.append(self.row(f"{name}{bit}", [f"{device}{bit}" for device in names], region, 0))
 
         # Every transistor of the schematic is drawn once, the end dummies
         # of a pair with its sources apart as the dummies of its cell
@@ -231,7 +247,7 @@ class Trim:
 
     def tcl_parameters(self):
         return {"groups": groups_tcl(self.groups()), "regions": "{nmos ptap 0} {pmos nwell 0} {reference own 1}",
-                "ports": " ".join(PORTS), "cell": BLOCK}
+                "ports": " ".join(PORT_TRACKS), "order": " ".join(TRACKS), "space": f"{RING_SPACE_UM:g}", "cell": BLOCK}
 
     def rings(self):
         guarded = {}

@@ -10,7 +10,7 @@ import pytest
 from benchutil import made_netlist
 from stimblocks import blocks
 from stimblocks.device_row import DeviceRow
-from stimblocks.trim_layout import PORTS, Trim
+from stimblocks.trim_layout import PORT_TRACKS, PORTS, TRACKS, Trim
 from stimlayout import ParameterError, ringcheck
 from stimlayout.matched_pair import MatchedPair
 from stimlayout.resistor_array import ResistorArray
@@ -99,6 +99,20 @@ def test_rings_guard_every_group(trim):
     for item in trim.groups():
         if item["region"] in rings:
             assert item["cell"].name in rings[item["region"]]["guards"]
+
+
+def test_every_bit_stands_together_after_the_rd_inverter(trim):
+    names = [item["name"] for item in trim.groups()]
+    assert names[:2] == ["rdp", "rdn"] and names[-1] == "reference"
+    bits = [int(name[-1]) for name in names[2:-1]]
+    assert bits == sorted(bits) and bits.count(0) == 6
+
+
+def test_band_order_names_every_port_once_and_inner_nets_of_the_cell(trim):
+    assert sorted(PORT_TRACKS) == sorted(PORTS)
+    nets = {net for item in trim.groups() for net in item["nets"].values()}
+    assert set(TRACKS) <= nets - set(PORTS)
+    assert len(set(TRACKS)) == len(TRACKS)
 
 
 def test_the_trim_is_a_block_by_name():
