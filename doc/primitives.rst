@@ -59,7 +59,7 @@ The ports, in subcircuit order, are DA, DB, GA, GB, S (or SA, SB) and the rail.
 2.3 Instances and results
 -------------------------
 
-The instances below are signed off in DRC, LVS and extraction by ``signoff run signoff/primitives.toml`` (signoff 1.6c, on the build of commit 5a7c59c). The area is signoff's figure.
+The instances below are signed off in DRC, LVS and extraction by ``signoff run signoff/primitives.toml`` (signoff 1.6c, on the build of commit 5a7c59c). The two laned instances, which are the NMOS pair and the precharge switches of the trim read path, were added later and pass DRC, LVS and extraction in ``signoff run signoff/primitives.toml --only drc,lvs,pex`` on the build of commit c48f257, where the other pairs gave the same areas. The area is signoff's figure.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,12 @@ The instances below are signed off in DRC, LVS and extraction by ``signoff run s
      -
    * - matched_pair_n_w1_l8_f2_abab_d3_ss
      - 421.4
+     -
+   * - matched_pair_n_w1p5_l0p5_f2_abab_d1_ds_ln
+     - 75.0
+     -
+   * - matched_pair_p_w8_l0p5_f2_abab_d1_ss_ln
+     - 167.6
      -
 
 The bench benches/pair.sp holds two copies of each characterised pair. One drives DA and the other DB with 1 V AC at 1 MHz, while the other drain is held at the same DC level, and each capacitance is read from the source current. NMOS pairs have their sources at 0 V and gates at 1.5 V, PMOS pairs their sources at VDD and gates at VDD - 1.5 V, and every drain sits at VDD/2. The imbalance is the difference of the two drain capacitances in percent of their mean, against the specification's limit of 2 %. The figures below are on the extracted netlists from the same run.
