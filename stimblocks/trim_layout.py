@@ -229,7 +229,7 @@ class Trim:
             raise ParameterError(BLOCK, "devices", f"not drawn: {', '.join(undrawn + others) or 'none'}; "
                                                    f"drawn twice: {', '.join(twice) or 'none'}")
 
-        # references as the groups A to D of one array, joined at the top
+        # references as the groups A to D of one array, each from its latch to VSS
         ends, (model, width, length, count) = self.references()
         array = ResistorArray(model, width, length, (count,) * BITS, 1)
         nets = {"VSS": "VSS"}
@@ -247,7 +247,8 @@ class Trim:
 
     def tcl_parameters(self):
         return {"groups": groups_tcl(self.groups()), "regions": "{nmos ptap 0} {pmos nwell 0} {reference own 1}",
-                "ports": " ".join(PORT_TRACKS), "order": " ".join(TRACKS), "space": f"{RING_SPACE_UM:g}", "cell": BLOCK}
+                "ports": " ".join(PORT_TRACKS), "order": " ".join(TRACKS), "space": f"{RING_SPACE_UM:g}",
+                "cell": BLOCK}
 
     def rings(self):
         guarded = {}
