@@ -19,6 +19,8 @@ Each letter of the pattern is a unit of two fingers that share a drain, with the
 
 The wiring is mirrored about the row. A's gates are contacted above the row and B's below, on met1 bars. DA leaves upwards on met2 to a track above the row and DB downwards to an equal track below. The sources rise on met3 to tracks above and below. Tap columns at both ends and tap strips under the met1 rail bars tie the body and keep every diffusion within the latch-up distance. A PMOS pair has its own n-well over all of this.
 
+At short gate lengths no via stack fits between the diffusion columns, so a pair may be drawn with lanes (cell name ending in ``_ln``). A's gate and drain bars then run out to the right, and B's to the left, into a lane 3 um wide that starts 0.88 um beyond the centre of the outer source column, and the pins GA, DA, GB and DB stand in these lanes. A dummy passed by a bar keeps only its gate contact on the other side. An ABAB pair with lanes stays point-symmetric in met1 and met2 (tests/test_matched_pair_lanes.py).
+
 2.2 Parameters
 --------------
 
@@ -48,13 +50,16 @@ The parameters and their limits are given below.
    * - shared source
      - ss (port S) or ds (ports SA and SB)
      -
+   * - lanes
+     - true or false
+     - name ends in ``_ln`` when true
 
 The ports, in subcircuit order, are DA, DB, GA, GB, S (or SA, SB) and the rail.
 
 2.3 Instances and results
 -------------------------
 
-The instances below are signed off in DRC, LVS and extraction by ``signoff run signoff/primitives.toml`` (signoff 1.6c, on the build of commit 5a7c59c). The area is signoff's figure.
+The instances below are signed off in DRC, LVS and extraction by ``signoff run signoff/primitives.toml`` (signoff 1.6c, on the build of commit 5a7c59c). The two laned instances, which are the NMOS pair and the precharge switches of the trim read path, were added later and pass DRC, LVS and extraction in ``signoff run signoff/primitives.toml --only drc,lvs,pex`` on the build of commit c48f257, where the other pairs gave the same areas. The area is signoff's figure.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +87,12 @@ The instances below are signed off in DRC, LVS and extraction by ``signoff run s
      -
    * - matched_pair_n_w1_l8_f2_abab_d3_ss
      - 421.4
+     -
+   * - matched_pair_n_w1p5_l0p5_f2_abab_d1_ds_ln
+     - 75.0
+     -
+   * - matched_pair_p_w8_l0p5_f2_abab_d1_ss_ln
+     - 167.6
      -
 
 The bench benches/pair.sp holds two copies of each characterised pair. One drives DA and the other DB with 1 V AC at 1 MHz, while the other drain is held at the same DC level, and each capacitance is read from the source current. NMOS pairs have their sources at 0 V and gates at 1.5 V, PMOS pairs their sources at VDD and gates at VDD - 1.5 V, and every drain sits at VDD/2. The imbalance is the difference of the two drain capacitances in percent of their mean, against the specification's limit of 2 %. The figures below are on the extracted netlists from the same run.
