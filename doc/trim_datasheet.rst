@@ -534,7 +534,7 @@ tests/test_read_bits.py holds the count to a word read right, one bit wrong in e
 9.2 Second calculations
 -----------------------
 
-tests/test_read_bench.py runs the read bench at tt on the netlist of the make rule and compares the read current of an intact and of a blown fuse with the study's closed form within 20 %. On commit fd9bdf3 the closed form gives 608.5 and 149.2 uA against 598.0 and 148.2 uA from the bench. The hold current of the bench is compared with a DC operating point of the same cells held in their words by .nodeset, with RD low, within 20 % (44.68 pA against 44.65 pA). The margin bench at tt must trip within 3 % of the reference's resistance and give a figure under 1.03. tests/test_trim_sizing.py holds the closed form to a linear device, solved by hand with and without the precharge drop, and each budget of the study to a case just met and one just past.
+tests/test_read_bench.py runs the read bench at tt on the netlist of the make rule and compares the read current of an intact and of a blown fuse with the study's closed form within 20 %. On commit fd9bdf3 the closed form gives 608.5 and 149.2 uA against 598.0 and 148.2 uA from the bench. The hold current of the bench is compared with a DC operating point of the same cells held in their words by .nodeset, with RD low, within 20 % (44.68 pA against 44.65 pA). The margin bench at tt must trip within 3 % of the reference's resistance and give a figure under 1.03. tests/test_trim_sizing.py holds the closed form to a linear device, whose solution the test writes out with and without the precharge drop, and each budget of the study to a case just met and one just past.
 
 9.3 Power-up state
 ------------------
