@@ -7,6 +7,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
+from stimlayout import sheet
 from stimlayout.symbol import symbol_text
 from stimlayout.trim_sizing import ROOT, SIZES, BudgetError, read_sizes
 
@@ -22,16 +23,6 @@ PAIR_FINGERS = 2
 PINS = (("VDD", "inout"), ("VSS", "inout"), ("RD", "in"),
         *((f"F{bit}", "inout") for bit in range(BITS)), *((f"Q{bit}", "out") for bit in range(BITS)))
 
-NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
-PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
-
-# pin places of the kit symbols, relative to the instance
-MOS_PINS = {
-    NFET: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    PFET: {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
-}
-RESISTOR_PINS = {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}
-
 # column pitch of one bit and row places inside it
 BIT_PITCH = 800
 ROWS = {"precharge": 0, "cross": 150, "pair": 300, "reference": 450, "lower": 600, "output": 800}
@@ -45,40 +36,9 @@ class TrimSchematicError(ValueError):
 # Drawing
 # ----------------------------------------------------------------------------
 
-class Sheet:
-    def __init__(self):
-        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        self.labels = 0
-
-    def label(self, x, y, net, right):
-        self.labels += 1
-        self.lines.append(f"C {{devices/lab_pin.sym}} {x:g} {y:g} 0 {1 if right else 0} "
-                          f"{{name=l{self.labels} sig_type=std_logic lab={net}}}")
-
-    def place(self, symbol, x, y, properties, nets, pins):
-        self.lines.append(f"C {{{symbol}}} {x:g} {y:g} 0 0 {{{properties}}}")
-        for pin, net in nets.items():
-            dx, dy = pins[pin]
-            self.label(x + dx, y + dy, net, dx > 0)
-
+class Sheet(sheet.Sheet):
     def mos(self, name, x, y, part, drain, gate, source):
-        pmos = part.device.startswith("pfet")
-        properties = (f"name={name} W={part.w:g} L={part.l:g} nf={part.fingers} mult=1 "
-                      'ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
-                      'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
-                      'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0 '
-                      f"model={part.device} spiceprefix=X")
-        symbol = PFET if pmos else NFET
-        self.place(symbol, x, y, properties,
-                   {"D": drain, "G": gate, "S": source, "B": "VDD" if pmos else "VSS"}, MOS_PINS[symbol])
-
-    def resistor(self, name, x, y, model, length, top, bottom):
-        self.place(f"sky130_fd_pr/{model}.sym", x, y,
-                   f"name={name} L={length:g} model={model} spiceprefix=X mult=1",
-                   {"P": top, "M": bottom, "B": "VSS"}, RESISTOR_PINS)
-
-    def text(self, words, x, y, size=0.4):
-        self.lines.append(f"T {{{words}}} {x:g} {y:g} 0 0 {size} {size} {{}}")
+        self.transistor(name, x, y, part.device, drain, gate, source, part.w, part.l, part.fingers)
 
 
 # ----------------------------------------------------------------------------

@@ -9,24 +9,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import sheet
 from .sizing import ROOT, SIZES
 
 SCHEMATIC = ROOT / "xschem" / "driver.sch"
 OTA_SYMBOL = ROOT / "xschem" / "ota.sym"
 GENERATOR = "python -m stimlayout.driver_schematic"
 
-NFET = "sky130_fd_pr/nfet_g5v0d10v5.sym"
-PFET = "sky130_fd_pr/pfet_g5v0d10v5.sym"
-MIM = "sky130_fd_pr/cap_mim_m3_1.sym"
 RESISTORS = ("res_xhigh_po_0p35", "res_high_po_0p35")
-
-# pin places of the kit symbols, relative to the instance
-KIT_PINS = {
-    NFET: {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    PFET: {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
-    MIM:  {"c0": (0, -30), "c1": (0, 30)},
-    **{f"sky130_fd_pr/{model}.sym": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)} for model in RESISTORS},
-}
 
 PORTS = (("VDD", "iopin"), ("VSS", "iopin"), ("IIN", "ipin"), ("VIN", "ipin"),
          ("IBIAS", "ipin"), ("WR", "ipin"), ("EN", "ipin"), ("OUT", "opin"))
@@ -93,46 +83,17 @@ class Lead:
 # Drawing
 # ----------------------------------------------------------------------------
 
-class Sheet:
-    def __init__(self):
-        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        self.labels = 0
-
-    def label(self, x, y, net, right):
-        self.labels += 1
-        self.lines.append(f"C {{devices/lab_pin.sym}} {x:g} {y:g} 0 {1 if right else 0} "
-                          f"{{name=l{self.labels} sig_type=std_logic lab={net}}}")
-
-    def place(self, symbol, x, y, properties, nets, pins=None):
-        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{properties}}}")
-        for pin, net in nets.items():
-            dx, dy = (pins or KIT_PINS[symbol])[pin]
-            self.label(x + dx, y + dy, net, dx > 0)
-
+class Sheet(sheet.Sheet):
     def mos(self, name, x, y, drain, gate, source, w, l, fingers=1, pmos=False):
         model = "pfet_g5v0d10v5" if pmos else "nfet_g5v0d10v5"
-        properties = (f"name={name} W={w:g} L={l:g} nf={fingers} mult=1 "
-                      'ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
-                      'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
-                      'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0 '
-                      f"model={model} spiceprefix=X")
-        body = "VDD" if pmos else "VSS"
-        self.place(PFET if pmos else NFET, x, y, properties, {"D": drain, "G": gate, "S": source, "B": body})
+        self.transistor(name, x, y, model, drain, gate, source, w, l, fingers)
 
     def inverter(self, name, x, y, a, out, wn=0.42, ln=0.5, wp=0.84, lp=0.5):
         self.mos(f"M{name}P", x, y, out, a, "VDD", wp, lp, pmos=True)
         self.mos(f"M{name}N", x, y + 100, out, a, "VSS", wn, ln)
 
-    def mim(self, name, x, y, top, bottom):
-        self.place(MIM, x, y, f"name={name} model=cap_mim_m3_1 W={UNIT_UM} L={UNIT_UM} MF=1 spiceprefix=X",
-                   {"c0": top, "c1": bottom})
-
-    def resistor(self, name, x, y, model, length, top, bottom):
-        self.place(f"sky130_fd_pr/{model}.sym", x, y, f"name={name} L={length:g} model={model} spiceprefix=X mult=1",
-                   {"P": top, "M": bottom, "B": "VSS"})
-
-    def text(self, words, x, y, size=0.4):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+    def mim(self, name, x, y, top, bottom, side=UNIT_UM):
+        super().mim(name, x, y, top, bottom, side)
 
 
 def symbol_pins(path):
