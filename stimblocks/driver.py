@@ -20,9 +20,9 @@ import re
 from stimlayout.mim_array import MimArray
 from stimlayout.params import ParameterError
 from stimlayout.resistor_array import ResistorArray
-from stimlayout.sizing import netlist_devices
 
 from .device_row import DeviceRow
+from .schematic_cell import SchematicCell
 from .ota import Ota, groups_tcl
 
 BLOCK = "driver"
@@ -52,40 +52,14 @@ TIE = ("XCTIE", "mem_tie", "VSS")
 
 
 @dataclasses.dataclass(frozen=True)
-class Driver:
-    netlist: str = ""
-
+class Driver(SchematicCell):
     name = BLOCK
     schematic = "driver.spice"
-    schematic_cell = "driver"
-
-    @classmethod
-    def from_name(cls, name):
-        if name != BLOCK:
-            raise ValueError(f"{name!r} is not the driver cell")
-        return cls()
-
-    def from_schematic(self, text):
-        return dataclasses.replace(self, netlist=text)
-
-    @property
-    def ports(self):
-        return list(PORTS)
+    pins = tuple(PORTS)
 
     # ------------------------------------------------------------------------
     # Devices of the schematic
     # ------------------------------------------------------------------------
-
-    def body(self):
-        """The text of the driver's own subcircuit, the OTA's left out."""
-        match = re.search(r"(?ims)^\.subckt\s+driver\s.*?^\.ends", self.netlist)
-        if not match:
-            raise ParameterError(BLOCK, "netlist", "holds no .subckt driver")
-        return match.group(0)
-
-    def devices(self):
-        """{name: (model, [d, g, s, b], parameters)} of the driver's own devices."""
-        return netlist_devices(self.body())
 
     def capacitors(self):
         """Unit counts of Cmem, Cc and the active-phase capacitor, each checked against its nets and size."""

@@ -20,9 +20,9 @@ from stimlayout import kit
 from stimlayout.matched_pair import MatchedPair
 from stimlayout.params import ParameterError
 from stimlayout.resistor_array import ResistorArray
-from stimlayout.sizing import netlist_devices
 
 from .device_row import DeviceRow
+from .schematic_cell import SchematicCell
 from .ota import groups_tcl
 
 BLOCK = "trim"
@@ -66,39 +66,14 @@ REFERENCE = re.compile(r"(?im)^XRREF(\d+)_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130
 
 
 @dataclasses.dataclass(frozen=True)
-class Trim:
-    netlist: str = ""
-
+class Trim(SchematicCell):
     name = BLOCK
     schematic = "trim.spice"
-    schematic_cell = "trim"
-
-    @classmethod
-    def from_name(cls, name):
-        if name != BLOCK:
-            raise ValueError(f"{name!r} is not the trim cell")
-        return cls()
-
-    def from_schematic(self, text):
-        return dataclasses.replace(self, netlist=text)
-
-    @property
-    def ports(self):
-        return list(PORTS)
+    pins = tuple(PORTS)
 
     # ------------------------------------------------------------------------
     # Devices of the schematic
     # ------------------------------------------------------------------------
-
-    def body(self):
-        match = re.search(r"(?ims)^\.subckt\s+trim\s.*?^\.ends", self.netlist)
-        if not match:
-            raise ParameterError(BLOCK, "netlist", "holds no .subckt trim")
-        return match.group(0)
-
-    def devices(self):
-        """{name: (model, [d, g, s, b], parameters)} of every transistor."""
-        return netlist_devices(self.body())
 
     def device(self, name):
         devices = self.devices()
