@@ -3,9 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import sys
 from pathlib import Path
+
+# Run from a clean clone too, where the package is not installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from stimlayout.spice import post_main
 
 LOG  = "run.log"
 BITS = 4
@@ -137,21 +141,16 @@ def figures(runs):
     return {"margin_ratio": needed_ratio(reads(runs)), "runs": len(runs)}
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+def measure(folder):
     try:
-        try:
-            text = (folder / LOG).read_text()
-        except OSError as error:
-            raise MarginError(f"cannot read {folder / LOG}: {error.strerror}") from None
-        result = figures(read_log(text))
-    except MarginError as error:
-        print(f"read_margin: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        text = (folder / LOG).read_text()
+    except OSError as error:
+        raise MarginError(f"cannot read {folder / LOG}: {error.strerror}") from None
+    return figures(read_log(text))
+
+
+def main(argv=None):
+    return post_main("read_margin", measure, MarginError, argv)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from stimlayout.analysis import AnalysisError, transfer_figures
+from stimlayout.spice import post_main
 
 WAVE       = "transfer.wave"
 COLUMNS    = ("time", "i(vdac)", "i(vload)", "v(wr)", "v(en)")
@@ -139,16 +139,7 @@ def figures(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(folder / WAVE)
-    except (WaveError, AnalysisError) as error:
-        print(f"transfer_fit: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("transfer_fit", lambda folder: figures(folder / WAVE), (WaveError, AnalysisError), argv)
 
 
 if __name__ == "__main__":

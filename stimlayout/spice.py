@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -184,3 +185,18 @@ def with_models(text, *includes, section="tt", temp=27):
     title, body = text.split("\n", 1)
     header = [title, f'.lib "{kit_models()}" {section}', *(f'.include "{path}"' for path in includes), f".temp {temp}"]
     return "\n".join([*header, body])
+
+
+def post_main(program, measure, errors, argv=None):
+    """Main of a bench's post command. measure(folder) gives {figure: value} from the run folder, which is
+    the first argument or $SIGNOFF_DIR, and each figure is printed as a "name = value" line."""
+    argv = sys.argv[1:] if argv is None else argv
+    folder = pathlib.Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        found = measure(folder)
+    except errors as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -149,3 +149,26 @@ def test_limit_read_from_the_log(log, limit):
                                  "doAnalyses: TRAN:  Timestep too small\n"])
 def test_no_limit_in_a_clean_log(log):
     assert spice.limit_reached(log) is None
+
+
+# ----------------------------------------------------------------------------
+# Post command main
+# ----------------------------------------------------------------------------
+
+def test_post_main_prints_each_figure(tmp_path, capsys):
+    assert spice.post_main("bench", lambda folder: {"a": 1.5, "b": 2e-7}, ValueError, [str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["a = 1.5", "b = 2e-07"]
+
+
+def test_post_main_reads_the_signoff_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    seen = []
+    assert spice.post_main("bench", lambda folder: seen.append(folder) or {}, ValueError, []) == 0
+    assert seen == [tmp_path]
+
+
+def test_post_main_fails_on_its_error(capsys):
+    def measure(folder):
+        raise ValueError("no run.log")
+    assert spice.post_main("bench", measure, ValueError, ["."]) == 1
+    assert capsys.readouterr().err == "bench: no run.log\n"
