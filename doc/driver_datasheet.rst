@@ -83,7 +83,7 @@ Every figure of this datasheet is simulated at the three corners below, with the
 4. Timing
 =========
 
-A value is written in a setup phase of 20 us and read 5 us into the active phase. The Cmem switch opens within 0.7 ns of the start of WR's fall (7.8 ns with a fall of 20 ns), and the DAC switch opens 5 to 18 ns later (the current driver schematic document, section 3). The DAC current must keep flowing until WR starts to fall. With the DAC stopping 10 ns after that point the gain error stays within 0.8 %, and with it stopping 10 ns before, the stored current is 3.5 to 7.2 % low after extraction (row gain_error_dac_skew in section 6).
+A value is written in a setup phase of 20 us and read 5 us into the active phase. On the schematic netlist the Cmem switch opens within 0.7 ns of the start of WR's fall (7.8 ns with a fall of 20 ns), and the DAC switch opens 5 to 18 ns later (the current driver schematic document, section 3). On the extracted cell both switches open later, the DAC switch more than 18 ns after WR starts to fall at every corner. The DAC current must keep flowing until WR starts to fall. With the DAC stopping 10 ns after that point the gain error stays within 0.8 %, and with it stopping 10 ns before, the stored current is 3.5 to 7.2 % low after extraction (row gain_error_dac_skew in section 6).
 
 5. Layout
 =========

@@ -221,7 +221,7 @@ The state of each switch in the three phases is given below.
 
 At the end of a write the Cmem switch opens first, the dummy turns on after it, and the DAC switch opens after a delay, so that the DAC current keeps flowing into ``vd`` until Cmem is isolated. WR is sensed by an inverter with a high threshold (MW1, PMOS 8/0.5 against NMOS 0.42/2), followed by a strong pull-down (MW2) on the Cmem switch gate, so the Cmem switch opens while WR is still high in its fall. The DAC switch gate follows through two long-channel inverters (MD1, MD2, L of 4 um) loaded by the MOS capacitors MDC1 and MDC2.
 
-The order is given below, in ns after WR starts to fall, for WR falling in 1 ns and in 20 ns. It was printed by ``python -m pytest -s tests/test_driver_schematic.py -k opens_before`` on the tree of commit 77fc326, which asserts the order at each corner. The series switches of the T open together, as do the dummy and the tie.
+The order is given below, in ns after WR starts to fall, for WR falling in 1 ns and in 20 ns. It was printed by ``python -m pytest -s tests/test_driver_schematic.py -k opens_before`` on the tree of commit 77fc326, which asserts the order at each corner. The table is of the schematic netlist; the extracted cell opens the switches later (driver datasheet, section 4). The series switches of the T open together, as do the dummy and the tie.
 
 .. list-table::
    :header-rows: 1
