@@ -611,7 +611,7 @@ The gain errors of the closed form and of the bench are compared below. t is the
 
 The closed form reads 4 to 17 % low. It leaves out the OTA, which sinks its full output current from the net while ``vd`` is low, and the square law turns M1 off faster than the transistor does in moderate inversion. The figures were printed by ``python -m stimlayout.dac_skew --corner CORNER`` (``--fall-ns 1`` for the last line) on the tree of commit 20199ea. That command runs a write of each current with the DAC kept on, reads the nets at its end and the switch delay as WR falls, and then holds ``amp``, ``gate``, ``vd`` and ``mem`` at their values and reads the capacitances from the imaginary currents of an .ac at 100 MHz, and M1's gm, gds and Id from the operating point. tests/test_dac_skew.py makes the same comparison at tt on every test run and requires the two within a factor of 2. The bench there is run by ngspice without signoff's start-up file and reads -7.27 %. With the T-switch and the precharge of the active capacitor, ``mem_tie`` and ``cact`` belong to the node while the switches are closed, and the closed form holds them with ``amp`` and ``gate``. On the tree of commit 6e63c6b the test prints -2.93 % simulated against -4.07 % in closed form (WR falling in 20 ns).
 
-A channel therefore needs the DAC current on until the Cmem switch is open, and off before the DAC switch opens, because a DAC that runs on after that charges the IIN line. The IIN timing is given below in ns after WR starts to fall, from the switch order of section 3, which ``python -m pytest -s tests/test_driver_schematic.py -k opens_before`` printed unchanged on the tree of commit a50539d.
+A channel therefore needs the DAC current on until the Cmem switch is open, and off before the DAC switch opens, because a DAC that runs on after that charges the IIN line. The IIN timing is given below in ns after WR starts to fall, from the switch order of section 3, which ``python -m pytest -s tests/test_driver_schematic.py -k opens_before`` printed unchanged on the tree of commit a50539d. These are the times of the schematic netlist; the extracted cell opens both switches later (driver datasheet, section 4).
 
 .. list-table::
    :header-rows: 1

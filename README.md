@@ -12,7 +12,7 @@ The project is to deliver the three blocks below, each signed off on its own. Th
 |-------------------|---------------------------------------------------------------------------------------------|----------------------------------------------------------------------------------------|-------------------------|
 | Primitive library | matched pair, cascoded mirror, MIM unit array, poly resistor array, p-tap ring, n-well ring | layouts, netlists, symbols and benches built                                           | signoff/primitives.toml |
 | Current driver    | OTA, M1, M2, switches, lead resistor, Cmem, Cc and the active-phase capacitor               | laid out whole around the OTA cell; rows judged after extraction, three still missed   | signoff/driver.toml     |
-| Trim read path    | four power-up sense latches that read a fuse-style trim word against a reference resistor   | laid out; every row judged after extraction and met                                    | signoff/trim.toml       |
+| Trim read path    | four power-up sense latches that read a fuse-style trim word against a reference resistor   | laid out; every row with a limit met after extraction, the margin rows printed         | signoff/trim.toml       |
 
 The driver and the trim read path are to be handed over with a LEF view, a Verilog-A model of the copier and a datasheet. Of these the two datasheets exist: the driver's, with the figures of its schematic and of its extracted layout, and the trim read path's, with its layout and the figures of its schematic and of its extracted layout. The driver is laid out whole around the OTA cell, which is also signed off as a cell of its own, and every row of signoff/driver.toml is judged on the extracted netlists; the rows that the extracted driver still misses stand on signoff/pending with their figures. signoff/pending lists every cell, view, bench, row and planted fault that is still missing, with its reason.
 
